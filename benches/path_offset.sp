@@ -1,0 +1,33 @@
+* path_offset: untrimmed path a less path b differential output offset
+.param skew_ns=0
+.include $ROOT/benches/harness.spice
+vdd vdd 0 {vdd}
+
+* INPUT
+* Zero differential input, both sides at vdd/2 through 50 ohm.
+vinp_source inp_source 0 {vdd/2}
+vinn_source inn_source 0 {vdd/2}
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+* TEST MODE OFF
+vtest_en test_en 0 0
+vpath_sel path_sel 0 0
+vrst_n rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 20n 0 20.15n {vdd})
+
+.options reltol=1e-4 method=gear klu
+.tran 0.1n 1.2u 0 0.2n
+
+.control
+save v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn)
+run
+let vin = v(inp_source) - v(inn_source)
+let oa = v(oap) - v(oan)
+let ob = v(obp) - v(obn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata path_offset.dat vin oa ob
+quit
+.endc
+.end

@@ -1,0 +1,68 @@
+# AWASH
+
+AWASH is a 1.2 V, 20 MS/s double-sampled sample-and-hold for SKY130 (kit `sky130A`, devices `sky130_fd_pr`). It holds a 1.0 Vpp differential input for the ADC of each receive channel of a wearable ultrasound patch, and runs from the 1.2 V logic rail so that the patch needs no 1.8 V regulator for it.
+
+We use the switched-opamp inverse-flip-around architecture with skew-insensitive double sampling of Ou, Liu and Chang, "A 0.8-V 250-MSample/s Double-Sampled Inverse-Flip-Around Sample-and-Hold Circuit Based on Switched-Opamp Architecture" (Sections 2.2, 2.3 and 3). Each of the two paths samples the input onto two 1 pF MIM capacitors against its own disabled output pair, which is pulled to vdd, and then flips the top plates onto its own opamp input pair. The full-rate phase phi_s falls 3 ns before either path phase, so it alone sets every sampling instant and skew between phi1 and phi2 does not reach the samples.
+
+## Block diagram
+
+```
+ vinp, vinn ──► bootstrap_switch x4 ──► 4 x 1 pF MIM ──► hold_switches a, b ──► opamp ──► oap/oan, obp/obn ──► next stage
+                       ▲                 (top plates)                            ▲   │
+ phi_s, phi1, phi2 ──► phase_gate ──► phase_driver ──► every switch             cmfb ◄┘
+ test_en, path_sel, rst_n ──► awash_sequencer ──► phase_gate enables     ibias ──► bias ──► opamp, cmfb
+```
+
+| Block | View | Content |
+|---|---|---|
+| `bootstrap_switch` | xschem | Bootstrapped nfet_01v8 input switch, 9 um, body switched between its source and vss |
+| `hold_switches` | xschem | nfet_01v8_lvt connect switches and nfet gate resets of one path |
+| `opamp` | xschem | Folded cascode with two 300 um^2 pfet_01v8_lvt input pairs on one steered tail, two Miller-compensated output stages per side on one steered source |
+| `cmfb` | xschem | Switched-capacitor sense of both output pairs, folded error pair driving the first-stage sinks |
+| `bias` | xschem | Cascoded mirrors from the 10 uA bench current, vcm divider |
+| `phase_gate` | xschem of `sky130_fd_sc_hd` cells | Clock gates (dlclkp) and force latches (dlxtp) for phi_s, phi1 and phi2 |
+| `phase_driver` | xschem | Bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
+| `awash_sequencer` | SystemVerilog | Test-mode state machine, run in ngspice through d_cosim |
+| `awash_sh` | SPICE | Top level that joins the leaves and the four sampling capacitors |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `vinp`, `vinn` | in | Differential input, common mode vdd/2 |
+| `phi_s` | in | 20 MHz sampling phase, high 6 to 45 and 56 to 95 ns of each 100 ns frame |
+| `phi1`, `phi2` | in | 10 MHz non-overlapping path phases, high 1 to 48 and 51 to 98 ns |
+| `run_s`, `run1`, `run2`, `force1`, `force2` | in | Phase enables from the sequencer |
+| `ibias` | in | 10 uA bias current from its own supply |
+| `oap`, `oan` | out | Path a output pair, valid in phi2 |
+| `obp`, `obn` | out | Path b output pair, valid in phi1 |
+| `vcm` | out | vdd/2 reference |
+| `vdd`, `vss` | supply | 1.14 to 1.26 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The tools are the ones of this machine kind: xschem, ngspice with d_cosim, Icarus Verilog, Tcl, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+
+```
+make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
+make test   # netlists, measurement tests, signoff run on signoff/awash.toml, then signoff/pending
+```
+
+`make sim CORNER=ss_cold` runs the main bench at another corner. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `xschem/` | The seven leaves |
+| `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
+| `rtl/` | Test-mode sequencer |
+| `benches/` | S/H benches, their shared harness, and block benches in `benches/blocks/` |
+| `scripts/` | Tcl measurements run after each bench |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | Configuration, the locked limits, and the open list |
+| `doc/` | Design review, design notes and bench CPU times |
