@@ -101,5 +101,6 @@ if op1.op_error_mv < 5
 else
   echo "the AC operating point differs from the hold levels"
 end
+quit
 .endc
 .end

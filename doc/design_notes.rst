@@ -27,3 +27,72 @@ Input switches
   about 0.38 mV over 5 us with the reset switches added.
 - ``run`` inside ``.control`` under ``ngspice -b`` ran the transient a second
   time unless the block ends with ``quit``.
+
+Opamp and CMFB
+--------------
+
+- A two-pair copy of the input stage as CMFB error amplifier failed: the
+  idle pair, with its gates at vss and its drains near 0.6 V, joined the
+  ``cmfb`` output to its reference through the floating tail. The error
+  amplifier is now one folded pfet pair with a gate switch per path, and its
+  gates are reset in the non-overlap gaps.
+- With the error pair loaded by nfet diodes at its own source level, the
+  pair sat in triode and the CMFB gain was about 17 uS. Folding the error
+  amplifier with both drains cascoded fixed it.
+- With the CMFB acting on the folding sources, the starved input pair at the
+  start of a hold let the sinks win, the first-stage output latched low and
+  the outputs stuck at vdd. The CMFB now drives the folding sinks, with a
+  fixed sink below the fixed source.
+- Parking the Miller plates at vcm pumped the vcm divider to 0.9 to 1.0 V,
+  because the plates arrived at vdd every frame, and the mid-rail park
+  switches settled 20 to 50 mV short at ss_cold. The Miller capacitor now
+  stays on its output through a res_high_po nulling resistor, the idle
+  driver gate is parked at vdd, a small hold-phase kick capacitor pulls it
+  down at the start of a hold, and the CMFB target comes from a capacitor
+  ratio, so every switch works at a rail.
+- With one driver gate shared by both output stages of a side, the idle
+  Miller capacitor loaded the first stage and the phase margin fell to
+  48 deg. Each driver gate now has its own switch from the first stage.
+- Switching the tail off in the non-overlap gaps let the first-stage output
+  collapse. With the tail on in the gaps, floating input gates were pumped
+  about 0.4 V through Cgs, so the gate reset in ``hold_switches`` is driven
+  by the complement of the hold phase and covers the gaps.
+- A transmission gate in series with the Miller capacitor put a low
+  left-half-plane zero in the loop. A fixed poly resistor replaced it.
+- A 20 um output pull-up lifted the outputs 117 mV above vdd at turn-off,
+  and a 4 um one left the bottom plates 2 % short at ss_cold. It is 12 um.
+- Mismatched drain voltages in the CMFB gave up to 39 mV of pair offset.
+  Both pair drains and the ``cmfb`` diode are cascoded and the pfet mirrors
+  use L = 1 um.
+- The AC loop bench read its operating point from leakage with 1 Tohm DC
+  paths, 327 mV off the transient. The DC paths are now 100 Mohm on the top
+  plates and 10 Mohm on the sense nodes.
+
+Clocks and sequencer
+--------------------
+
+- The kit's inv_16 as final phase driver gave a 1.36 ns p1 rise at tt,
+  because its high-threshold pfets are weak at 1.2 V, and a 0.48 ns fall at
+  ss_cold. The final and pre-driver stages are now drawn from pfet_01v8 and
+  nfet_01v8 (96 um and 32 um on p1, p1b, p2 and p2b).
+- The sab final stage built from inv_12 rose in 2.5 ns at ss_cold. It has
+  its own transistor pair now.
+- The adc_bridge band between in_low and in_high made every falling clock
+  edge read 1, x, 0 inside Icarus, two negative edges, so entry came one
+  edge early. Both thresholds are vdd/2.
+- A forced phase gated before the OR races the clock gate's output against
+  the force latch at resume. The OR with the held force comes first, then
+  the clock gate, so the raw phase is already high when the force falls.
+
+Benches
+-------
+
+- A ``.control`` block that calls ``run`` under ``ngspice -b`` runs the
+  transient twice and the second pass's measures fail. Every deck ends its
+  control block with ``quit``.
+- The sparse solver took six times longer than KLU on the whole S/H, so the
+  transient benches set ``.options klu``. The noise bench does not, because
+  KLU breaks ``.noise``.
+- A B source written as ``v = {1 - hold_path} * (...)`` evaluated to the
+  constant in braces alone, so the droop bench first recorded a flat 1 V.
+  The weights are now parameters used by name inside the expression.

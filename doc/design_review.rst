@@ -97,7 +97,9 @@ that now covers it.
        Miller capacitor and at the driver gate that sit near mid-rail, with
        about 0.57 V of gate drive at ss_cold.
      - medium
-     - See the opamp notes in ``doc/design_notes.rst``.
+     - The Miller capacitor is no longer switched (see the amplifier change
+       below). The driver-gate switch from the first stage still passes
+       0.57 to 0.65 V with about 0.6 V of drive, so this case stays open.
      - ``sample_error`` and ``thd_corners`` rows at ss_cold
    * - S3
      - A phase that reaches a latch one pulse late on resume leaves the first
@@ -106,3 +108,75 @@ that now covers it.
      - The input is stepped while a path is frozen, so the first sample after
        resume must follow the new input.
      - ``testmode_offset`` prints ``first_sample_error_mv`` for both paths
+
+Amplifier change
+----------------
+
+The first transistor cut of the amplifier departed from the plan in four
+ways, and the change was reviewed by reading before it was kept:
+
+- The idle driver gate is parked at vdd, not at a replica bias, and a small
+  capacitor driven by the hold phase kicks it down when the hold starts.
+- The Miller capacitor stays on its output through a res_high_po nulling
+  resistor, so no switch in the compensation carries a mid-rail level. The
+  ``vcm`` port of ``opamp`` and ``cmfb`` is kept but unused.
+- The CMFB error amplifier is one folded pfet pair with a gate switch per
+  path, and a capacitor ratio sets its target.
+- The tail switches stay on in the non-overlap gaps, so the ``sample``
+  input of ``hold_switches`` is driven by the complement of the path's hold
+  phase (p2b for path a, p1b for path b), not by its sampling phase.
+
+The review found all four sound in structure and showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - At ss, 1.14 V, 0 C with low resistors and capacitors the nulling
+       zero moves from 115 MHz to 216 MHz while the crossover rises to
+       54 MHz, so the differential margin falls to about 54 to 57 deg and the
+       CM margin to about 43 deg, below both rows. The CI corners pair slow
+       devices with high passives, the easy pairing.
+     - high
+     - Open. A nulling resistor that tracks 1/gm2 of the driver (a triode
+       device biased from a replica), or about 2 kohm, with settling checked
+       at ss_cold.
+     - ``opamp_loop`` at the crossings, both paths (listed as
+       ``crossings``)
+   * - A2
+     - The output CM at the start of a hold lands where the charge on the
+       parked driver gate puts it, 0.36 to 0.49 V against a final 0.59 to
+       0.62 V, and the kick capacitor pushes it further down. A CM loop with
+       a 5 to 8 ns time constant cannot then settle to 1 mV within 15 ns.
+     - medium
+     - Open. Precharge the kick capacitor to a replica of the driver gate
+       during the idle phase, or drop it and re-budget CM settling against
+       the sample error.
+     - ``hold_thd`` prints ``cm_settle_ns`` (32 ns at tt)
+   * - A3
+     - The CMFB target is 0.469 vdd plus 1.67 times the error pair's input
+       level at balance (18 to 35 mV), so the CM moves 28 mV over corners,
+       and the 8 um^2 error pair adds about 10 mV sigma. At ss_cold the
+       full-scale top side reaches 0.87 V at +3 sigma, past the 0.82 V of
+       checked swing.
+     - medium
+     - Open. Re-ratio the mirror so that the pair balances near 0 V, centre
+       the target in the output window, and grow the pair to 50 um^2.
+     - ``thd_corners`` and ``sample_error`` at ss_cold
+   * - A4
+     - At a feedback factor of 1 the margin falls to about 47 to 50 deg, and
+       at 0.3 the ff_hot gain of 59 dB leaves about 0.4 % static error, so
+       the opamp does not yet carry a later pipeline stage over 0.3 to 1.
+     - low
+     - Open, after A1.
+     - A variant of ``opamp_loop`` at beta 0.3 and 1 (not built)
+
+The review also checked test-mode droop (set by the input switches), the
+held CMFB sense node in test mode (about 2 mV of CM drift over 5 us, none
+differential) and power-up with every capacitor empty, and found them sound.

@@ -353,6 +353,23 @@ proc measure::droop {record name begin end} {
     return $worst
 }
 
+# Largest deviation of the held value read once per frame, at the same point
+# of each frame from first up to end, from the first read (V). Reading at one
+# phase keeps the next stage's clock kicks, which recover within the frame,
+# out of the droop.
+proc measure::frame_droop {record name first end {period 100e-9}} {
+    set reference [at $record $name $first]
+    at $record $name $end
+    set worst 0.0
+    for {set t $first} {$t <= $end + 1e-15} {set t [expr {$t + $period}]} {
+        set deviation [expr {[at $record $name $t] - $reference}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
 # Time of the first held sample after which every later one lies within
 # tolerance of target (s); samples is a list of {time value} pairs.
 proc measure::settled_from {samples target tolerance} {

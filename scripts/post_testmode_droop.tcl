@@ -9,9 +9,13 @@ if {[llength $rises] == 0} {
     error "the hold phase never rose"
 }
 set frozen [lindex $rises end]
-set begin [expr {$frozen + 0.3e-6}]
 set end [expr {$frozen + 5.3e-6}]
 
+# The held value is read 44 ns after each rise of the held phase, before the
+# next stage lets go of its far plate, from the first read 0.3 us after freezing.
+set first [expr {$frozen + 44e-9 + ceil((0.3e-6 - 44e-9) / 100e-9) * 100e-9}]
+
 measure::figure freeze_us [expr {$frozen * 1e6}]
-measure::figure held_v [measure::at $record held_output $begin]
-measure::figure droop_mv [expr {abs([measure::droop $record held_output $begin $end]) * 1e3}]
+measure::figure held_v [measure::at $record held_output $first]
+measure::figure ripple_mv [expr {abs([measure::droop $record held_output $first $end]) * 1e3}]
+measure::figure droop_mv [expr {abs([measure::frame_droop $record held_output $first $end]) * 1e3}]

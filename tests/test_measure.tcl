@@ -154,6 +154,24 @@ dict set droop_record oa [lmap value [dict get $droop_record oa] {expr {1.0 - $v
 check "rising droop" {abs([measure::droop $droop_record oa 1e-6 5e-6] - 2e-3 * 400 / 600.0) < 1e-7}
 check_error "droop past the record" {measure::droop $droop_record oa 1e-6 7e-6} "*outside*"
 
+# droop read once per frame, a kick between reads left out
+proc kicked {slope} {
+    set record [dict create time {} oa {}]
+    for {set step 0} {$step <= 6000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        set kick [expr {$step % 100 == 50 ? -3e-3 : 0.0}]
+        dict lappend record time $t
+        dict lappend record oa [expr {0.5 + $slope * $t + $kick}]
+    }
+    return $record
+}
+set record [kicked -400.0]
+check "frame droop leaves out the kick" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] + 2e-3) < 1e-9}
+check "any-instant droop sees the kick" {[measure::droop $record oa 0.3e-6 5.3e-6] < -4.9e-3}
+set record [kicked 400.0]
+check "rising frame droop" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] - 2e-3) < 1e-9}
+check_error "frame droop past the record" {measure::frame_droop $record oa 0.3e-6 7e-6} "*outside*"
+
 # edges
 set edge_record [dict create time {0 1 2 3 4} p {0 1 0 1 0}]
 check "rising crossings" {[measure::crossings $edge_record p 0.5 rise] eq {0.5 2.5}}

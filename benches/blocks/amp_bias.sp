@@ -41,5 +41,6 @@ let vcm_band = abs(v(vcm) - vcm_v) gt 2e-3
 let t_last = vecmax(max(vbp_band, vcm_band) * time)
 let bias_settle_us = max(t_last - t_vdd, 0) * 1e6
 echo "bias_settle_us = $&bias_settle_us"
+quit
 .endc
 .end

@@ -113,5 +113,6 @@ echo "opamp_ua = $&opamp_ua"
 echo "cmfb_ua = $&cmfb_ua"
 echo "bias_ua = $&bias_ua"
 echo "power_mw = $&power_mw"
+quit
 .endc
 .end
