@@ -62,5 +62,8 @@ trapezoidal integration) saved less than 20 %, so ``hold_thd``,
 over their targets. ``power_up`` is slower again per simulated microsecond
 because the supply ramp starts every capacitor empty.
 
-The whole ``signoff run`` takes about six CPU hours, close to 50 minutes on
-eight cores.
+In the whole ``signoff run`` a few runs take far longer than the rest:
+``hold_thd`` at ff_hot took 40 CPU minutes, ``power_up`` at ff_hot over 30,
+and some mismatch samples of ``testmode_offset`` and ``path_offset`` three
+to four times the others. The whole run on a clean clone took about 95
+minutes on eight cores, against the 30 minutes aimed at.

@@ -96,3 +96,26 @@ Benches
 - A B source written as ``v = {1 - hold_path} * (...)`` evaluated to the
   constant in braces alone, so the droop bench first recorded a flat 1 V.
   The weights are now parameters used by name inside the expression.
+
+Whole sample-and-hold
+---------------------
+
+- The first top level reset the idle input gates on the path's sampling
+  phase, as the plan drew it. With the tail on in the non-overlap gaps the
+  gates floated there, and ``hold_thd`` at tt read -64.2 dB THD and 2.5 mV
+  sample error. Driving the reset from the complement of the hold phase
+  gave -90.0 dB and 3.0 mV in the same bench.
+- The output CM at the start of each hold settles slower than its budget:
+  ``cm_settle_ns`` is 32 ns at tt and 39.5 ns at ss_cold against 15 ns, from
+  the clean-clone ``signoff run`` of ``hold_thd``. The sample error is not
+  hurt yet (2.85 mV at ss_cold), because the output is read 46 ns into the
+  hold. The cause is where the parked driver gate lands, finding A2 of the
+  design review.
+- ``droop_mv`` at first read 1.8 mV for both paths at ff_hot. The held
+  value itself moved 0.05 mV in 5 us; the rest was the next stage's own
+  clock grounding and releasing its far plate every frame, a kick that the
+  loop recovers within the frame and that an any-instant maximum caught.
+  The droop is now read once per frame, 44 ns after each rise of the held
+  phase, and the kick is printed apart as ``ripple_mv`` (1.9 mV).
+- ``hold_thd`` at ff_hot ran past the default 30-minute limit of a run and
+  gave no figure. The S/H benches now set their own limits.

@@ -41,18 +41,18 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 
 ## Results
 
-Every figure below comes from the schematics of the first transistor cut (kit devices with junction areas and estimated wire loads), from one clean-clone `signoff run` of `signoff/awash.toml` whose runs are named by bench and corner. Nothing has been drawn or extracted yet.
+Every figure below comes from the schematics of the first transistor cut (kit devices with junction areas and estimated wire loads), from one `signoff run` of `signoff/awash.toml` on a clean clone, whose runs are named by bench and corner. Nothing has been drawn or extracted yet.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | `sample_error_typical` | at most 10 mV at tt | 3.03 mV | `hold_thd` tt |
-| `sample_error` | at most 15 mV | 3.03 mV at tt, 2.85 mV at ss_cold, FF_SAMPLE at ff_hot | `hold_thd` at each corner |
+| `sample_error` | at most 15 mV | 3.03 mV at tt, 2.85 mV at ss_cold, 2.44 mV at ff_hot | `hold_thd` at each corner |
 | `thd_typical` | at most -62 dB at tt | -90.0 dB | `hold_thd` tt |
-| `thd_corners` | at most -56 dB | -91.2 dB at ss_cold, FF_THD at ff_hot | `hold_thd` at each corner |
+| `thd_corners` | at most -56 dB | -91.2 dB at ss_cold, -81.6 dB at ff_hot | `hold_thd` at each corner |
 | `skew_spur` | at most -60 dBc | -100.0 dBc | `hold_thd` tt with `skew_ns` = 1 |
 | `path_offset` | within 8 mV in every sample | worst 4.24 mV, 30 samples | `path_offset` ss_cold |
 | `hold_droop` | at most 1 mV | 0.049 mV (path a), 0.048 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
-| `testmode_match` | within 1.5 mV in every sample | worst 0.08 mV in 18 of 20 samples | `testmode_offset` tt |
+| `testmode_match` | within 1.5 mV in every sample | worst 0.10 mV, 20 samples | `testmode_offset` tt |
 | `power` | at most 3.2 mW at tt | 0.81 mW | `hold_thd` tt |
 | `diff_loop_pm` | at least 60 deg | 67.1 deg at tt, 68.1 at ss_cold, 67.4 at ff_hot | `opamp_loop`, both paths |
 | `cm_loop_pm` | at least 45 deg | 49.2 deg at tt, 53.0 at ss_cold, 58.8 at ff_hot | `opamp_loop`, both paths |
@@ -60,10 +60,10 @@ Every figure below comes from the schematics of the first transistor cut (kit de
 | `resume_first_sample` (own row) | at most 15 mV | 1.24 mV at tt, 1.12 at ss_cold, 0.99 at ff_hot | `testmode_offset` at each corner |
 | `model_agreement` | within 3 dB | not built | |
 | `sequencer_*` rows | | not built | |
-| `snr_estimate` (stretch) | at least 64 dB | 59.3 dB, an estimate from .noise | `noise` tt |
+| `snr_estimate` (stretch) | at least 64 dB | 59.3 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
 | `sfdr_model` (stretch) | at least 66 dB | not built | |
 
-Other figures of the same runs: `stress_v` 1.59 V at tt and 1.57 V at ss_cold (limit 1.95 V), `cm_settle_ns` 32 ns at tt and 39.5 ns at ss_cold against a 15 ns budget, aperture 0.19 ns at tt and 1.49 ns at ss_cold, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The two mismatch samples of `testmode_offset` that are missing above ran past the 30-minute limit of that run and gave no figure. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: `stress_v` 1.59 V at tt, 1.57 V at ss_cold and 1.61 V at ff_hot (limit 1.95 V), `cm_settle_ns` 32 ns at tt, 39.5 ns at ss_cold and 30.9 ns at ff_hot against a 15 ns budget, aperture 0.19 ns at tt, 1.49 ns at ss_cold and -0.10 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
