@@ -119,3 +119,7 @@ Whole sample-and-hold
   phase, and the kick is printed apart as ``ripple_mv`` (1.9 mV).
 - ``hold_thd`` at ff_hot ran past the default 30-minute limit of a run and
   gave no figure. The S/H benches now set their own limits.
+- ``power_up`` at ff_hot crawls through the supply ramp with every
+  capacitor empty: its first 300 ns took over 8 minutes, and the whole run
+  did not finish in 45. The cause has not been found yet, so the row stays
+  open at that corner with no figure.

@@ -56,7 +56,7 @@ Every figure below comes from the schematics of the first transistor cut (kit de
 | `power` | at most 3.2 mW at tt | 0.81 mW | `hold_thd` tt |
 | `diff_loop_pm` | at least 60 deg | 67.1 deg at tt, 68.1 at ss_cold, 67.4 at ff_hot | `opamp_loop`, both paths |
 | `cm_loop_pm` | at least 45 deg | 49.2 deg at tt, 53.0 at ss_cold, 58.8 at ff_hot | `opamp_loop`, both paths |
-| `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, FF_POWER_UP at ff_hot | `power_up` at each corner |
+| `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, no figure at ff_hot (open) | `power_up` at each corner |
 | `resume_first_sample` (own row) | at most 15 mV | 1.24 mV at tt, 1.12 at ss_cold, 0.99 at ff_hot | `testmode_offset` at each corner |
 | `model_agreement` | within 3 dB | not built | |
 | `sequencer_*` rows | | not built | |
