@@ -64,10 +64,10 @@ because the supply ramp starts every capacitor empty.
 
 In the whole ``signoff run`` a few runs take far longer than the rest:
 ``hold_thd`` at ff_hot took 40 CPU minutes, and ``power_up`` at ff_hot did
-not finish in 45 minutes, because it crawls through the supply ramp (its
+not finish within its 60-minute limit, because it crawls through the supply ramp (its
 first 300 ns took over 8 minutes alone). Some mismatch samples of ``testmode_offset`` and ``path_offset`` three
 to four times the others. The whole run on a clean clone took close to two
 hours on eight cores with ``power_up`` allowed 60 minutes, so it now keeps
 the default 30-minute limit, which ``power_up`` at ff_hot reaches with no
-figure. That still leaves about 90 minutes, against the 30 minutes aimed
-at.
+figure. We expect about 90 minutes from that, not yet measured, against the 30
+minutes aimed at.

@@ -121,5 +121,5 @@ Whole sample-and-hold
   gave no figure. The S/H benches now set their own limits.
 - ``power_up`` at ff_hot crawls through the supply ramp with every
   capacitor empty: its first 300 ns took over 8 minutes, and the whole run
-  did not finish in 45. The cause has not been found yet, so the row stays
+  did not finish within its 60-minute limit. The cause has not been found yet, so the row stays
   open at that corner with no figure.

@@ -337,20 +337,28 @@ proc measure::first_between {times after before} {
 }
 
 # DROOP
-# Largest deviation of a column from its value at begin, up to end (V)
-proc measure::droop {record name begin end} {
-    set reference [at $record $name $begin]
-    at $record $name $end
+# Value of a list farthest from reference, as a signed deviation
+proc measure::farthest {values reference} {
     set worst 0.0
-    foreach t [dict get $record time] value [column $record $name] {
-        if {$t < $begin || $t > $end} {
-            continue
-        }
+    foreach value $values {
         if {abs($value - $reference) > abs($worst)} {
             set worst [expr {$value - $reference}]
         }
     }
     return $worst
+}
+
+# Largest deviation of a column from its value at begin, up to end (V)
+proc measure::droop {record name begin end} {
+    set reference [at $record $name $begin]
+    at $record $name $end
+    set values {}
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t >= $begin && $t <= $end} {
+            lappend values $value
+        }
+    }
+    return [farthest $values $reference]
 }
 
 # Largest deviation of the held value read once per frame, at the same point
@@ -360,14 +368,11 @@ proc measure::droop {record name begin end} {
 proc measure::frame_droop {record name first end {period 100e-9}} {
     set reference [at $record $name $first]
     at $record $name $end
-    set worst 0.0
+    set values {}
     for {set t $first} {$t <= $end + 1e-15} {set t [expr {$t + $period}]} {
-        set deviation [expr {[at $record $name $t] - $reference}]
-        if {abs($deviation) > abs($worst)} {
-            set worst $deviation
-        }
+        lappend values [at $record $name $t]
     }
-    return $worst
+    return [farthest $values $reference]
 }
 
 # Time of the first held sample after which every later one lies within
