@@ -9,9 +9,9 @@ LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists rtl sim test tests signoff pending clean
+.PHONY: all netlists rtl layout sim test tests signoff pending clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -39,9 +39,12 @@ sim: all
 tests:
 	tclsh tests/test_measure.tcl
 
-# signoff/pending is printed whatever the verdict, then the verdict decides.
+# Every configuration runs and signoff/pending is printed whatever the
+# verdicts, then the verdicts decide.
+CONFIGS := signoff/awash.toml signoff/opamp.toml
+
 signoff: all
-	status=0; signoff run signoff/awash.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -49,3 +52,15 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 test: all tests signoff
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := opamp cmfb
+
+layout: $(CORE:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log
+	@test -s $@

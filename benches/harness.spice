@@ -34,7 +34,9 @@ xsequencer phi_s rst_n test_en path_sel phi1 run_s run1 run2 force1 force2 test_
 xsh vinp vinn phi_s phi1 phi2 run_s run1 run2 force1 force2 ibias oap oan obp obn vcm vdd vss awash_sh
 
 * NEXT STAGE
-* Each output pair feeds an ADC stage that samples while the path holds.
+* Each output pair feeds an ADC stage that tracks the held output while the
+* raw hold phase is high and samples on its fall, as the S/H's interface
+* allows.
 xnext_ap oap phi2 vss next_stage
 xnext_an oan phi2 vss next_stage
 xnext_bp obp phi1 vss next_stage

@@ -40,12 +40,10 @@ alterparam off_sb = $&osb
 * OPERATING POINT AGAINST THE HOLD LEVELS
 reset
 op
-let op_error = vecmax(abs(vector(4) * 0 + 1)) * 0
 let held_a = (v(a_oap) + v(a_oan)) lt (2 * v(vdd) - 0.2)
 let error_a = max(max(abs(v(a_oap) - tran1.oap), abs(v(a_oan) - tran1.oan)), max(abs(v(a_inap) - tran1.gap), abs(v(a_inan) - tran1.gan)))
 let error_b = max(max(abs(v(a_obp) - tran1.obp), abs(v(a_obn) - tran1.obn)), max(abs(v(a_inbp) - tran1.gbp), abs(v(a_inbn) - tran1.gbn)))
 let op_error_mv = 1000 * (held_a * error_a + (1 - held_a) * error_b)
-echo "op_error_mv = $&op_error_mv"
 
 * FOUR AC RUNS
 alterparam mode = 0
@@ -73,34 +71,20 @@ let vx = (v(a_oapx) + v(a_oanx) + v(a_obpx) + v(a_obnx) - 2 * v(vdd)) / 2
 let ix = (i(viap) + i(vian) + i(vibp) + i(vibn)) / 2
 
 * TIAN LOOP GAINS
+* The post script works out the margins from this record.
 let tdm = -1 / (1 - 1 / (2 * (ac1.ix * ac2.vx - ac1.vx * ac2.ix) + ac1.vx + ac2.ix))
 let tcm = -1 / (1 - 1 / (2 * (ac3.ix * ac4.vx - ac3.vx * ac4.ix) + ac3.vx + ac4.ix))
-let tdm_db = db(tdm)
-let tcm_db = db(tcm)
-let tdm_ph = 180 / pi * cph(tdm)
-let tcm_ph = 180 / pi * cph(tcm)
-let gain_db = db(ac1.gain)
-meas ac diff_ugf when tdm_db=0 fall=1
-meas ac diff_phase find tdm_ph when tdm_db=0 fall=1
-meas ac cm_ugf when tcm_db=0 fall=1
-meas ac cm_phase find tcm_ph when tcm_db=0 fall=1
-meas ac gain_1k find gain_db at=1e3
-let dc_gain_db = gain_1k
-meas ac loop_gain_db find tdm_db at=1e3
-let diff_ugf_mhz = diff_ugf / 1e6
-let cm_ugf_mhz = cm_ugf / 1e6
-let diff_pm_deg = 180 + diff_phase
-let cm_pm_deg = 180 + cm_phase
-* Figures stand only on an operating point within 5 mV of the transient's hold levels.
-if op1.op_error_mv < 5
-  echo "diff_ugf_mhz = $&diff_ugf_mhz"
-  echo "diff_pm_deg = $&diff_pm_deg"
-  echo "dc_gain_db = $&dc_gain_db"
-  echo "cm_ugf_mhz = $&cm_ugf_mhz"
-  echo "cm_pm_deg = $&cm_pm_deg"
-else
-  echo "the AC operating point differs from the hold levels"
-end
+let tdm_re = real(tdm)
+let tdm_im = imag(tdm)
+let tcm_re = real(tcm)
+let tcm_im = imag(tcm)
+let gain_re = real(ac1.gain)
+let gain_im = imag(ac1.gain)
+let op_error_mv = op1.op_error_mv + 0 * tdm_re
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata opamp_loop.dat tdm_re tdm_im tcm_re tcm_im gain_re gain_im op_error_mv
 quit
 .endc
 .end

@@ -4,9 +4,10 @@
 vdd vdd 0 {vdd}
 
 * INPUT
-* Zero differential input, both sides at vdd/2 through 50 ohm.
-vinp_source inp_source 0 {vdd/2}
-vinn_source inn_source 0 {vdd/2}
+* 0.2 V differential DC, 50 ohm per side. Both paths sample the same value, so
+* the offset a - b is unchanged, and a dead path cannot read as a zero offset.
+vinp_source inp_source 0 {vdd/2 + 0.1}
+vinn_source inn_source 0 {vdd/2 - 0.1}
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -16,18 +17,20 @@ vpath_sel path_sel 0 0
 vrst_n rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 20n 0 20.15n {vdd})
 
 .options reltol=1e-4 method=gear klu
-.tran 0.1n 1.2u 0 0.2n
+.tran 0.1n 0.8u 0 1n
 
 .control
-save v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn)
+save v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn) v(phi1) v(phi2)
 run
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
 let ob = v(obp) - v(obn)
+let phi1 = v(phi1)
+let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata path_offset.dat vin oa ob
+wrdata path_offset.dat vin oa ob phi1 phi2
 quit
 .endc
 .end

@@ -21,19 +21,21 @@ vrst_n rst_n_source 0 pwl(0 0 200n 0 200.15n {vdd})
 rrst_n rst_n_source rst_n 100
 
 .options reltol=1e-4 method=gear klu
-.tran 0.1n 2.5u 0 0.2n uic
+.tran 0.1n 2.5u 0 1n uic
 
 .control
-save v(vdd) v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn)
+save v(vdd) v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn) v(phi1) v(phi2)
 run
 let supply = v(vdd)
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
 let ob = v(obp) - v(obn)
+let phi1 = v(phi1)
+let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata power_up.dat supply vin oa ob
+wrdata power_up.dat supply vin oa ob phi1 phi2
 quit
 .endc
 .end

@@ -26,18 +26,19 @@ bheld held 0 v = weight_a * (v(oap) - v(oan)) + weight_b * (v(obp) - v(obn))
 bphase hold_phase 0 v = weight_a * v(xsh.p2) + weight_b * v(xsh.p1)
 
 .options reltol=1e-4 method=gear klu
-.tran 1n 6u 0 0.5n
+.tran 1n 6u 0 1n
 
 .control
-save v(held) v(hold_phase) v(test_ready)
+save v(held) v(hold_phase) v(test_ready) v(inp_source) v(inn_source)
 run
 let held_output = v(held)
 let phase = v(hold_phase)
 let ready = v(test_ready)
+let vin = v(inp_source) - v(inn_source)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata testmode_droop.dat held_output phase ready
+wrdata testmode_droop.dat held_output phase ready vin
 quit
 .endc
 .end

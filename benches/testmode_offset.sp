@@ -4,13 +4,13 @@
 vdd vdd 0 {vdd}
 
 * INPUT
-* Zero differential while a path samples for its offset. It steps to +0.2 V
-* while path a is frozen and to -0.2 V while path b is frozen, so the first
-* sample after each resume must follow a new value.
-vinp_source inp_source 0 pwl(0 {vdd/2} 800n {vdd/2} 800.5n {vdd/2 + 0.1} 1300n {vdd/2 + 0.1}
-+ 1300.5n {vdd/2} 1900n {vdd/2} 1900.5n {vdd/2 - 0.1})
-vinn_source inn_source 0 pwl(0 {vdd/2} 800n {vdd/2} 800.5n {vdd/2 - 0.1} 1300n {vdd/2 - 0.1}
-+ 1300.5n {vdd/2} 1900n {vdd/2} 1900.5n {vdd/2 + 0.1})
+* 0.2 V differential DC while the paths sample for their offsets. The input
+* steps to -0.2 V while each path is frozen, 175 ns after its freeze and well
+* away from any read, so the first sample after each resume must follow it.
+vinp_source inp_source 0 pwl(0 {vdd/2 + 0.1} 820n {vdd/2 + 0.1} 820.5n {vdd/2 - 0.1}
++ 1420n {vdd/2 - 0.1} 1420.5n {vdd/2 + 0.1} 1820n {vdd/2 + 0.1} 1820.5n {vdd/2 - 0.1})
+vinn_source inn_source 0 pwl(0 {vdd/2 - 0.1} 820n {vdd/2 - 0.1} 820.5n {vdd/2 + 0.1}
++ 1420n {vdd/2 + 0.1} 1420.5n {vdd/2 - 0.1} 1820n {vdd/2 - 0.1} 1820.5n {vdd/2 + 0.1})
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -25,10 +25,11 @@ rpath_sel path_sel_source path_sel 100
 vrst_n rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 20n 0 20.15n {vdd})
 
 .options reltol=1e-4 method=gear klu
-.tran 0.1n 2.4u 0 0.2n
+.tran 0.1n 2.4u 0 1n
 
 .control
 save v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn) v(xsh.p1) v(xsh.p2) v(test_ready)
+save v(phi1) v(phi2)
 run
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
@@ -36,10 +37,12 @@ let ob = v(obp) - v(obn)
 let p1 = v(xsh.p1)
 let p2 = v(xsh.p2)
 let ready = v(test_ready)
+let phi1 = v(phi1)
+let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata testmode_offset.dat vin oa ob p1 p2 ready
+wrdata testmode_offset.dat vin oa ob p1 p2 ready phi1 phi2
 quit
 .endc
 .end

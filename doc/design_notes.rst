@@ -120,6 +120,55 @@ Whole sample-and-hold
 - ``hold_thd`` at ff_hot ran past the default 30-minute limit of a run and
   gave no figure. The S/H benches now set their own limits.
 - ``power_up`` at ff_hot crawls through the supply ramp with every
-  capacitor empty: its first 300 ns took over 8 minutes, and the whole run
-  did not finish within its 60-minute limit. The cause has not been found yet, so the row stays
-  open at that corner with no figure.
+  capacitor empty. A 47 ns stretch of the ramp took 4 CPU-minutes and 4,479
+  time points, and the step fell to 0.16 ps between 44 and 47 ns, where vdd
+  passes about 0.45 V, with no node oscillating. The same stretch took 1 s
+  and 106 points with the sequencer's co-simulation replaced by resistors to
+  the rails, and it still crawled with only the ``dac_bridge`` outputs kept
+  (constant inputs, or 100 ohm in series). The cause is the XSPICE bridge
+  that drives the sequencer's output cells while their supply ramps, not
+  the S/H. The row stays open at that corner until the sequencer runs as
+  kit cells (its synthesised netlist, which the power row needs anyway).
+- Every hold ended with the whole output network floating and kicked below
+  vss: at tt the outputs reached -0.12 V, the top plates -0.35 V, the CMFB
+  sense nodes -0.66 V and the far plates -0.48 V (``hold_thd`` at tt). The
+  phase driver switches p2b one inverter ahead of p2, so the steering
+  switch took the pfet source away before the nfet driver let go, and with
+  the sampling capacitor's top plate, the far plate and the sense node all
+  floating, 50 fC was enough to pull the outputs to vss. The steering
+  switches now turn off on the other path's phase and the pull-ups stay on
+  from hold end to hold start. In a 620 ns run at tt the outputs stayed
+  above 0.14 V and the top plates above -0.15 V. The CMFB reference
+  capacitor still kicks the sense node to about -0.4 V at hold end.
+- With the fixture on the raw phases, the next stage grounds its far plates
+  about 3 ns before the sense reset ends at ss_cold, and a 12 um pull-up had
+  brought the outputs back only to 1.05 V by then. The held CM sat at
+  0.45 V, 111 mV low (``hold_thd`` at ss_cold). At 24 um it read 0.535 V and
+  at 36 um 0.559 V in 520 ns runs at ss_cold. The pull-ups are 36 um, and
+  the held CM is now within 9 mV of vdd/2 at every corner (``hold_thd`` at
+  tt, ss_cold and ff_hot on the extracted opamp and cmfb).
+- A next-stage clock 8 ns later than the raw phase kept the next stage off
+  the parked outputs, but left its far plates floating while the hold
+  output fell from vdd, down to -0.43 V at ff_hot, and a 200 ns stretch of
+  ``path_offset`` at ss_cold took 3 CPU-minutes with about 32 Newton
+  iterations a point, against 15 s with the fixture on the raw phases. The
+  fixture follows the raw phases.
+
+Simulation cost
+---------------
+
+- The phase driver's kit inv_8 and inv_16 were drawn as single devices with
+  the cells' own finger widths (0.65 um nfet, 1.0 um hvt pfet, 8 and 16
+  fingers). A 400 ns stretch of ``hold_thd`` at tt did not finish in 14
+  CPU-minutes against 2.2 with the kit cells. ngspice's model check, when
+  not suppressed, refuses the nfet bin that this finger width selects with
+  more than one finger (negative mobility at 70 C). With the fingers halved
+  in number and doubled in width (1.3 um and 2.0 um) the same stretch took
+  45 s.
+- ``xtrtol`` 7 (the trtol that ngspice uses without XSPICE devices), a 1 ns
+  maximum step and the merged fingers together took ``hold_thd`` at tt
+  from 18.0 to 5.0 CPU-minutes a run. Figures of the two runs at tt: sample
+  error 3.031 and 3.035 mV, THD -90.0 and -89.65 dB, aperture 0.19 and
+  0.17 ns, power 0.809 mW both, and the 72 held values from the first full
+  frame (0.1 us) agreed within 0.13 mV. The baseline run used trtol 1 and a
+  0.1 ns step, the tighter numerics.

@@ -180,3 +180,170 @@ The review found all four sound in structure and showed the faults below.
 The review also checked test-mode droop (set by the input switches), the
 held CMFB sense node in test mode (about 2 mV of CM drift over 5 us, none
 differential) and power-up with every capacitor empty, and found them sound.
+
+Review of the first transistor cut
+----------------------------------
+
+The landed first cut was reviewed on its schematics, benches, tests and open
+list, with each case shown by a run or a computation. The repairs and the
+runs that now cover them are below. Figures name their run in
+``doc/design_notes.rst`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The next stage grounded its far plates on raw phi2 while internal p1
+       still held path a in sampling, knocking the parked outputs down just
+       as the CMFB sense reset ended. The held CM sat 125 mV low at ss_cold.
+     - high
+     - The output pull-ups now stay on from the end of a hold to the start
+       of the next one (gated by the other path's absence of hold, p2 for
+       path a), so the kick lands on a driven output. The interface timing
+       is written down in the README: the next stage may ground its far
+       plates from the rise of the raw hold phase and samples on its fall.
+       Ending the sense reset on sa/sb is not done yet.
+     - project row ``held_cm`` at every corner
+   * - T2
+     - Every hold ended with the output network floating and kicked about
+       0.45 V below vss (outputs -0.26 V, top plates -0.49 V, sense nodes
+       -0.64 V, far plates -0.48 V at ss_cold).
+     - high
+     - The steering switches now turn off on the other path's phase (p1
+       for path a), so at hold end the nfet driver lets go before its pfet
+       source, and the pull-up takes the output up at once. The outputs
+       stay above vss. The CMFB sense nodes are still kicked by the
+       reference capacitor at hold end, so the row is open.
+     - project row ``undershoot_v`` at every corner
+   * - T3
+     - The compensation fails both stability rows at the passives crossing,
+       and the AC bench sat at a CM the whole circuit does not reach.
+     - high
+     - Open. The crossings are not run yet.
+     - ``diff_loop_pm``, ``cm_loop_pm``; the crossings (listed)
+   * - T4
+     - The hold CM lands far from its target and settles 40 ns into a
+       39 ns hold at ss_cold.
+     - medium
+     - Open. ``cm_settle_ns`` is still about 30 ns.
+     - project row ``cm_settle`` at every corner
+   * - T5
+     - The parked driver gate reaches 1.25 to 1.29 V and forward-biases the
+       drain-to-well junction of MGAP.
+     - medium
+     - Open. A kick capacitor driven by p1b made it worse (F2 below) and was
+       not kept.
+     - listed as ``review_t5_gate_junction``
+   * - T6
+     - ``opamp_loop`` printed 180 deg plus the phase at the first unity
+       crossing, so a latch read 245.5 deg.
+     - high
+     - The margin arithmetic moved into ``scripts/measure.tcl``. It prints no
+       margin unless the low-frequency loop gain has the sign of negative
+       feedback, and the crossing is interpolated in log frequency.
+     - measurement tests (inverted two-pole loop must fail)
+   * - T7
+     - The droop row passed when the selected path never held.
+     - high
+     - ``post_testmode_droop`` fails unless the hold phase stays high over
+       the whole window and the held value is within 15 mV of the forced
+       input.
+     - measurement tests; ``hold_droop``
+   * - T8
+     - Rows 4 and 6 were measured at zero input, so a dead path passed.
+     - high
+     - ``path_offset`` and ``testmode_offset`` sample +0.2 V differential on
+       both paths and fail when either path's held value is more than
+       20 mV from its input.
+     - ``path_offset``, ``testmode_offset``; measurement tests
+   * - T9
+     - Changing ``frame_droop`` to return the last read passed every test,
+       and the logic in the post scripts had none.
+     - medium
+     - The post scripts only read records and call procedures. 42 hand
+       mutations of the procedures that pick a worst were each caught by a
+       test.
+     - measurement tests (149)
+   * - T10
+     - At ``skew_ns`` -1 path a was read at 97 ns, the instant the next
+       stage's switch opens, and the spur read -57.7 dBc.
+     - high
+     - Each held value is read 1 ns before the fall of the raw hold phase
+       found in the record, the next stage's own sampling edge.
+     - ``skew_spur`` at -1 and +1
+   * - T11
+     - A clean-clone ``.ci/run`` took 127 minutes and 765 CPU-minutes.
+     - high
+     - ``xtrtol`` 7, a 1 ns maximum step, and the phase driver's kit
+       inverters drawn as single fingered devices. ``hold_thd`` at tt fell
+       from 18 to 5 CPU-minutes a run with the same figures. The slow corner
+       is still slow (see the design notes).
+     - ``doc/bench_cpu.rst``
+   * - T12
+     - ``first_sample_error_mv`` counted each path's own offset.
+     - medium
+     - It compares the first sample after each resume with the same path's
+       next sample at the same input.
+     - ``resume_first_sample`` in the mismatch run
+
+Output stage phase change
+-------------------------
+
+The T2 repair changed which phases gate the output stage, so it was reviewed
+by reading before it was kept. The review worked edge order at every corner,
+test mode, power-up and the CMFB reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A next-stage clock delayed 8 ns after the raw phase, tried for T1,
+       leaves the far plates floating while the hold output falls from vdd,
+       down to -0.43 V at ff_hot. The internal p2 rise lags the raw one by
+       6.9 ns at ss_cold, so the 8 ns had 1.1 ns of margin.
+     - high
+     - The delayed clock was dropped and the fixture follows the raw
+       phases again.
+     - ``undershoot_v``
+   * - F2
+     - The kick capacitor driven by p1b lands on a parked, floating driver
+       gate, which reaches 1.6 V and forward-biases MGAP's junction by
+       0.72 V at ff_hot.
+     - high
+     - Not kept. The kick capacitor is driven by the hold phase as before.
+     - ``undershoot_v``; ``review_t5_gate_junction``
+   * - F3
+     - The sense reset ends at p1 fall, the edge at which the steering
+       switch joins the output, so the reference is taken during a
+       transient. Held CM at ss_cold came out 31 mV high with the delayed
+       clock.
+     - high
+     - Open. End the sense reset on sa/sb, which fall at least 2.5 ns before
+       p1.
+     - ``held_cm``
+   * - F4
+     - The CMFB reference capacitor, driven by p2, kicks the sense node to
+       -0.41 V at hold end.
+     - medium
+     - Open. Drive it from a delayed complement of p1 so it moves only
+       while the reset is on.
+     - ``undershoot_v``
+   * - F5
+     - The wire-load estimates were deleted from the opamp and cmfb
+       schematics.
+     - low
+     - Kept deleted. Both blocks are drawn, and every S/H bench simulates
+       their extracted netlists.
+     - ``signoff/awash.toml`` layout keys

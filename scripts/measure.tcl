@@ -4,17 +4,23 @@ namespace eval measure {
     namespace export *
 
     # FRAME TIMING
-    # Path a samples at the phi_s falling edge 45 ns into each 100 ns frame and
-    # is read 1 ns before its hold ends (97 ns); path b follows 50 ns later.
+    # Path a samples at the phi_s falling edge 45 ns into each 100 ns frame,
+    # path b 50 ns later. The next stage takes path a's output on the fall of
+    # raw phi2 and path b's on the fall of raw phi1.
     variable frame_ns 100.0
     variable sample_ns {a 45.0 b 95.0}
-    variable read_after_ns 52.0
-    variable hold_start_after_ns 6.0
+    variable hold_phase {a phi2 b phi1}
+    variable read_lead_ns 1.0
+
+    # TEST MODE
+    variable freeze_ns 150.0        ;# shortest hold phase taken as a freeze
+    variable ready_delay_ns 20.0    ;# tester read after test_ready rises
+    variable droop_phase_ns 44.0    ;# droop read after the hold phase rises
 }
 
 # RECORD
 # A record is what ngspice wrdata writes with wr_vecnames and wr_singlescale:
-# one header line of names, then one row of numbers per time point.
+# one header line of names, then one row of numbers per point of the scale.
 proc measure::read_record {path} {
     if {![file readable $path]} {
         error "record $path is missing"
@@ -97,6 +103,74 @@ proc measure::at {record name t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# EDGES
+# Times at which a column crosses a level in one direction
+proc measure::crossings {record name level direction} {
+    set time [dict get $record time]
+    set values [column $record $name]
+    set result {}
+    set previous_t [lindex $time 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $time 1 end] v [lrange $values 1 end] {
+        set rising [expr {$previous_v < $level && $v >= $level}]
+        set falling [expr {$previous_v > $level && $v <= $level}]
+        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+            lappend result [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+proc measure::first_rise {record name level} {
+    set rises [crossings $record $name $level rise]
+    if {[llength $rises] == 0} {
+        error "$name never rises through $level"
+    }
+    return [lindex $rises 0]
+}
+
+# First stretch in which a column stays above level for longer than length (s)
+proc measure::long_high {record name level length} {
+    set falls [crossings $record $name $level fall]
+    foreach rise [crossings $record $name $level rise] {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                if {$fall - $rise > $length} {
+                    return [list $rise $fall]
+                }
+                break
+            }
+        }
+    }
+    error "$name never stays high for [expr {$length * 1e9}] ns"
+}
+
+# First of a list of times that lies inside (after, before)
+proc measure::first_between {times after before} {
+    foreach t $times {
+        if {$t > $after && $t < $before} {
+            return $t
+        }
+    }
+    error "no event between $after and $before"
+}
+
+# Fails unless a column stays above level from begin to end
+proc measure::stays_high {record name level begin end} {
+    foreach t [list $begin $end] {
+        if {[at $record $name $t] <= $level} {
+            error "$name is low at [expr {$t * 1e9}] ns"
+        }
+    }
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t > $begin && $t < $end && $value <= $level} {
+            error "$name is low at [expr {$t * 1e9}] ns"
+        }
+    }
+}
+
 # SAMPLING INSTANTS
 # Sample k of a record starting at start_ns: even k on path a, odd k on path b.
 proc measure::instants {start_ns count} {
@@ -111,19 +185,63 @@ proc measure::instants {start_ns count} {
     return $result
 }
 
-# Held differential outputs, read 1 ns before each hold ends
-proc measure::held_samples {record start_ns count} {
-    variable read_after_ns
+# Latest sampling instant of a path at or before t (s)
+proc measure::sample_before {path t} {
+    variable frame_ns
+    variable sample_ns
+    set offset [dict get $sample_ns $path]
+    set frame [expr {floor(($t * 1e9 - $offset) / $frame_ns + 1e-9)}]
+    return [expr {($frame * $frame_ns + $offset) * 1e-9}]
+}
+
+# Each sample's hold runs from the rise of its path's raw hold phase after the
+# sampling instant and is read 1 ns before that phase falls, because the next
+# stage's switch opens there. The result lists path, sampling instant, hold
+# start and read instant of every sample.
+proc measure::read_instants {record instants level} {
+    variable frame_ns
+    variable hold_phase
+    variable read_lead_ns
+    foreach {path phase} $hold_phase {
+        set rises($path) [crossings $record $phase $level rise]
+        set falls($path) [crossings $record $phase $level fall]
+    }
     set result {}
-    foreach {path t} [instants $start_ns $count] {
-        lappend result [at $record o$path [expr {$t + $read_after_ns * 1e-9}]]
+    foreach {path t} $instants {
+        set phase [dict get $hold_phase $path]
+        set limit [expr {$t + $frame_ns * 1e-9}]
+        if {[catch {first_between $falls($path) $t $limit} fall]} {
+            error "no $phase fall within a frame after the sample at [expr {$t * 1e9}] ns"
+        }
+        if {[catch {first_between $rises($path) $t $fall} begin]} {
+            error "no $phase rise between the sample at [expr {$t * 1e9}] ns and its read"
+        }
+        lappend result $path $t $begin [expr {$fall - $read_lead_ns * 1e-9}]
     }
     return $result
 }
 
-proc measure::input_samples {record start_ns count delay} {
+# HELD SAMPLES
+proc measure::held_samples {record reads} {
     set result {}
-    foreach {path t} [instants $start_ns $count] {
+    foreach {path t begin read} $reads {
+        lappend result [at $record o$path $read]
+    }
+    return $result
+}
+
+# Read instant and held value of every sample, as pairs
+proc measure::held_pairs {record reads} {
+    set result {}
+    foreach {path t begin read} $reads {
+        lappend result [list $read [at $record o$path $read]]
+    }
+    return $result
+}
+
+proc measure::input_samples {record reads delay} {
+    set result {}
+    foreach {path t begin read} $reads {
         lappend result [at $record vin [expr {$t + $delay}]]
     }
     return $result
@@ -186,21 +304,21 @@ proc measure::spur_dbc {samples spur_bin signal_bin} {
 # APERTURE
 # Delay from the phi_s falling edge to the instant whose input best matches the
 # held samples, by golden-section search on the summed squared error.
-proc measure::squared_error {record start_ns count delay held} {
+proc measure::squared_error {record reads delay held} {
     set sum 0.0
-    foreach value $held input [input_samples $record $start_ns $count $delay] {
+    foreach value $held input [input_samples $record $reads $delay] {
         set sum [expr {$sum + ($value - $input) ** 2}]
     }
     return $sum
 }
 
-proc measure::fit_aperture {record start_ns count {low_ns -3.0} {high_ns 6.0}} {
-    set held [held_samples $record $start_ns $count]
+proc measure::fit_aperture {record reads {low_ns -3.0} {high_ns 6.0}} {
+    set held [held_samples $record $reads]
     set best_ns $low_ns
     set best_error Inf
     for {set step 0} {$step <= 90} {incr step} {
         set delay_ns [expr {$low_ns + ($high_ns - $low_ns) * $step / 90.0}]
-        set error [squared_error $record $start_ns $count [expr {$delay_ns * 1e-9}] $held]
+        set error [squared_error $record $reads [expr {$delay_ns * 1e-9}] $held]
         if {$error < $best_error} {
             set best_error $error
             set best_ns $delay_ns
@@ -213,8 +331,8 @@ proc measure::fit_aperture {record start_ns count {low_ns -3.0} {high_ns 6.0}} {
     for {set iteration 0} {$iteration < 40} {incr iteration} {
         set c [expr {$b - $ratio * ($b - $a)}]
         set d [expr {$a + $ratio * ($b - $a)}]
-        set error_c [squared_error $record $start_ns $count [expr {$c * 1e-9}] $held]
-        set error_d [squared_error $record $start_ns $count [expr {$d * 1e-9}] $held]
+        set error_c [squared_error $record $reads [expr {$c * 1e-9}] $held]
+        set error_d [squared_error $record $reads [expr {$d * 1e-9}] $held]
         if {$error_c < $error_d} {
             set b $d
         } else {
@@ -225,9 +343,9 @@ proc measure::fit_aperture {record start_ns count {low_ns -3.0} {high_ns 6.0}} {
 }
 
 # Worst held sample against the input one aperture delay after its edge (V)
-proc measure::worst_error {record start_ns count aperture_ns} {
-    set held [held_samples $record $start_ns $count]
-    set inputs [input_samples $record $start_ns $count [expr {$aperture_ns * 1e-9}]]
+proc measure::worst_error {record reads aperture_ns} {
+    set held [held_samples $record $reads]
+    set inputs [input_samples $record $reads [expr {$aperture_ns * 1e-9}]]
     set worst 0.0
     foreach value $held input $inputs {
         set error [expr {$value - $input}]
@@ -238,19 +356,16 @@ proc measure::worst_error {record start_ns count aperture_ns} {
     return $worst
 }
 
-# COMMON-MODE SETTLING
+# COMMON MODE
 # Time from the start of each hold until the output CM stays within tolerance
 # of its value at the read instant; worst over the record (ns).
-proc measure::cm_settle_ns {record start_ns count tolerance} {
-    variable read_after_ns
-    variable hold_start_after_ns
+proc measure::cm_settle_ns {record reads tolerance} {
     set time [dict get $record time]
     set worst 0.0
-    foreach {path t} [instants $start_ns $count] {
-        set begin [expr {$t + $hold_start_after_ns * 1e-9}]
-        set end [expr {$t + $read_after_ns * 1e-9}]
+    foreach {path t begin end} $reads {
         set cm [column $record cm$path]
         set final [at $record cm$path $end]
+        at $record cm$path $begin
         set settled $begin
         foreach tt $time value $cm {
             if {$tt < $begin} {
@@ -268,6 +383,35 @@ proc measure::cm_settle_ns {record start_ns count tolerance} {
     return $worst
 }
 
+# Output CM at each read instant farthest from reference, signed (V)
+proc measure::held_cm {record reads reference} {
+    set values {}
+    foreach {path t begin read} $reads {
+        lappend values [at $record cm$path $read]
+    }
+    return [farthest $values $reference]
+}
+
+# Lowest value of any of the named columns from t on (V)
+proc measure::lowest {record names from} {
+    set time [dict get $record time]
+    if {[llength $names] == 0} {
+        error "no columns to search"
+    }
+    if {$from > [lindex $time end]} {
+        error "time $from lies outside the record"
+    }
+    set low Inf
+    foreach name $names {
+        foreach t $time value [column $record $name] {
+            if {$t >= $from && $value < $low} {
+                set low $value
+            }
+        }
+    }
+    return $low
+}
+
 # PATH OFFSET
 proc measure::mean {values} {
     if {[llength $values] == 0} {
@@ -280,65 +424,87 @@ proc measure::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# Mean of path a's held samples less mean of path b's (V)
-proc measure::path_offset {record start_ns frames} {
-    set a {}
-    set b {}
-    foreach {path t} [instants $start_ns [expr {2 * $frames}]] value [held_samples $record $start_ns [expr {2 * $frames}]] {
-        lappend $path $value
+# Mean held value of each path and mean input at its sampling instants
+proc measure::path_means {record reads} {
+    foreach path {a b} {
+        set held($path) {}
+        set input($path) {}
     }
-    return [expr {[mean $a] - [mean $b]}]
-}
-
-# EDGES
-# Times at which a column crosses a level in one direction
-proc measure::crossings {record name level direction} {
-    set time [dict get $record time]
-    set values [column $record $name]
+    foreach {path t begin read} $reads {
+        lappend held($path) [at $record o$path $read]
+        lappend input($path) [at $record vin $t]
+    }
     set result {}
-    set previous_t [lindex $time 0]
-    set previous_v [lindex $values 0]
-    foreach t [lrange $time 1 end] v [lrange $values 1 end] {
-        set rising [expr {$previous_v < $level && $v >= $level}]
-        set falling [expr {$previous_v > $level && $v <= $level}]
-        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-            lappend result [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
-        }
-        set previous_t $t
-        set previous_v $v
+    foreach path {a b} {
+        dict set result $path [list [mean $held($path)] [mean $input($path)]]
     }
     return $result
 }
 
-# First stretch in which a column stays above level for longer than length (s)
-proc measure::long_high {record name level length} {
-    set falls [crossings $record $name $level fall]
-    foreach rise [crossings $record $name $level rise] {
-        foreach fall $falls {
-            if {$fall > $rise} {
-                if {$fall - $rise > $length} {
-                    return [list $rise $fall]
-                }
-                break
-            }
-        }
-    }
-    error "$name never stays high for [expr {$length * 1e9}] ns"
+# Mean of path a's held samples less mean of path b's (V)
+proc measure::path_offset {record reads} {
+    set means [path_means $record $reads]
+    return [expr {[lindex [dict get $means a] 0] - [lindex [dict get $means b] 0]}]
 }
 
-# First of a list of times that lies inside (after, before)
-proc measure::first_between {times after before} {
-    foreach t $times {
-        if {$t > $after && $t < $before} {
-            return $t
+# Fails when either path's mean held value is farther than tolerance from its
+# mean input, so a dead or inverted path cannot pass as a small offset.
+proc measure::live_paths {record reads tolerance} {
+    dict for {path pair} [path_means $record $reads] {
+        lassign $pair held input
+        if {abs($held - $input) > $tolerance} {
+            error [format "path %s holds %.4f V against an input of %.4f V" $path $held $input]
         }
     }
-    error "no event between $after and $before"
+}
+
+proc measure::require_near {what value reference tolerance} {
+    if {abs($value - $reference) > $tolerance} {
+        error [format "%s is %.4f V against %.4f V" $what $value $reference]
+    }
+    return $value
+}
+
+# TEST MODE
+# A hold phase high for longer than freeze_ns is a path frozen in test mode.
+# The frozen value is read 20 ns after test_ready rises inside that stretch,
+# as the tester would, and is judged against the input when the freeze began.
+proc measure::frozen {record path phase level} {
+    variable freeze_ns
+    variable ready_delay_ns
+    lassign [long_high $record $phase $level [expr {$freeze_ns * 1e-9}]] rise fall
+    set ready [first_between [crossings $record ready $level rise] $rise $fall]
+    set read [expr {$ready + $ready_delay_ns * 1e-9}]
+    if {$read >= $fall} {
+        error "path $path resumes before its frozen value is read"
+    }
+    return [dict create value [at $record o$path $read] input [at $record vin $rise] \
+        freeze $rise resume $fall read $read]
+}
+
+# First held sample of the idle path after a frozen path resumes, less the
+# same path's next sample a frame later, at the same input (V). The idle path
+# samples at its own edge just before the frozen phase falls.
+proc measure::resume_error {record frozen_path resume level} {
+    variable frame_ns
+    set idle [expr {$frozen_path eq "a" ? "b" : "a"}]
+    set first [sample_before $idle $resume]
+    set next [expr {$first + $frame_ns * 1e-9}]
+    set input_first [at $record vin $first]
+    set input_next [at $record vin $next]
+    if {abs($input_first - $input_next) > 1e-3} {
+        error "the input changes between the samples of path $idle at [expr {$first * 1e9}] and [expr {$next * 1e9}] ns"
+    }
+    lassign [held_samples $record [read_instants $record [list $idle $first $idle $next] $level]] held_first held_next
+    return [expr {$held_first - $held_next}]
 }
 
 # DROOP
 # Value of a list farthest from reference, as a signed deviation
 proc measure::farthest {values reference} {
+    if {[llength $values] == 0} {
+        error "no values to judge"
+    }
     set worst 0.0
     foreach value $values {
         if {abs($value - $reference) > abs($worst)} {
@@ -346,6 +512,27 @@ proc measure::farthest {values reference} {
         }
     }
     return $worst
+}
+
+# The frozen hold begins at the last rise of the held path's hold phase.
+proc measure::freeze_start {record name level} {
+    set rises [crossings $record $name $level rise]
+    if {[llength $rises] == 0} {
+        error "$name never rose"
+    }
+    return [lindex $rises end]
+}
+
+# First and last droop reads: 44 ns after a rise of the hold phase, before the
+# next stage lets go of its far plate, from at least 0.3 us after the freeze
+# and over a full 5 us.
+proc measure::droop_reads {frozen} {
+    variable frame_ns
+    variable droop_phase_ns
+    set frame [expr {$frame_ns * 1e-9}]
+    set phase [expr {$droop_phase_ns * 1e-9}]
+    set first [expr {$frozen + $phase + ceil((0.3e-6 - $phase) / $frame - 1e-9) * $frame}]
+    return [list $first [expr {$first + 5e-6}]]
 }
 
 # Largest deviation of a column from its value at begin, up to end (V)
@@ -375,6 +562,7 @@ proc measure::frame_droop {record name first end {period 100e-9}} {
     return [farthest $values $reference]
 }
 
+# START-UP
 # Time of the first held sample after which every later one lies within
 # tolerance of target (s); samples is a list of {time value} pairs.
 proc measure::settled_from {samples target tolerance} {
@@ -396,6 +584,57 @@ proc measure::settled_from {samples target tolerance} {
         error "the last sample is not settled"
     }
     return $first
+}
+
+# LOOP GAIN
+# Unity-gain frequency (Hz) and phase margin (deg) of a loop gain T given as
+# real and imaginary columns over frequency. T is the return ratio, positive
+# at low frequency for negative feedback. The crossing is interpolated in log
+# frequency and the phase is unwrapped from the first point.
+proc measure::loop_margin {record real_name imaginary_name} {
+    set frequency [dict get $record time]
+    set real [column $record $real_name]
+    set imaginary [column $record $imaginary_name]
+    if {[llength $frequency] < 2} {
+        error "too few points for a loop gain"
+    }
+    if {[lindex $frequency 0] <= 0} {
+        error "frequency must be positive"
+    }
+    if {[lindex $real 0] <= 0} {
+        error "$real_name has the sign of positive feedback at [lindex $frequency 0] Hz"
+    }
+
+    set pi [expr {acos(-1)}]
+    set previous_phase 0.0
+    set previous_db ""
+    foreach f $frequency re $real im $imaginary {
+        set db [expr {10.0 * log10($re * $re + $im * $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        while {$phase - $previous_phase > 180.0} {
+            set phase [expr {$phase - 360.0}]
+        }
+        while {$phase - $previous_phase < -180.0} {
+            set phase [expr {$phase + 360.0}]
+        }
+        if {$previous_db ne "" && $previous_db >= 0.0 && $db < 0.0} {
+            set fraction [expr {$previous_db / ($previous_db - $db)}]
+            set log_f [expr {log10($previous_f) + $fraction * (log10($f) - log10($previous_f))}]
+            set crossing_phase [expr {$previous_phase + $fraction * ($phase - $previous_phase)}]
+            return [list [expr {10.0 ** $log_f}] [expr {180.0 + $crossing_phase}]]
+        }
+        set previous_f $f
+        set previous_db $db
+        set previous_phase $phase
+    }
+    error "$real_name never falls through unity"
+}
+
+# Magnitude of a complex column at frequency f (dB)
+proc measure::magnitude_db {record real_name imaginary_name f} {
+    set re [at $record $real_name $f]
+    set im [at $record $imaginary_name $f]
+    return [expr {10.0 * log10($re * $re + $im * $im)}]
 }
 
 # DEVICE STRESS

@@ -1,20 +1,16 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set record [measure::read_record [file join $env(SIGNOFF_DIR) power_up.dat]]
+set vdd $env(SIGNOFF_VDD)
 
 # SUPPLY
-set rises [measure::crossings $record supply [expr {0.9 * $env(SIGNOFF_VDD)}] rise]
-if {[llength $rises] == 0} {
-    error "the supply never reached 90 %"
-}
-set ramp [lindex $rises 0]
+set ramp [measure::first_rise $record supply [expr {0.9 * $vdd}]]
 
 # HELD SAMPLES
-# Every held sample of both paths up to the end of the record
-set samples {}
-foreach {path t} [measure::instants 0.0 48] value [measure::held_samples $record 0.0 48] {
-    lappend samples [list [expr {$t + 52e-9}] $value]
-}
+# Every held sample of both paths up to the end of the record. The phases
+# ramp with the supply, so their edges are found at half the final rail.
+set reads [measure::read_instants $record [measure::instants 0.0 48] [expr {$vdd / 2.0}]]
+set samples [measure::held_pairs $record $reads]
 set target [measure::at $record vin [lindex $samples end 0]]
 set settled [measure::settled_from $samples $target 10e-3]
 

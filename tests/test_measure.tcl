@@ -33,178 +33,739 @@ proc check_error {name script pattern} {
     puts "FAIL $name: no error"
 }
 
+proc check_runs {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr failed
+        puts "FAIL $name: $message"
+        return
+    }
+    incr passed
+    puts "pass $name"
+}
+
+# A section that stops on an error counts as one failure, so the remaining
+# sections still run.
+proc section {name script} {
+    global failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr failed
+        puts "FAIL $name: stopped on '$message'"
+    }
+}
+
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
 # SYNTHETIC RECORDS
-# vin is a 2.1875 MHz sine of 0.5 V; each output column reads at t the input
-# at t - 52 ns + delay, so the held value at every read instant is known.
+# vin is a 2.1875 MHz sine of 0.5 V unless a DC input is given.
 proc sine {t} {
     global pi
     return [expr {0.5 * sin(2.0 * $pi * 2.1875e6 * $t + 0.3)}]
 }
 
-proc synthetic {delay_ns {errors {}} {end_ns 3300.0}} {
-    set record [dict create time {} vin {} oa {} ob {}]
-    for {set step 0} {$step * 0.5 <= $end_ns} {incr step} {
-        set t [expr {$step * 0.5e-9}]
-        dict lappend record time $t
-        dict lappend record vin [sine $t]
-        set held [sine [expr {$t - 52e-9 + $delay_ns * 1e-9}]]
-        dict lappend record oa $held
-        dict lappend record ob $held
+# Trapezoid of 1.2 V with 150 ps edges centred on rise and fall (ns)
+proc pulse_level {t rise fall} {
+    set half_edge 0.075
+    if {$t <= $rise - $half_edge || $t >= $fall + $half_edge} {
+        return 0.0
     }
-    return $record
+    if {$t < $rise + $half_edge} {
+        return [expr {1.2 * ($t - $rise + $half_edge) / 0.15}]
+    }
+    if {$t > $fall - $half_edge} {
+        return [expr {1.2 * ($fall + $half_edge - $t) / 0.15}]
+    }
+    return 1.2
 }
 
-# spectrum of known tones
-set samples {}
-for {set n 0} {$n < 64} {incr n} {
-    lappend samples [expr {0.5 * sin(2 * $pi * 7 * $n / 64.0 + 0.2)
-        + 0.5e-3 * sin(2 * $pi * 14 * $n / 64.0)
-        + 0.25e-3 * cos(2 * $pi * 35 * $n / 64.0)
-        + 1.0e-3 * sin(2 * $pi * 25 * $n / 64.0 + 1.0)}]
+# Raw bench phases: phi1 1 to 48 ns, phi2 51 to 98 ns plus skew
+proc raw_phases {t_ns skew_ns {rise_shift_ns 0.0}} {
+    set frame_t [expr {fmod($t_ns, 100.0)}]
+    return [list [pulse_level $frame_t [expr {1.0 + $rise_shift_ns}] 48.0] \
+        [pulse_level $frame_t [expr {51.0 + $rise_shift_ns}] [expr {98.0 + $skew_ns}]]]
 }
-set expected [expr {10 * log10((0.5e-3 ** 2 + 0.25e-3 ** 2) / 0.25)}]
-set thd [measure::thd_db $samples 7]
-check "thd of known harmonics, folded fifth included" {abs($thd - $expected) < 0.05}
-set spur [measure::spur_dbc $samples 25 7]
-check "spur at fs/2 - fin" {abs($spur - (-54.0)) < 0.05}
 
-set clean {}
-for {set n 0} {$n < 64} {incr n} {
-    lappend clean [expr {0.5 * sin(2 * $pi * 7 * $n / 64.0 + 0.2)}]
-}
-check "clean sine floor" {[measure::thd_db $clean 7] < -200}
-check "fold of order 5" {[measure::folded_bin 35 64] == 29}
-check_error "empty spectrum" {measure::thd_db {0 0 0 0 0 0 0 0 0 0} 1} "no signal*"
+# Held outputs of both paths on a 0.5 ns grid. Sample k (even on path a, odd
+# on path b, from t = 0) holds input(t_s + delay) + its path's offset + its
+# own error from the start of its hold phase until 0.5 ns before that phase
+# falls; there the next stage kicks it by 50 mV for 3.5 ns, and otherwise the
+# idle output reads 0. The output CM holds cm_a or cm_b with a 0.3 V step in
+# the first 3 ns of each hold, and sits at 1.2 V while idle.
+proc held_record {args} {
+    set options [dict merge {skew 0.0 delay 0.0 input sine offset_a 0.0 offset_b 0.0
+        errors {} end 3300.0 cm_a 0.6 cm_b 0.6 kick 0.05} $args]
+    dict with options {}
+    set record [dict create time {} vin {} oa {} ob {} cma {} cmb {} phi1 {} phi2 {}]
+    for {set step 0} {$step * 0.5 <= $end} {incr step} {
+        set t_ns [expr {$step * 0.5}]
+        set frame [expr {int($t_ns / 100.0)}]
+        set frame_t [expr {$t_ns - 100.0 * $frame}]
+        lassign [raw_phases $t_ns $skew] phi1 phi2
 
-# instants
-set list [measure::instants 500 4]
-set paths [lmap {path t} $list {set path}]
-set times [lmap {path t} $list {expr {round($t * 1e10)}}]
-check "sampling instants alternate paths" {$paths eq {a b a b} && $times eq {5450 5950 6450 6950}}
-
-# aperture, both signs
-set record [synthetic 1.3]
-set aperture [measure::fit_aperture $record 0 64]
-check "aperture of a late sample" {abs($aperture - 1.3) < 0.01}
-check "error at fitted aperture" {abs([measure::worst_error $record 0 64 $aperture]) < 1e-5}
-set record [synthetic -0.8]
-set aperture [measure::fit_aperture $record 0 64]
-check "aperture of an early sample" {abs($aperture + 0.8) < 0.01}
-check "error at zero aperture is the slope" {abs([measure::worst_error $record 0 64 0.0]) > 4e-3}
-
-# worst error in both orders
-proc with_errors {record errors} {
-    set oa [dict get $record oa]
-    set time [dict get $record time]
-    foreach {k error} $errors {
-        set read [expr {(($k / 2) * 100.0 + ($k % 2 ? 95.0 : 45.0) + 52.0) * 1e-9}]
-        set column [expr {$k % 2 ? "ob" : "oa"}]
-        set values [dict get $record $column]
-        set index [expr {round($read / 0.5e-9)}]
-        for {set i [expr {$index - 2}]} {$i <= $index + 2} {incr i} {
-            lset values $i [expr {[lindex $values $i] + $error}]
+        # path a holds sample 2 frame
+        set fall_a [expr {98.0 + $skew}]
+        set oa 0.0
+        set cma 1.2
+        if {$frame_t >= 51.0 && $frame_t < $fall_a + 3.0} {
+            set k [expr {2 * $frame}]
+            set oa [expr {[source_value $input [expr {($frame * 100.0 + 45.0 + $delay) * 1e-9}]] + $offset_a}]
+            if {[dict exists $errors $k]} {
+                set oa [expr {$oa + [dict get $errors $k]}]
+            }
+            if {$frame_t >= $fall_a - 0.5} {
+                set oa [expr {$oa + $kick}]
+            }
+            set cma [expr {$frame_t < 54.0 ? $cm_a + 0.3 : $cm_a}]
         }
-        dict set record $column $values
+
+        # path b holds sample 2 frame - 1
+        set ob 0.0
+        set cmb 1.2
+        if {$frame >= 1 && $frame_t >= 1.0 && $frame_t < 51.0} {
+            set k [expr {2 * $frame - 1}]
+            set ob [expr {[source_value $input [expr {($frame * 100.0 - 5.0 + $delay) * 1e-9}]] + $offset_b}]
+            if {[dict exists $errors $k]} {
+                set ob [expr {$ob + [dict get $errors $k]}]
+            }
+            if {$frame_t >= 47.5} {
+                set ob [expr {$ob + $kick}]
+            }
+            set cmb [expr {$frame_t < 4.0 ? $cm_b + 0.3 : $cm_b}]
+        }
+
+        dict lappend record time [expr {$t_ns * 1e-9}]
+        dict lappend record vin [source_value $input [expr {$t_ns * 1e-9}]]
+        foreach name {oa ob cma cmb phi1 phi2} {
+            dict lappend record $name [set $name]
+        }
     }
     return $record
 }
-set base [synthetic 0.0]
-set first [with_errors $base {2 3e-3 5 -5e-3}]
-set second [with_errors $base {2 -5e-3 5 3e-3}]
-check "worst error, larger one last" {abs([measure::worst_error $first 0 64 0.0] + 5e-3) < 1e-6}
-check "worst error, larger one first" {abs([measure::worst_error $second 0 64 0.0] + 5e-3) < 1e-6}
 
-# path offset sign
-set offset_record [dict create time {} vin {} oa {} ob {}]
-for {set step 0} {$step <= 2000} {incr step} {
-    dict lappend offset_record time [expr {$step * 1e-9}]
-    dict lappend offset_record vin 0.0
-    dict lappend offset_record oa 2e-3
-    dict lappend offset_record ob -1e-3
-}
-check "path offset a less b" {abs([measure::path_offset $offset_record 0 8] - 3e-3) < 1e-9}
-set swapped [dict replace $offset_record oa [dict get $offset_record ob] ob [dict get $offset_record oa]]
-check "path offset b less a" {abs([measure::path_offset $swapped 0 8] + 3e-3) < 1e-9}
-
-# common-mode settling: exponential from 0.6 V above final, 2 ns time constant
-set cm_record [dict create time {} cma {} cmb {}]
-for {set step 0} {$step <= 2000} {incr step} {
-    set t [expr {$step * 0.1e-9}]
-    set frame_t [expr {fmod($t * 1e9, 100.0)}]
-    set since_a [expr {$frame_t - 51.0}]
-    set cma [expr {$since_a >= 0 && $since_a < 47 ? 0.6 + 0.6 * exp(-$since_a / 2.0) : 1.2}]
-    set since_b [expr {fmod($frame_t + 100.0 - 1.0, 100.0)}]
-    set cmb [expr {$since_b < 47 ? 0.6 + 0.6 * exp(-$since_b / 4.0) : 1.2}]
-    dict lappend cm_record time $t
-    dict lappend cm_record cma $cma
-    dict lappend cm_record cmb $cmb
-}
-set expected [expr {4.0 * log(0.6 / 1e-3)}]
-set settle [measure::cm_settle_ns $cm_record 0 3 1e-3]
-check "cm settling takes the slower path" {abs($settle - $expected) < 0.2}
-
-# droop, falling and rising
-set droop_record [dict create time {} oa {}]
-for {set step 0} {$step <= 600} {incr step} {
-    dict lappend droop_record time [expr {$step * 1e-8}]
-    dict lappend droop_record oa [expr {0.5 - 2e-3 * $step / 600.0}]
-}
-check "falling droop" {abs([measure::droop $droop_record oa 1e-6 5e-6] + 2e-3 * 400 / 600.0) < 1e-7}
-dict set droop_record oa [lmap value [dict get $droop_record oa] {expr {1.0 - $value}}]
-check "rising droop" {abs([measure::droop $droop_record oa 1e-6 5e-6] - 2e-3 * 400 / 600.0) < 1e-7}
-check_error "droop past the record" {measure::droop $droop_record oa 1e-6 7e-6} "*outside*"
-
-# droop read once per frame, a kick between reads left out
-proc kicked {slope} {
-    set record [dict create time {} oa {}]
-    for {set step 0} {$step <= 6000} {incr step} {
-        set t [expr {$step * 1e-9}]
-        set kick [expr {$step % 100 == 50 ? -3e-3 : 0.0}]
-        dict lappend record time $t
-        dict lappend record oa [expr {0.5 + $slope * $t + $kick}]
+proc source_value {input t} {
+    if {$input eq "sine"} {
+        return [sine $t]
     }
-    return $record
+    return $input
 }
-set record [kicked -400.0]
-check "frame droop leaves out the kick" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] + 2e-3) < 1e-9}
-check "any-instant droop sees the kick" {[measure::droop $record oa 0.3e-6 5.3e-6] < -4.9e-3}
-set record [kicked 400.0]
-check "rising frame droop" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] - 2e-3) < 1e-9}
-check_error "frame droop past the record" {measure::frame_droop $record oa 0.3e-6 7e-6} "*outside*"
 
-# edges
-set edge_record [dict create time {0 1 2 3 4} p {0 1 0 1 0}]
-check "rising crossings" {[measure::crossings $edge_record p 0.5 rise] eq {0.5 2.5}}
-check "falling crossings" {[measure::crossings $edge_record p 0.5 fall] eq {1.5 3.5}}
+proc read_times_ns {reads} {
+    set result {}
+    foreach {path t begin read} $reads {
+        lappend result $path [expr {round($t * 1e10) / 10.0}] [expr {round($begin * 1e10) / 10.0}] \
+            [expr {round($read * 1e10) / 10.0}]
+    }
+    return $result
+}
 
-# long stretches
-set phase_record [dict create time {0 10 20 30 40 50 60 400 410 420 430} p2 {0 1 1 0 0 1 1 1 0 0 1}]
-check "long stretch found after a short one" {[measure::long_high $phase_record p2 0.5 100] eq {45.0 405.0}}
-check_error "no long stretch" {measure::long_high $phase_record p2 0.5 1000} "*never stays high*"
-check "first event inside a stretch" {[measure::first_between {5 100 300} 45 405] == 100}
-check_error "no event inside a stretch" {measure::first_between {5 500} 45 405} "no event*"
+proc write_record {path names record} {
+    set handle [open $path w]
+    puts $handle " [join $names {  }]"
+    set columns [lmap name $names {dict get $record $name}]
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        puts $handle " [join [lmap column $columns {format %.9e [lindex $column $i]}] {  }]"
+    }
+    close $handle
+}
 
-# settled from
-check "settled after the last excursion" {[measure::settled_from {{1 0.3} {2 0.251} {3 0.27} {4 0.252} {5 0.249}} 0.25 0.01] == 4}
-check_error "never settled" {measure::settled_from {{1 0.25} {2 0.3}} 0.25 0.01} "*not settled*"
+# Runs a post script in its own folder under build/tests with the given
+# records, and returns its exit status and the figures it printed.
+proc run_post {name files {netlist ""}} {
+    global here env
+    set folder [file join [file dirname $here] build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {file names record} $files {
+        write_record [file join $folder $file] $names $record
+    }
+    if {$netlist ne ""} {
+        file mkdir [file join $folder build xschem]
+        file copy $netlist [file join $folder build xschem bootstrap_switch.spice]
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 1.2
+    set script [file join [file dirname $here] scripts post_$name.tcl]
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec [info nameofexecutable] $script 2>@1} output]
+    cd $previous
+    set figures [dict create]
+    foreach {line figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $figure $value
+    }
+    return [list $status $figures $output]
+}
 
-# device stress, worst device first and last
-set devices [measure::device_terminals [file join $here cases stress_pair.spice]]
-check "devices read from a netlist" {[llength $devices] == 2 && [lindex $devices 1] eq {M2 low gate vss}}
-set stress_record [dict create time {0 1 2} vin {0.5 0.2 0.3} vout {0.5 0.8 0.3} gate {1.6 1.9 0.0} vss {0 0 0} low {0.1 0.2 0.1}]
-check "stress is the largest terminal difference" {abs([measure::stress $stress_record $devices] - 1.9) < 1e-9}
-check "stress in the other order" {abs([measure::stress $stress_record [lreverse $devices]] - 1.9) < 1e-9}
-dict set stress_record gate {0.6 0.2 -1.7}
-check "stress of a negative gate" {abs([measure::stress $stress_record $devices] - 2.0) < 1e-9}
-check_error "netlist without devices" {measure::device_terminals [file join $here cases garbled.dat]} "*no MOSFET*"
+# True when a post script exited non-zero with the expected error and
+# printed no figure of that name
+proc post_failed {result name pattern} {
+    lassign $result status figures output
+    return [expr {$status != 0 && ![dict exists $figures $name] && [string match $pattern $output]}]
+}
 
-# broken records
-check_error "missing record" {measure::read_record [file join $here cases absent.dat]} "*missing*"
-check_error "garbled record" {measure::read_record [file join $here cases garbled.dat]} "*not a number*"
-check_error "record without header" {measure::read_record [file join $here cases no_header.dat]} "*no header*"
-check_error "record with a short row" {measure::read_record [file join $here cases short_row.dat]} "*values*"
-check_error "record running backwards" {measure::read_record [file join $here cases backwards.dat]} "*backwards*"
-check_error "missing column" {measure::column $edge_record oa} "*no column*"
+proc figure_of {result name} {
+    set figures [lindex $result 1]
+    if {![dict exists $figures $name]} {
+        return missing
+    }
+    return [dict get $figures $name]
+}
+
+# SPECTRUM
+section "spectrum" {
+    set samples {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend samples [expr {0.5 * sin(2 * $pi * 7 * $n / 64.0 + 0.2)
+            + 0.5e-3 * sin(2 * $pi * 14 * $n / 64.0)
+            + 0.25e-3 * cos(2 * $pi * 35 * $n / 64.0)
+            + 1.0e-3 * sin(2 * $pi * 25 * $n / 64.0 + 1.0)}]
+    }
+    set expected [expr {10 * log10((0.5e-3 ** 2 + 0.25e-3 ** 2) / 0.25)}]
+    set thd [measure::thd_db $samples 7]
+    check "thd of known harmonics, folded fifth included" {abs($thd - $expected) < 0.05}
+    set spur [measure::spur_dbc $samples 25 7]
+    check "spur at fs/2 - fin" {abs($spur - (-54.0)) < 0.05}
+
+    set clean {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend clean [expr {0.5 * sin(2 * $pi * 7 * $n / 64.0 + 0.2)}]
+    }
+    check "clean sine floor" {[measure::thd_db $clean 7] < -200}
+    check "fold of order 5" {[measure::folded_bin 35 64] == 29}
+    check_error "empty spectrum" {measure::thd_db {0 0 0 0 0 0 0 0 0 0} 1} "no signal*"
+}
+
+# SAMPLING INSTANTS
+section "sampling instants" {
+    set list [measure::instants 500 4]
+    set paths [lmap {path t} $list {set path}]
+    set times [lmap {path t} $list {expr {round($t * 1e10)}}]
+    check "sampling instants alternate paths" {$paths eq {a b a b} && $times eq {5450 5950 6450 6950}}
+    check "last a instant before a time" {[near [measure::sample_before a 1199.75e-9] 1145e-9 1e-15]}
+    check "last b instant before a time" {[near [measure::sample_before b 1199.75e-9] 1195e-9 1e-15]}
+    check "an instant is its own last" {[near [measure::sample_before b 1195e-9] 1195e-9 1e-15]}
+}
+
+# READ INSTANTS
+section "read instants" {
+    set base [held_record end 1000.0]
+    set reads [measure::read_instants $base [measure::instants 500 4] 0.6]
+    set expected {a 545.0 551.0 597.0 b 595.0 601.0 647.0 a 645.0 651.0 697.0 b 695.0 701.0 747.0}
+    check "reads 1 ns before the next stage's edges" {[read_times_ns $reads] eq $expected}
+    set early [held_record end 1000.0 skew -1.0]
+    set reads [measure::read_instants $early [measure::instants 500 4] 0.6]
+    set expected {a 545.0 551.0 596.0 b 595.0 601.0 647.0 a 645.0 651.0 696.0 b 695.0 701.0 747.0}
+    check "read moves with a phi2 fall 1 ns early" {[read_times_ns $reads] eq $expected}
+    set late [held_record end 1000.0 skew 1.0]
+    set reads [measure::read_instants $late [measure::instants 500 2] 0.6]
+    check "read moves with a phi2 fall 1 ns late" {[read_times_ns $reads] eq {a 545.0 551.0 598.0 b 595.0 601.0 647.0}}
+
+    set reads [measure::read_instants $early [measure::instants 500 4] 0.6]
+    set expected [lmap {path t begin read} $reads {sine $t}]
+    set worst 0.0
+    foreach value [measure::held_samples $early $reads] input $expected {
+        set worst [expr {max($worst, abs($value - $input))}]
+    }
+    check "held values clean of the kick at 1 ns early skew" {$worst < 1e-9}
+    check "the kick sits at the old fixed read" {abs([measure::at $early oa 597e-9] - [sine 545e-9]) > 0.04}
+
+    set stuck $base
+    dict set stuck phi2 [lmap t [dict get $base time] value [dict get $base phi2] {expr {$t > 640e-9 ? 1.2 : $value}}]
+    check_error "phi2 stuck high" {measure::read_instants $stuck [measure::instants 500 4] 0.6} "no phi2 fall*645*"
+    set stuck $base
+    dict set stuck phi1 [lmap t [dict get $base time] value [dict get $base phi1] {expr {$t > 560e-9 ? 0.0 : $value}}]
+    check_error "phi1 stuck low" {measure::read_instants $stuck [measure::instants 500 4] 0.6} "no phi1 fall*595*"
+    check_error "phase column missing" {measure::read_instants [dict remove $base phi1] [measure::instants 500 2] 0.6} "*no column phi1"
+
+    set shifted [dict create time {} phi1 {} phi2 {}]
+    for {set step 0} {$step <= 2000} {incr step} {
+        lassign [raw_phases [expr {$step * 0.5}] 0.0 2.0] phi1 phi2
+        dict lappend shifted time [expr {$step * 0.5e-9}]
+        dict lappend shifted phi1 $phi1
+        dict lappend shifted phi2 $phi2
+    }
+    set reads [measure::read_instants $shifted [measure::instants 500 2] 0.6]
+    check "hold starts at the phase rise" {[read_times_ns $reads] eq {a 545.0 553.0 597.0 b 595.0 603.0 647.0}}
+}
+
+# APERTURE
+section "aperture" {
+    set record [held_record delay 1.3]
+    set reads [measure::read_instants $record [measure::instants 0 64] 0.6]
+    set aperture [measure::fit_aperture $record $reads]
+    check "aperture of a late sample" {abs($aperture - 1.3) < 0.01}
+    check "error at fitted aperture" {abs([measure::worst_error $record $reads $aperture]) < 1e-5}
+    set record [held_record delay -0.8]
+    set aperture [measure::fit_aperture $record $reads]
+    check "aperture of an early sample" {abs($aperture + 0.8) < 0.01}
+    check "error at zero aperture is the slope" {abs([measure::worst_error $record $reads 0.0]) > 4e-3}
+}
+
+# WORST ERROR
+section "worst error" {
+    set first [held_record errors {2 3e-3 5 -5e-3}]
+    set second [held_record errors {2 -5e-3 5 3e-3}]
+    check "worst error, larger one last" {[near [measure::worst_error $first $reads 0.0] -5e-3 1e-6]}
+    check "worst error, larger one first" {[near [measure::worst_error $second $reads 0.0] -5e-3 1e-6]}
+}
+
+# PATH OFFSET
+section "path offset" {
+    set offset_record [held_record input 0.2 offset_a 2e-3 offset_b -1e-3 end 1000.0]
+    set reads [measure::read_instants $offset_record [measure::instants 0 16] 0.6]
+    check "path offset a less b" {[near [measure::path_offset $offset_record $reads] 3e-3 1e-9]}
+    set swapped [held_record input 0.2 offset_a -1e-3 offset_b 2e-3 end 1000.0]
+    check "path offset b less a" {[near [measure::path_offset $swapped $reads] -3e-3 1e-9]}
+}
+
+# LIVE PATHS
+section "live paths" {
+    check_runs "both paths near their input" {measure::live_paths $offset_record $reads 20e-3}
+    check_runs "a path 15 mV off passes" {measure::live_paths [held_record input 0.2 offset_b 15e-3 end 1000.0] $reads 20e-3}
+    check_error "path a dead" {measure::live_paths [held_record input 0.2 offset_a -0.2 end 1000.0] $reads 20e-3} "path a *"
+    check_error "path b dead" {measure::live_paths [held_record input 0.2 offset_b -0.2 end 1000.0] $reads 20e-3} "path b *"
+    check_error "path a 25 mV off, b good" {measure::live_paths [held_record input 0.2 offset_a 25e-3 end 1000.0] $reads 20e-3} "path a *"
+    check_error "path b 25 mV low, a good" {measure::live_paths [held_record input 0.2 offset_b -25e-3 end 1000.0] $reads 20e-3} "path b *"
+    check_error "path a inverted" {measure::live_paths [held_record input 0.2 offset_a -0.4 end 1000.0] $reads 20e-3} "path a *"
+    check "near within tolerance" {[measure::require_near held 0.214 0.2 15e-3] == 0.214}
+    check_error "near, 16 mV high" {measure::require_near held 0.216 0.2 15e-3} "held is*"
+    check_error "near, 16 mV low" {measure::require_near held -0.484 -0.5 15e-3} "held is*"
+}
+
+# COMMON MODE
+section "common mode" {
+    # Exponential from 0.6 V above final from the start of each hold, 2 ns time
+    # constant on path a and 4 ns on path b; the hold starts 2 ns late.
+    set cm_record [dict create time {} cma {} cmb {} phi1 {} phi2 {}]
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t_ns [expr {$step * 0.1}]
+        set frame_t [expr {fmod($t_ns, 100.0)}]
+        set since_a [expr {$frame_t - 53.0}]
+        set cma [expr {$since_a >= 0 && $since_a < 47 ? 0.6 + 0.6 * exp(-$since_a / 2.0) : 1.2}]
+        set since_b [expr {fmod($frame_t + 100.0 - 3.0, 100.0)}]
+        set cmb [expr {$since_b < 47 ? 0.6 + 0.6 * exp(-$since_b / 4.0) : 1.2}]
+        lassign [raw_phases $t_ns 0.0 2.0] phi1 phi2
+        dict lappend cm_record time [expr {$t_ns * 1e-9}]
+        foreach name {cma cmb phi1 phi2} {
+            dict lappend cm_record $name [set $name]
+        }
+    }
+    set reads [measure::read_instants $cm_record [measure::instants 0 3] 0.6]
+    set expected [expr {4.0 * log(0.6 / 1e-3)}]
+    check "cm settling takes the slower path, from the phase rise" {abs([measure::cm_settle_ns $cm_record $reads 1e-3] - $expected) < 0.2}
+    set reads [measure::read_instants $cm_record [measure::instants 0 1] 0.6]
+    set expected [expr {2.0 * log(0.6 / 1e-3)}]
+    check "cm settling of path a alone" {abs([measure::cm_settle_ns $cm_record $reads 1e-3] - $expected) < 0.2}
+
+    set reads [measure::read_instants $base [measure::instants 0 16] 0.6]
+    check "held cm, exact" {[near [measure::held_cm $base $reads 0.6] 0.0 1e-12]}
+    check "held cm, worst on path b" {[near [measure::held_cm [held_record end 1000.0 cm_a 0.612 cm_b 0.58] $reads 0.6] -0.02 1e-9]}
+    check "held cm, worst on path a" {[near [measure::held_cm [held_record end 1000.0 cm_a 0.58 cm_b 0.612] $reads 0.6] -0.02 1e-9]}
+    check "held cm, worst high" {[near [measure::held_cm [held_record end 1000.0 cm_a 0.588 cm_b 0.62] $reads 0.6] 0.02 1e-9]}
+    check_error "held cm without its column" {measure::held_cm [dict remove $base cmb] $reads 0.6} "*no column cmb"
+}
+
+# UNDERSHOOT
+section "undershoot" {
+    set low_record [dict create time {} x {} y {}]
+    for {set step 0} {$step <= 300} {incr step} {
+        set t [expr {$step * 1e-8}]
+        dict lappend low_record time $t
+        dict lappend low_record x [expr {$step == 20 ? -0.6 : ($step == 100 ? -0.1 : 0.3)}]
+        dict lappend low_record y [expr {$step == 200 ? -0.25 : 0.4}]
+    }
+    check "lowest node, deepest in the last column" {[near [measure::lowest $low_record {x y} 0.5e-6] -0.25 1e-12]}
+    check "lowest node, deepest in the first column" {[near [measure::lowest $low_record {y x} 0.5e-6] -0.25 1e-12]}
+    check "lowest node before the start left out" {[near [measure::lowest $low_record {x} 0.5e-6] -0.1 1e-12]}
+    check "lowest node from the start" {[near [measure::lowest $low_record {y x} 0.0] -0.6 1e-12]}
+    check_error "lowest node without its column" {measure::lowest $low_record {x z} 0.5e-6} "*no column z"
+    check_error "lowest node past the record" {measure::lowest $low_record {x y} 4e-6} "*outside*"
+}
+
+# DROOP
+section "droop" {
+    set droop_record [dict create time {} oa {}]
+    for {set step 0} {$step <= 600} {incr step} {
+        dict lappend droop_record time [expr {$step * 1e-8}]
+        dict lappend droop_record oa [expr {0.5 - 2e-3 * $step / 600.0}]
+    }
+    check "falling droop" {abs([measure::droop $droop_record oa 1e-6 5e-6] + 2e-3 * 400 / 600.0) < 1e-7}
+    dict set droop_record oa [lmap value [dict get $droop_record oa] {expr {1.0 - $value}}]
+    check "rising droop" {abs([measure::droop $droop_record oa 1e-6 5e-6] - 2e-3 * 400 / 600.0) < 1e-7}
+    check_error "droop past the record" {measure::droop $droop_record oa 1e-6 7e-6} "*outside*"
+
+    # Droop read once per frame, with a kick between reads
+    proc kicked {slope {bend 0.0}} {
+        set record [dict create time {} oa {}]
+        for {set step 0} {$step <= 6000} {incr step} {
+            set t [expr {$step * 1e-9}]
+            set kick [expr {$step % 100 == 50 ? -3e-3 : 0.0}]
+            set recovery [expr {$bend > 0 && $t > $bend ? -2.0 * $slope * ($t - $bend) : 0.0}]
+            dict lappend record time $t
+            dict lappend record oa [expr {0.5 + $slope * $t + $recovery + $kick}]
+        }
+        return $record
+    }
+    set record [kicked -400.0]
+    check "frame droop leaves out the kick" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] + 2e-3) < 1e-9}
+    check "any-instant droop sees the kick" {[measure::droop $record oa 0.3e-6 5.3e-6] < -4.9e-3}
+    set record [kicked 400.0]
+    check "rising frame droop" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] - 2e-3) < 1e-9}
+    check_error "frame droop past the record" {measure::frame_droop $record oa 0.3e-6 7e-6} "*outside*"
+    set record [kicked -400.0 3.3e-6]
+    check "frame droop that recovers keeps its worst" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] + 1.2e-3) < 1e-9}
+    set record [kicked 400.0 3.3e-6]
+    check "rising frame droop that recovers keeps its worst" {abs([measure::frame_droop $record oa 0.3e-6 5.3e-6] - 1.2e-3) < 1e-9}
+    check "farthest, larger last" {[measure::farthest {0.1 -0.3 0.5 0.2} 0.0] == 0.5}
+    check "farthest, larger first" {[measure::farthest {-0.5 0.3 0.1 0.2} 0.0] == -0.5}
+    check "farthest from a reference" {[near [measure::farthest {0.9 1.2 1.05} 1.0] 0.2 1e-12]}
+    check_error "farthest of nothing" {measure::farthest {} 0.0} "no values*"
+
+    lassign [measure::droop_reads 252.75e-9] first end
+    check "first droop read 0.3 us on, at 44 ns in the frame" {[near $first 596.75e-9 1e-15]}
+    check "droop read over 5 us" {[near [expr {$end - $first}] 5e-6 1e-15]}
+}
+
+# EDGES
+section "edges" {
+    set edge_record [dict create time {0 1 2 3 4} p {0 1 0 1 0}]
+    check "rising crossings" {[measure::crossings $edge_record p 0.5 rise] eq {0.5 2.5}}
+    check "falling crossings" {[measure::crossings $edge_record p 0.5 fall] eq {1.5 3.5}}
+    check "first rise" {[measure::first_rise $edge_record p 0.5] == 0.5}
+    check_error "no rise" {measure::first_rise $edge_record p 1.5} "p never rises*"
+    check "freeze at the last rise" {[measure::freeze_start $edge_record p 0.5] == 2.5}
+    check_error "freeze without a rise" {measure::freeze_start [dict create time {0 1 2} p {1 1 1}] p 0.5} "p never rose"
+
+    set supply_record [dict create time {} supply {}]
+    for {set step 0} {$step <= 400} {incr step} {
+        set t [expr {$step * 0.5e-9}]
+        dict lappend supply_record time $t
+        dict lappend supply_record supply [expr {min(1.2, max(0.0, ($t - 10e-9) / 100e-9 * 1.2))}]
+    }
+    check "supply ramp through 90 %" {[near [measure::first_rise $supply_record supply 1.08] 100e-9 1e-15]}
+    check_error "supply that never arrives" {measure::first_rise $supply_record supply 1.3} "supply never rises*"
+
+    set high_record [dict create time {0 1 2 3 4 5 6} p {0 1 1 1 0.2 1 1}]
+    check_runs "phase high over a window" {measure::stays_high $high_record p 0.6 1.5 3.2}
+    check_error "phase dips inside a window" {measure::stays_high $high_record p 0.6 1.5 5.5} "p is low at*"
+    check_error "phase low at the window's end" {measure::stays_high $high_record p 0.6 1.5 4.0} "p is low at*"
+    check_error "window past the record" {measure::stays_high $high_record p 0.6 5 7} "*outside*"
+}
+
+# LONG STRETCHES
+section "long stretches" {
+    set phase_record [dict create time {0 10 20 30 40 50 60 400 410 420 430} p2 {0 1 1 0 0 1 1 1 0 0 1}]
+    check "long stretch found after a short one" {[measure::long_high $phase_record p2 0.5 100] eq {45.0 405.0}}
+    check_error "no long stretch" {measure::long_high $phase_record p2 0.5 1000} "*never stays high*"
+    check "first event inside a stretch" {[measure::first_between {5 100 300} 45 405] == 100}
+    check_error "no event inside a stretch" {measure::first_between {5 500} 45 405} "no event*"
+}
+
+# TEST MODE
+section "test mode" {
+    # Input +0.2 V, -0.2 V from 820 ns, +0.2 V from 1420 ns and -0.2 V from
+    # 1820 ns. Path a is frozen from its 645 ns sample (p2 high 653 to 1200 ns),
+    # path b from its 1595 ns sample (p1 high 1603 to 2250 ns); internal phases
+    # lag the raw ones by 2 ns. test_ready is high 800 to 1000 and 1750 to 2000 ns.
+    # Each path holds its input plus its offset, a frozen path adds test_a or
+    # test_b, and the first sample of the idle path after each resume adds
+    # resume_b (at 1195 ns) or resume_a (at 2245 ns).
+    proc test_input {t_ns} {
+        if {$t_ns < 820.0 || ($t_ns >= 1420.0 && $t_ns < 1820.0)} {
+            return 0.2
+        }
+        return -0.2
+    }
+
+    proc testmode_record {args} {
+        set options [dict merge {offset_a 0.0 offset_b 0.0 test_a 0.0 test_b 0.0
+            resume_a 0.0 resume_b 0.0 stale_b 0 end 2400.0} $args]
+        dict with options {}
+        set record [dict create time {} vin {} oa {} ob {} p1 {} p2 {} ready {} phi1 {} phi2 {}]
+        for {set step 0} {$step * 0.5 <= $end} {incr step} {
+            set t_ns [expr {$step * 0.5}]
+            set frame [expr {int($t_ns / 100.0)}]
+            set frame_t [expr {$t_ns - 100.0 * $frame}]
+            lassign [raw_phases $t_ns 0.0] phi1 phi2
+
+            set p2 0.0
+            set oa 0.0
+            if {$t_ns >= 653.0 && $t_ns < 1200.0} {
+                set p2 1.2
+                set oa [expr {[test_input 645.0] + $offset_a + $test_a}]
+            } elseif {!($t_ns >= 1600.0 && $t_ns < 2253.0) && $frame_t >= 53.0} {
+                set p2 1.2
+                set sample [expr {$frame * 100.0 + 45.0}]
+                set oa [expr {[test_input $sample] + $offset_a}]
+                if {$sample == 2245.0} {
+                    set oa [expr {$oa + $resume_a}]
+                }
+            }
+
+            set p1 0.0
+            set ob 0.0
+            if {$t_ns >= 1603.0 && $t_ns < 2250.0} {
+                set p1 1.2
+                set ob [expr {[test_input 1595.0] + $offset_b + $test_b}]
+            } elseif {!($t_ns >= 650.0 && $t_ns < 1203.0) && $frame >= 1 && $frame_t >= 3.0 && $frame_t < 50.0} {
+                set p1 1.2
+                set sample [expr {$frame * 100.0 - 5.0}]
+                set ob [expr {[test_input $sample] + $offset_b}]
+                if {$sample == 1195.0} {
+                    set ob [expr {$stale_b ? [test_input 595.0] + $offset_b : $ob + $resume_b}]
+                }
+            }
+
+            set ready [expr {($t_ns >= 800.0 && $t_ns < 1000.0) || ($t_ns >= 1750.0 && $t_ns < 2000.0) ? 1.2 : 0.0}]
+            dict lappend record time [expr {$t_ns * 1e-9}]
+            dict lappend record vin [test_input $t_ns]
+            foreach name {oa ob p1 p2 ready phi1 phi2} {
+                dict lappend record $name [set $name]
+            }
+        }
+        return $record
+    }
+
+    set test_record [testmode_record offset_a 3e-3 offset_b -2e-3 test_a 0.5e-3 test_b 0.2e-3 resume_a 1e-3 resume_b -4e-3]
+    set hold [measure::frozen $test_record a p2 0.6]
+    check "path a frozen value and resume" {[near [dict get $hold value] 0.2035 1e-9] && [near [dict get $hold input] 0.2 1e-12]
+        && [near [dict get $hold resume] 1199.75e-9 1e-15] && [near [dict get $hold read] 819.75e-9 1e-15]}
+    set hold [measure::frozen $test_record b p1 0.6]
+    check "path b frozen value and resume" {[near [dict get $hold value] 0.1982 1e-9] && [near [dict get $hold resume] 2249.75e-9 1e-15]}
+    check "first sample of b after a resumes, own offset left out" {[near [measure::resume_error $test_record a 1199.75e-9 0.6] -4e-3 1e-9]}
+    check "first sample of a after b resumes, own offset left out" {[near [measure::resume_error $test_record b 2249.75e-9 0.6] 1e-3 1e-9]}
+    check_error "input changes between the two samples" {measure::resume_error $test_record a 1400e-9 0.6} "the input changes*"
+    check_error "no ready inside the stretch" {measure::frozen [dict replace $test_record ready [lmap v [dict get $test_record ready] {expr {0.0}}]] a p2 0.6} "no event*"
+}
+
+# POST SCRIPTS ON SYNTHETIC RECORDS
+section "post scripts on synthetic records" {
+    set nodes {oap oan obp obn tap tan tbp tbn sense_a sense_b far_ap far_an far_bp far_bn}
+    set thd_record [held_record delay 0.5 end 3800.0 skew -1.0 errors {40 4e-3} cm_a 0.615 cm_b 0.592]
+    foreach node $nodes {
+        dict set thd_record $node [lmap t [dict get $thd_record time] {
+            expr {$node eq "far_bn" && abs($t - 1.2e-6) < 1e-13 ? -0.45 : ($node eq "tap" && abs($t - 0.3e-6) < 1e-13 ? -0.6 : 0.3)}
+        }]
+    }
+    set thd_names [concat {time vin oa ob cma cmb phi1 phi2} $nodes]
+    set stress_record [dict create time {0 1 2} vin {0.5 0.2 0.3} vout {0.5 0.8 0.3} gate {1.6 1.9 0.0} vss {0 0 0} low {0.1 0.2 0.1}]
+    set stress_files [list stress.dat {time vin vout gate vss low} $stress_record]
+    set netlist [file join $here cases stress_pair.spice]
+    set result [run_post hold_thd [concat [list hold_thd.dat $thd_names $thd_record] $stress_files] $netlist]
+    check "hold_thd post runs" {[lindex $result 0] == 0}
+    # The 4 mV error on one sample pulls the fitted aperture by about 0.02 ns.
+    check "hold_thd aperture" {[near [figure_of $result aperture_ns] 0.5 0.03]}
+    check "hold_thd sample error" {[near [figure_of $result sample_error_mv] 4.0 0.15]}
+    check "hold_thd thd of one 4 mV error" {[near [figure_of $result thd_db] [expr {10.0 * log10(8 * 4e-3 ** 2 / 16.0 ** 2)}] 0.1]}
+    check "hold_thd spur of one 4 mV error" {[near [figure_of $result spur_dbc] [expr {20.0 * log10(4e-3 / 16.0)}] 0.1]}
+    check "hold_thd held cm" {[near [figure_of $result held_cm_mv] 15.0 1e-3]}
+    check "hold_thd undershoot" {[near [figure_of $result undershoot_v] -0.45 1e-9]}
+    check "hold_thd stress" {[near [figure_of $result stress_v] 1.9 1e-9]}
+    set result [run_post hold_thd [concat [list hold_thd.dat [lrange $thd_names 0 end-1] $thd_record] $stress_files] $netlist]
+    check "hold_thd post fails without a far plate" {[post_failed $result undershoot_v "*no column far_bn*"]}
+    set result [run_post hold_thd [concat [list hold_thd.dat [lsearch -all -inline -not $thd_names phi2] $thd_record] $stress_files] $netlist]
+    check "hold_thd post fails without phi2" {[post_failed $result aperture_ns "*no column phi2*"] && [dict size [lindex $result 1]] == 0}
+
+    set offset_names {time vin oa ob phi1 phi2}
+    set result [run_post path_offset [list path_offset.dat $offset_names [held_record input 0.2 offset_a 2e-3 offset_b -1e-3 end 1200.0]]]
+    check "path_offset post" {[lindex $result 0] == 0 && [near [figure_of $result offset_mv] 3.0 1e-6]}
+    set result [run_post path_offset [list path_offset.dat $offset_names [held_record input 0.2 offset_b -0.2 end 1200.0]]]
+    check "path_offset post fails on a dead path" {[post_failed $result offset_mv "*path b holds*"]}
+
+    set testmode_names {time vin oa ob p1 p2 ready phi1 phi2}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names $test_record]]
+    check "testmode_offset post runs" {[lindex $result 0] == 0}
+    check "testmode_offset at speed" {[near [figure_of $result offset_atspeed_mv] 5.0 1e-6]}
+    check "testmode_offset in test mode" {[near [figure_of $result offset_testmode_mv] 5.3 1e-6]}
+    check "testmode_offset error" {[near [figure_of $result offset_error_mv] 0.3 1e-6]}
+    check "testmode_offset first sample, worst on b" {[near [figure_of $result first_sample_error_mv] 4.0 1e-6]}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names [testmode_record offset_a 3e-3 resume_a -5e-3 resume_b 3e-3]]]
+    check "testmode_offset first sample, worst on a" {[near [figure_of $result first_sample_error_mv] 5.0 1e-6]}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names [testmode_record offset_b 6e-3]]]
+    check "testmode_offset first sample, offset alone" {[near [figure_of $result first_sample_error_mv] 0.0 1e-6]}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names [testmode_record stale_b 1]]]
+    check "testmode_offset first sample, stale" {[near [figure_of $result first_sample_error_mv] 400.0 1e-3]}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names [testmode_record offset_b -0.2]]]
+    check "testmode_offset post fails on a dead path" {[post_failed $result offset_error_mv "*path b holds*"]}
+    set result [run_post testmode_offset [list testmode_offset.dat $testmode_names [testmode_record test_b -0.03]]]
+    check "testmode_offset post fails on a frozen value far from its input" {[post_failed $result offset_error_mv "*frozen path b is*"]}
+
+    # Droop: path a frozen from 252.75 ns, 0.16 mV/us droop, a 3 mV kick 50 ns
+    # into every frame
+    proc droop_record {args} {
+        set options [dict merge {held 0.5 input 0.5 drop_ns 0} $args]
+        dict with options {}
+        set record [dict create time {} held_output {} phase {} ready {} vin {}]
+        for {set step 0} {$step <= 12000} {incr step} {
+            set t_ns [expr {$step * 0.5}]
+            set frame_t [expr {fmod($t_ns, 100.0)}]
+            set frozen [expr {$t_ns >= 253.0 && !($drop_ns > 0 && abs($t_ns - $drop_ns) < 1.0)}]
+            set phase [expr {$frozen || ($frame_t >= 53.0 && $t_ns < 200.0) ? 1.2 : 0.0}]
+            set value 0.0
+            if {$t_ns >= 253.0} {
+                set value [expr {$held - 0.16e-3 * ($t_ns - 253.0) * 1e-3 + ($frame_t == 50.0 ? -3e-3 : 0.0)}]
+            }
+            dict lappend record time [expr {$t_ns * 1e-9}]
+            dict lappend record held_output $value
+            dict lappend record phase $phase
+            dict lappend record ready [expr {$t_ns > 400.0 ? 1.2 : 0.0}]
+            dict lappend record vin $input
+        }
+        return $record
+    }
+    set droop_names {time held_output phase ready vin}
+    set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record]]]
+    check "testmode_droop post runs" {[lindex $result 0] == 0}
+    check "testmode_droop freeze" {[near [figure_of $result freeze_us] 0.25275 1e-4]}
+    check "testmode_droop over 5 us" {[near [figure_of $result droop_mv] 0.8 1e-3]}
+    check "testmode_droop ripple sees the kick" {[near [figure_of $result ripple_mv] [expr {3.0 + 0.16e-3 * 4953.25}] 1e-3]}
+    set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record held 0.0]]]
+    check "testmode_droop post fails on a path that never held" {[post_failed $result droop_mv "*the held value is*"]}
+    set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record held -0.486 input -0.5]]]
+    check "testmode_droop negative input, 14 mV off" {[lindex $result 0] == 0}
+    set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record held -0.484 input -0.5]]]
+    check "testmode_droop negative input, 16 mV off, fails" {[post_failed $result droop_mv "*the held value is*"]}
+    set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record drop_ns 3000]]]
+    check "testmode_droop post fails when the phase drops" {[post_failed $result droop_mv "*phase is low at*"]}
+    set result [run_post testmode_droop [list testmode_droop.dat [lrange $droop_names 0 end-1] [droop_record]]]
+    check "testmode_droop post fails without vin" {[post_failed $result droop_mv "*no column vin*"]}
+
+    # Power-up: supply from 10 to 110 ns, phases at the supply, sample k held at
+    # 0.25 V plus 0.1 V exp(-k / 3), first within 10 mV at k = 7 (read 447 ns)
+    set power_record [held_record input 0.25 end 2500.0]
+    set time [dict get $power_record time]
+    set supply [lmap t $time {expr {min(1.2, max(0.0, ($t - 10e-9) / 100e-9 * 1.2))}}]
+    foreach name {phi1 phi2} {
+        dict set power_record $name [lmap value [dict get $power_record $name] level $supply {expr {$value * $level / 1.2}}]
+    }
+    foreach name {oa ob} parity {0 1} {
+        dict set power_record $name [lmap t $time value [dict get $power_record $name] {
+            set frame [expr {int($t * 1e7 + 1e-6)}]
+            set k [expr {$parity ? 2 * $frame - 1 : 2 * $frame}]
+            expr {$value == 0.0 ? 0.0 : $value + 0.1 * exp(-$k / 3.0)}
+        }]
+    }
+    dict set power_record supply $supply
+    set power_names {time supply vin oa ob phi1 phi2}
+    set result [run_post power_up [list power_up.dat $power_names $power_record]]
+    check "power_up post" {[lindex $result 0] == 0 && [near [figure_of $result settle_us] 0.347 1e-6]}
+    set result [run_post power_up [list power_up.dat {time supply vin oa ob phi1} $power_record]]
+    check "power_up post fails without phi2" {[post_failed $result settle_us "*no column phi2*"]}
+}
+
+# LOOP GAIN
+section "loop gain" {
+    # T = A / ((1 + jf/p1)(1 + jf/p2)) and its kin, 40 points a decade from 1 kHz
+    proc loop_record {columns {points 40}} {
+        set record [dict create time {}]
+        for {set n 0} {$n <= 6 * $points} {incr n} {
+            set f [expr {1e3 * 10.0 ** ($n / double($points))}]
+            dict lappend record time $f
+            foreach {name gain poles} $columns {
+                set re $gain
+                set im 0.0
+                foreach pole $poles {
+                    set x [expr {$f / $pole}]
+                    set denominator [expr {1.0 + $x * $x}]
+                    lassign [list [expr {($re + $im * $x) / $denominator}] [expr {($im - $re * $x) / $denominator}]] re im
+                }
+                dict lappend record ${name}_re $re
+                dict lappend record ${name}_im $im
+            }
+        }
+        return $record
+    }
+
+    proc two_pole_margin {gain p1 p2} {
+        global pi
+        set low 1.0
+        set high 1e12
+        for {set i 0} {$i < 200} {incr i} {
+            set f [expr {sqrt($low * $high)}]
+            set magnitude [expr {$gain / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+            if {$magnitude > 1.0} {
+                set low $f
+            } else {
+                set high $f
+            }
+        }
+        return [list $f [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / $pi}]]
+    }
+
+    lassign [two_pole_margin 1000.0 1e4 2e7] expected_ugf expected_pm
+    set record [loop_record {tdm 1000.0 {1e4 2e7}}]
+    lassign [measure::loop_margin $record tdm_re tdm_im] ugf pm
+    check "two-pole loop, unity crossing" {abs($ugf / $expected_ugf - 1.0) < 2e-3}
+    check "two-pole loop, phase margin" {abs($pm - $expected_pm) < 0.1 && abs($pm - 65.5) < 1.0}
+    set record [loop_record {tdm -1000.0 {1e4 2e7}}]
+    check_error "two-pole loop of inverted sign" {measure::loop_margin $record tdm_re tdm_im} "*positive feedback*"
+    set record [loop_record {tdm 1.5e4 {1e3}} 5]
+    lassign [measure::loop_margin $record tdm_re tdm_im] ugf pm
+    check "crossing interpolated in log frequency" {abs($ugf / 1.5e7 - 1.0) < 1e-3}
+    set record [loop_record {tdm 100.0 {1e6 1e6 1e6}}]
+    lassign [measure::loop_margin $record tdm_re tdm_im] ugf pm
+    set x [expr {sqrt(100.0 ** (2.0 / 3.0) - 1.0)}]
+    check "phase unwrapped past -180 deg" {abs($pm - (180.0 - 3.0 * atan($x) * 180.0 / $pi)) < 0.2 && $pm < -50.0}
+    check_error "loop gain below unity" {measure::loop_margin [loop_record {tdm 0.5 {1e6}}] tdm_re tdm_im} "*never falls through unity"
+    check_error "loop gain column missing" {measure::loop_margin [loop_record {tdm 100.0 {1e6}}] tcm_re tcm_im} "*no column tcm_re"
+    set record [loop_record {gain 2000.0 {1e9}}]
+    check "gain at 1 kHz" {abs([measure::magnitude_db $record gain_re gain_im 1e3] - 20.0 * log10(2000.0)) < 1e-6}
+
+    set loop_names {time tdm_re tdm_im tcm_re tcm_im gain_re gain_im op_error_mv}
+    proc opamp_files {tdm_gain tcm_gain op_error} {
+        set record [loop_record [list tdm $tdm_gain {1e4 2e7} tcm $tcm_gain {1e4 1e7} gain 5000.0 {1e4}]]
+        dict set record op_error_mv [lmap f [dict get $record time] {set op_error}]
+        dict set record frequency [dict get $record time]
+        return [list opamp_loop.dat [lreplace $::loop_names 0 0 frequency] $record]
+    }
+    lassign [two_pole_margin 800.0 1e4 1e7] cm_ugf cm_pm
+    set result [run_post opamp_loop [opamp_files 1000.0 800.0 1.2]]
+    check "opamp_loop post runs" {[lindex $result 0] == 0}
+    check "opamp_loop differential margin" {[near [figure_of $result diff_pm_deg] $expected_pm 0.1]}
+    check "opamp_loop differential crossing" {[near [figure_of $result diff_ugf_mhz] [expr {$expected_ugf / 1e6}] [expr {$expected_ugf * 2e-9}]]}
+    check "opamp_loop cm margin" {[near [figure_of $result cm_pm_deg] $cm_pm 0.1]}
+    check "opamp_loop cm crossing" {[near [figure_of $result cm_ugf_mhz] [expr {$cm_ugf / 1e6}] [expr {$cm_ugf * 2e-9}]]}
+    check "opamp_loop gain" {[near [figure_of $result dc_gain_db] [expr {20.0 * log10(5000.0) - 10.0 * log10(1.01)}] 0.01]}
+    set result [run_post opamp_loop [opamp_files 1000.0 800.0 5.2]]
+    check "opamp_loop post fails off its operating point" {[post_failed $result diff_pm_deg "*operating point*"]}
+    set result [run_post opamp_loop [opamp_files -1000.0 800.0 1.2]]
+    check "opamp_loop post fails on positive differential feedback" {[post_failed $result diff_pm_deg "*tdm_re has the sign of positive feedback*"]}
+    set result [run_post opamp_loop [opamp_files 1000.0 -800.0 1.2]]
+    check "opamp_loop post fails on positive cm feedback" {[post_failed $result cm_pm_deg "*tcm_re has the sign of positive feedback*"]}
+}
+
+# SETTLED FROM
+section "settled from" {
+    check "settled after the last excursion" {[measure::settled_from {{1 0.3} {2 0.251} {3 0.27} {4 0.252} {5 0.249}} 0.25 0.01] == 4}
+    check_error "never settled" {measure::settled_from {{1 0.25} {2 0.3}} 0.25 0.01} "*not settled*"
+}
+
+# DEVICE STRESS
+section "device stress" {
+    set devices [measure::device_terminals [file join $here cases stress_pair.spice]]
+    check "devices read from a netlist" {[llength $devices] == 2 && [lindex $devices 1] eq {M2 low gate vss}}
+    check "stress is the largest terminal difference" {abs([measure::stress $stress_record $devices] - 1.9) < 1e-9}
+    check "stress in the other order" {abs([measure::stress $stress_record [lreverse $devices]] - 1.9) < 1e-9}
+    dict set stress_record gate {0.6 0.2 -1.7}
+    check "stress of a negative gate" {abs([measure::stress $stress_record $devices] - 2.0) < 1e-9}
+    check_error "netlist without devices" {measure::device_terminals [file join $here cases garbled.dat]} "*no MOSFET*"
+}
+
+# BROKEN RECORDS
+section "broken records" {
+    check_error "missing record" {measure::read_record [file join $here cases absent.dat]} "*missing*"
+    check_error "garbled record" {measure::read_record [file join $here cases garbled.dat]} "*not a number*"
+    check_error "record without header" {measure::read_record [file join $here cases no_header.dat]} "*no header*"
+    check_error "record with a short row" {measure::read_record [file join $here cases short_row.dat]} "*values*"
+    check_error "record running backwards" {measure::read_record [file join $here cases backwards.dat]} "*backwards*"
+    check_error "missing column" {measure::column $edge_record oa} "*no column*"
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -158,28 +158,3 @@ C {lab_pin.sym} 1060 1330 0 1 {name=l98 lab=nx}
 C {lab_pin.sym} 1060 1300 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1020 1300 0 0 {name=l100 lab=vbnc}
 T {holds MN at the Vds of the folding sinks} 1130 1280 0 0 0.25 0.25 {}
-T {WIRE LOAD ESTIMATES} -40 1450 0 0 0.35 0.35 {}
-C {capa.sym} 0 1560 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1530 0 1 {name=l101 lab=sa}
-C {lab_pin.sym} 0 1590 0 1 {name=l102 lab=vss}
-C {capa.sym} 520 1560 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 1530 0 1 {name=l103 lab=sb}
-C {lab_pin.sym} 520 1590 0 1 {name=l104 lab=vss}
-C {capa.sym} 1040 1560 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1530 0 1 {name=l105 lab=gate}
-C {lab_pin.sym} 1040 1590 0 1 {name=l106 lab=vss}
-C {capa.sym} 1560 1560 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 1530 0 1 {name=l107 lab=cmfb}
-C {lab_pin.sym} 1560 1590 0 1 {name=l108 lab=vss}
-C {capa.sym} 2080 1560 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1530 0 1 {name=l109 lab=tail}
-C {lab_pin.sym} 2080 1590 0 1 {name=l110 lab=vss}
-C {capa.sym} 2600 1560 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 1530 0 1 {name=l111 lab=fs}
-C {lab_pin.sym} 2600 1590 0 1 {name=l112 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1790 0 1 {name=l113 lab=fr}
-C {lab_pin.sym} 0 1850 0 1 {name=l114 lab=vss}
-C {capa.sym} 520 1820 0 0 {name=CW8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 1790 0 1 {name=l115 lab=dr}
-C {lab_pin.sym} 520 1850 0 1 {name=l116 lab=vss}

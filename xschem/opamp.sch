@@ -143,8 +143,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=MSTAP L=0.35 W=20 nf=2 mul
 C {lab_pin.sym} 540 1270 0 1 {name=l93 lab=sp}
 C {lab_pin.sym} 540 1330 0 1 {name=l94 lab=oap}
 C {lab_pin.sym} 540 1300 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 500 1300 0 0 {name=l96 lab=p2b}
-T {steers the source to the held output} 610 1280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 1300 0 0 {name=l96 lab=p1}
+T {steers the source to the held output, off only once the other path samples, so the source outlasts the driver at hold end} 610 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1300 0 0 {name=MDAP L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 1 {name=l97 lab=oap}
 C {lab_pin.sym} 1060 1330 0 1 {name=l98 lab=dap}
@@ -157,12 +157,12 @@ C {lab_pin.sym} 1580 1330 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1580 1300 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1540 1300 0 0 {name=l104 lab=p2}
 T {enables the driver, full vdd drive} 1650 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=MPUAP L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=MPUAP L=0.35 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 1270 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 2100 1330 0 1 {name=l106 lab=oap}
 C {lab_pin.sym} 2100 1300 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 2060 1300 0 0 {name=l108 lab=p1b}
-T {output to vdd while sampling, small so its turn-off charge lifts the output little} 2170 1280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2060 1300 0 0 {name=l108 lab=p2}
+T {output to vdd from hold end to hold start, so the output network never floats when the driver lets go. 36 um so the outputs are back at vdd before the CMFB sense reset ends at ss_cold, after the next stage grounds its far plates} 2170 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1300 0 0 {name=MGAP L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1270 0 1 {name=l109 lab=x1p}
 C {lab_pin.sym} 2620 1330 0 1 {name=l110 lab=gap}
@@ -192,8 +192,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1560 0 0 {name=MSTBP L=0.35 W=20 nf=2 mu
 C {lab_pin.sym} 2100 1530 0 1 {name=l124 lab=sp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l125 lab=obp}
 C {lab_pin.sym} 2100 1560 0 1 {name=l126 lab=vdd}
-C {lab_pin.sym} 2060 1560 0 0 {name=l127 lab=p1b}
-T {steers the source to the held output} 2170 1540 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2060 1560 0 0 {name=l127 lab=p2}
+T {steers the source to the held output, off only once the other path samples, so the source outlasts the driver at hold end} 2170 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1560 0 0 {name=MDBP L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1530 0 1 {name=l128 lab=obp}
 C {lab_pin.sym} 2620 1590 0 1 {name=l129 lab=dbp}
@@ -206,12 +206,12 @@ C {lab_pin.sym} 20 1850 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 20 1820 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} -20 1820 0 0 {name=l135 lab=p1}
 T {enables the driver, full vdd drive} 90 1800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1820 0 0 {name=MPUBP L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1820 0 0 {name=MPUBP L=0.35 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1790 0 1 {name=l136 lab=vdd}
 C {lab_pin.sym} 540 1850 0 1 {name=l137 lab=obp}
 C {lab_pin.sym} 540 1820 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} 500 1820 0 0 {name=l139 lab=p2b}
-T {output to vdd while sampling, small so its turn-off charge lifts the output little} 610 1800 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 1820 0 0 {name=l139 lab=p1}
+T {output to vdd from hold end to hold start, so the output network never floats when the driver lets go. 36 um so the outputs are back at vdd before the CMFB sense reset ends at ss_cold, after the next stage grounds its far plates} 610 1800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1820 0 0 {name=MGBP L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1790 0 1 {name=l140 lab=x1p}
 C {lab_pin.sym} 1060 1850 0 1 {name=l141 lab=gbp}
@@ -248,8 +248,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2340 0 0 {name=MSTAN L=0.35 W=20 nf=2 mul
 C {lab_pin.sym} 540 2310 0 1 {name=l159 lab=sn}
 C {lab_pin.sym} 540 2370 0 1 {name=l160 lab=oan}
 C {lab_pin.sym} 540 2340 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 500 2340 0 0 {name=l162 lab=p2b}
-T {steers the source to the held output} 610 2320 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 2340 0 0 {name=l162 lab=p1}
+T {steers the source to the held output, off only once the other path samples, so the source outlasts the driver at hold end} 610 2320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2340 0 0 {name=MDAN L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2310 0 1 {name=l163 lab=oan}
 C {lab_pin.sym} 1060 2370 0 1 {name=l164 lab=dan}
@@ -262,12 +262,12 @@ C {lab_pin.sym} 1580 2370 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} 1580 2340 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1540 2340 0 0 {name=l170 lab=p2}
 T {enables the driver, full vdd drive} 1650 2320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2340 0 0 {name=MPUAN L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2340 0 0 {name=MPUAN L=0.35 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 2310 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 2100 2370 0 1 {name=l172 lab=oan}
 C {lab_pin.sym} 2100 2340 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 2060 2340 0 0 {name=l174 lab=p1b}
-T {output to vdd while sampling, small so its turn-off charge lifts the output little} 2170 2320 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2060 2340 0 0 {name=l174 lab=p2}
+T {output to vdd from hold end to hold start, so the output network never floats when the driver lets go. 36 um so the outputs are back at vdd before the CMFB sense reset ends at ss_cold, after the next stage grounds its far plates} 2170 2320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2340 0 0 {name=MGAN L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 2310 0 1 {name=l175 lab=x1n}
 C {lab_pin.sym} 2620 2370 0 1 {name=l176 lab=gan}
@@ -297,8 +297,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2600 0 0 {name=MSTBN L=0.35 W=20 nf=2 mu
 C {lab_pin.sym} 2100 2570 0 1 {name=l190 lab=sn}
 C {lab_pin.sym} 2100 2630 0 1 {name=l191 lab=obn}
 C {lab_pin.sym} 2100 2600 0 1 {name=l192 lab=vdd}
-C {lab_pin.sym} 2060 2600 0 0 {name=l193 lab=p1b}
-T {steers the source to the held output} 2170 2580 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2060 2600 0 0 {name=l193 lab=p2}
+T {steers the source to the held output, off only once the other path samples, so the source outlasts the driver at hold end} 2170 2580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2600 0 0 {name=MDBN L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 2570 0 1 {name=l194 lab=obn}
 C {lab_pin.sym} 2620 2630 0 1 {name=l195 lab=dbn}
@@ -311,12 +311,12 @@ C {lab_pin.sym} 20 2890 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 20 2860 0 1 {name=l200 lab=vss}
 C {lab_pin.sym} -20 2860 0 0 {name=l201 lab=p1}
 T {enables the driver, full vdd drive} 90 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2860 0 0 {name=MPUBN L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2860 0 0 {name=MPUBN L=0.35 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 2830 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 540 2890 0 1 {name=l203 lab=obn}
 C {lab_pin.sym} 540 2860 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} 500 2860 0 0 {name=l205 lab=p2b}
-T {output to vdd while sampling, small so its turn-off charge lifts the output little} 610 2840 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 2860 0 0 {name=l205 lab=p1}
+T {output to vdd from hold end to hold start, so the output network never floats when the driver lets go. 36 um so the outputs are back at vdd before the CMFB sense reset ends at ss_cold, after the next stage grounds its far plates} 610 2840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2860 0 0 {name=MGBN L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2830 0 1 {name=l206 lab=x1n}
 C {lab_pin.sym} 1060 2890 0 1 {name=l207 lab=gbn}
@@ -342,40 +342,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3120 0 0 {name=CKBN model=cap_mim_m3_1 W=6 L
 C {lab_pin.sym} 0 3090 0 1 {name=l219 lab=p1}
 C {lab_pin.sym} 0 3150 0 1 {name=l220 lab=gbn}
 T {kick from the hold phase, lands the output CM near vdd/2} 90 3100 0 0 0.25 0.25 {}
-T {WIRE LOAD ESTIMATES} -40 3270 0 0 0.35 0.35 {}
-C {capa.sym} 0 3380 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3350 0 1 {name=l221 lab=x1p}
-C {lab_pin.sym} 0 3410 0 1 {name=l222 lab=vss}
-C {capa.sym} 520 3380 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 3350 0 1 {name=l223 lab=x1n}
-C {lab_pin.sym} 520 3410 0 1 {name=l224 lab=vss}
-C {capa.sym} 1040 3380 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 3350 0 1 {name=l225 lab=fp}
-C {lab_pin.sym} 1040 3410 0 1 {name=l226 lab=vss}
-C {capa.sym} 1560 3380 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 3350 0 1 {name=l227 lab=fn}
-C {lab_pin.sym} 1560 3410 0 1 {name=l228 lab=vss}
-C {capa.sym} 2080 3380 0 0 {name=CW5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 3350 0 1 {name=l229 lab=tail}
-C {lab_pin.sym} 2080 3410 0 1 {name=l230 lab=vss}
-C {capa.sym} 2600 3380 0 0 {name=CW6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 3350 0 1 {name=l231 lab=sp}
-C {lab_pin.sym} 2600 3410 0 1 {name=l232 lab=vss}
-C {capa.sym} 0 3640 0 0 {name=CW7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3610 0 1 {name=l233 lab=sn}
-C {lab_pin.sym} 0 3670 0 1 {name=l234 lab=vss}
-C {capa.sym} 520 3640 0 0 {name=CW8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 3610 0 1 {name=l235 lab=oap}
-C {lab_pin.sym} 520 3670 0 1 {name=l236 lab=vss}
-C {capa.sym} 1040 3640 0 0 {name=CW9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 3610 0 1 {name=l237 lab=oan}
-C {lab_pin.sym} 1040 3670 0 1 {name=l238 lab=vss}
-C {capa.sym} 1560 3640 0 0 {name=CW10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 3610 0 1 {name=l239 lab=obp}
-C {lab_pin.sym} 1560 3670 0 1 {name=l240 lab=vss}
-C {capa.sym} 2080 3640 0 0 {name=CW11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 3610 0 1 {name=l241 lab=obn}
-C {lab_pin.sym} 2080 3670 0 1 {name=l242 lab=vss}
-C {capa.sym} 2600 3640 0 0 {name=CW12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 3610 0 1 {name=l243 lab=cmfb}
-C {lab_pin.sym} 2600 3670 0 1 {name=l244 lab=vss}

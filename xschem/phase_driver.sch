@@ -27,14 +27,28 @@ C {lab_pin.sym} -460 -920 0 0 {name=l16 lab=phi1g_b}
 C {lab_pin.sym} -460 -880 0 0 {name=l17 lab=p2}
 C {lab_pin.sym} -340 -900 0 1 {name=l18 lab=p1_en}
 T {nor2_2: enables p1 only while p2 is low} -470 -860 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} -200 -900 0 0 {name=xpre1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -240 -900 0 0 {name=l19 lab=p1_en}
-C {lab_pin.sym} -160 -900 0 1 {name=l20 lab=p1_n}
-T {inv_8: drives one predriver and inv_8, about 80 fF} -270 -860 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} -200 -750 0 0 {name=xmid1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -240 -750 0 0 {name=l21 lab=p1_n}
-C {lab_pin.sym} -160 -750 0 1 {name=l22 lab=p1_m}
-T {inv_8: polarity for the true phase} -270 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -920 0 0 {name=mppre1 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -220 -920 0 0 {name=lgpre1p lab=p1_en}
+C {lab_pin.sym} -180 -890 0 1 {name=ldpre1p lab=p1_n}
+C {lab_pin.sym} -180 -950 0 1 {name=lspre1p lab=vdd}
+C {lab_pin.sym} -180 -920 0 1 {name=lbpre1p lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -840 0 0 {name=mnpre1 L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 -840 0 0 {name=lgpre1n lab=p1_en}
+C {lab_pin.sym} -180 -870 0 1 {name=ldpre1n lab=p1_n}
+C {lab_pin.sym} -180 -810 0 1 {name=lspre1n lab=vss}
+C {lab_pin.sym} -180 -840 0 1 {name=lbpre1n lab=vss}
+T {kit inv_8 sizes in 4 fingers: drives one predriver and the next stage, about 80 fF} -270 -860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -770 0 0 {name=mpmid1 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -220 -770 0 0 {name=lgmid1p lab=p1_n}
+C {lab_pin.sym} -180 -740 0 1 {name=ldmid1p lab=p1_m}
+C {lab_pin.sym} -180 -800 0 1 {name=lsmid1p lab=vdd}
+C {lab_pin.sym} -180 -770 0 1 {name=lbmid1p lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -690 0 0 {name=mnmid1 L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 -690 0 0 {name=lgmid1n lab=p1_n}
+C {lab_pin.sym} -180 -720 0 1 {name=ldmid1n lab=p1_m}
+C {lab_pin.sym} -180 -660 0 1 {name=lsmid1n lab=vss}
+C {lab_pin.sym} -180 -690 0 1 {name=lbmid1n lab=vss}
+T {kit inv_8 sizes in 4 fingers: polarity for the true phase} -270 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -900 0 0 {name=mpd1 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -870 0 1 {name=l23 lab=p1_drive}
 C {lab_pin.sym} 80 -900 0 0 {name=l24 lab=p1_m}
@@ -94,14 +108,28 @@ C {lab_pin.sym} 1140 -920 0 0 {name=l57 lab=phi2g_b}
 C {lab_pin.sym} 1140 -880 0 0 {name=l58 lab=p1}
 C {lab_pin.sym} 1260 -900 0 1 {name=l59 lab=p2_en}
 T {nor2_2: enables p2 only while p1 is low} 1130 -860 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} 1400 -900 0 0 {name=xpre2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 -900 0 0 {name=l60 lab=p2_en}
-C {lab_pin.sym} 1440 -900 0 1 {name=l61 lab=p2_n}
-T {inv_8: drives one predriver and inv_8, about 80 fF} 1330 -860 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} 1400 -750 0 0 {name=xmid2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 -750 0 0 {name=l62 lab=p2_n}
-C {lab_pin.sym} 1440 -750 0 1 {name=l63 lab=p2_m}
-T {inv_8: polarity for the true phase} 1330 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -920 0 0 {name=mppre2 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1380 -920 0 0 {name=lgpre2p lab=p2_en}
+C {lab_pin.sym} 1420 -890 0 1 {name=ldpre2p lab=p2_n}
+C {lab_pin.sym} 1420 -950 0 1 {name=lspre2p lab=vdd}
+C {lab_pin.sym} 1420 -920 0 1 {name=lbpre2p lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -840 0 0 {name=mnpre2 L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -840 0 0 {name=lgpre2n lab=p2_en}
+C {lab_pin.sym} 1420 -870 0 1 {name=ldpre2n lab=p2_n}
+C {lab_pin.sym} 1420 -810 0 1 {name=lspre2n lab=vss}
+C {lab_pin.sym} 1420 -840 0 1 {name=lbpre2n lab=vss}
+T {kit inv_8 sizes in 4 fingers: drives one predriver and the next stage, about 80 fF} 1330 -860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -770 0 0 {name=mpmid2 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1380 -770 0 0 {name=lgmid2p lab=p2_n}
+C {lab_pin.sym} 1420 -740 0 1 {name=ldmid2p lab=p2_m}
+C {lab_pin.sym} 1420 -800 0 1 {name=lsmid2p lab=vdd}
+C {lab_pin.sym} 1420 -770 0 1 {name=lbmid2p lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -690 0 0 {name=mnmid2 L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -690 0 0 {name=lgmid2n lab=p2_n}
+C {lab_pin.sym} 1420 -720 0 1 {name=ldmid2n lab=p2_m}
+C {lab_pin.sym} 1420 -660 0 1 {name=lsmid2n lab=vss}
+C {lab_pin.sym} 1420 -690 0 1 {name=lbmid2n lab=vss}
+T {kit inv_8 sizes in 4 fingers: polarity for the true phase} 1330 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=mpd2 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -870 0 1 {name=l64 lab=p2_drive}
 C {lab_pin.sym} 1680 -900 0 0 {name=l65 lab=p2_m}
@@ -157,14 +185,28 @@ C {lab_pin.sym} -660 -180 0 0 {name=l96 lab=phi_sg}
 C {lab_pin.sym} -660 -140 0 0 {name=l97 lab=phi1g}
 C {lab_pin.sym} -540 -160 0 1 {name=l98 lab=sa_n}
 T {nand2_2: phi_s reaches the sampling edge through four stages} -670 -120 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} -400 -160 0 0 {name=xmid_sa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -440 -160 0 0 {name=l99 lab=sa_n}
-C {lab_pin.sym} -360 -160 0 1 {name=l100 lab=sa_m}
-T {inv_8: drives one final pair and inv_16, about 110 fF} -470 -120 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_16.sym} -200 -160 0 0 {name=xbuf_sa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -240 -160 0 0 {name=l101 lab=sa_m}
-C {lab_pin.sym} -160 -160 0 1 {name=l102 lab=sa_drive}
-T {inv_16: drives the final pair} -270 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 -180 0 0 {name=mpmid_sa L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -420 -180 0 0 {name=lgmid_sap lab=sa_n}
+C {lab_pin.sym} -380 -150 0 1 {name=ldmid_sap lab=sa_m}
+C {lab_pin.sym} -380 -210 0 1 {name=lsmid_sap lab=vdd}
+C {lab_pin.sym} -380 -180 0 1 {name=lbmid_sap lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=mnmid_sa L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -420 -100 0 0 {name=lgmid_san lab=sa_n}
+C {lab_pin.sym} -380 -130 0 1 {name=ldmid_san lab=sa_m}
+C {lab_pin.sym} -380 -70 0 1 {name=lsmid_san lab=vss}
+C {lab_pin.sym} -380 -100 0 1 {name=lbmid_san lab=vss}
+T {kit inv_8 sizes in 4 fingers: drives one final pair and the buffer, about 110 fF} -470 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -180 0 0 {name=mpbuf_sa L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -220 -180 0 0 {name=lgbuf_sap lab=sa_m}
+C {lab_pin.sym} -180 -150 0 1 {name=ldbuf_sap lab=sa_drive}
+C {lab_pin.sym} -180 -210 0 1 {name=lsbuf_sap lab=vdd}
+C {lab_pin.sym} -180 -180 0 1 {name=lbbuf_sap lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=mnbuf_sa L=0.15 W=10.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 -100 0 0 {name=lgbuf_san lab=sa_m}
+C {lab_pin.sym} -180 -130 0 1 {name=ldbuf_san lab=sa_drive}
+C {lab_pin.sym} -180 -70 0 1 {name=lsbuf_san lab=vss}
+C {lab_pin.sym} -180 -100 0 1 {name=lbbuf_san lab=vss}
+T {kit inv_16 sizes in 8 fingers: drives the final pair} -270 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -160 0 0 {name=mp_sa L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l103 lab=sa}
 C {lab_pin.sym} 80 -160 0 0 {name=l104 lab=sa_drive}
@@ -195,14 +237,28 @@ C {lab_pin.sym} 940 -180 0 0 {name=l119 lab=phi_sg}
 C {lab_pin.sym} 940 -140 0 0 {name=l120 lab=phi2g}
 C {lab_pin.sym} 1060 -160 0 1 {name=l121 lab=sb_n}
 T {nand2_2: phi_s reaches the sampling edge through four stages} 930 -120 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_8.sym} 1200 -160 0 0 {name=xmid_sb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 -160 0 0 {name=l122 lab=sb_n}
-C {lab_pin.sym} 1240 -160 0 1 {name=l123 lab=sb_m}
-T {inv_8: drives one final pair and inv_16, about 110 fF} 1130 -120 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_16.sym} 1400 -160 0 0 {name=xbuf_sb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 -160 0 0 {name=l124 lab=sb_m}
-C {lab_pin.sym} 1440 -160 0 1 {name=l125 lab=sb_drive}
-T {inv_16: drives the final pair} 1330 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -180 0 0 {name=mpmid_sb L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1180 -180 0 0 {name=lgmid_sbp lab=sb_n}
+C {lab_pin.sym} 1220 -150 0 1 {name=ldmid_sbp lab=sb_m}
+C {lab_pin.sym} 1220 -210 0 1 {name=lsmid_sbp lab=vdd}
+C {lab_pin.sym} 1220 -180 0 1 {name=lbmid_sbp lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=mnmid_sb L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -100 0 0 {name=lgmid_sbn lab=sb_n}
+C {lab_pin.sym} 1220 -130 0 1 {name=ldmid_sbn lab=sb_m}
+C {lab_pin.sym} 1220 -70 0 1 {name=lsmid_sbn lab=vss}
+C {lab_pin.sym} 1220 -100 0 1 {name=lbmid_sbn lab=vss}
+T {kit inv_8 sizes in 4 fingers: drives one final pair and the buffer, about 110 fF} 1130 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -180 0 0 {name=mpbuf_sb L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1380 -180 0 0 {name=lgbuf_sbp lab=sb_m}
+C {lab_pin.sym} 1420 -150 0 1 {name=ldbuf_sbp lab=sb_drive}
+C {lab_pin.sym} 1420 -210 0 1 {name=lsbuf_sbp lab=vdd}
+C {lab_pin.sym} 1420 -180 0 1 {name=lbbuf_sbp lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=mnbuf_sb L=0.15 W=10.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -100 0 0 {name=lgbuf_sbn lab=sb_m}
+C {lab_pin.sym} 1420 -130 0 1 {name=ldbuf_sbn lab=sb_drive}
+C {lab_pin.sym} 1420 -70 0 1 {name=lsbuf_sbn lab=vss}
+C {lab_pin.sym} 1420 -100 0 1 {name=lbbuf_sbn lab=vss}
+T {kit inv_16 sizes in 8 fingers: drives the final pair} 1330 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -160 0 0 {name=mp_sb L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l126 lab=sb}
 C {lab_pin.sym} 1680 -160 0 0 {name=l127 lab=sb_drive}

@@ -1,0 +1,454 @@
+# DEVICES
+# name, model, total width (MOS) or width (passives), length, fingers, units, then nets:
+# MOS d g s b, MIM top bottom, resistor ends a b.
+set devices {
+    MT    pfet_01v8_lvt   192   1     12  1  {tail vbp vdd vdd}
+    MSA   pfet_01v8_lvt   60    0.35  6   1  {ta p1 tail vdd}
+    MSB   pfet_01v8_lvt   60    0.35  6   1  {tb p2 tail vdd}
+    MIAP  pfet_01v8_lvt   300   1     20  4  {fp inap ta ta}
+    MIAN  pfet_01v8_lvt   300   1     20  4  {fn inan ta ta}
+    MIBP  pfet_01v8_lvt   300   1     20  4  {fp inbp tb tb}
+    MIBN  pfet_01v8_lvt   300   1     20  4  {fn inbn tb tb}
+    MPTP  pfet_01v8_lvt   96    1     6   2  {cp vbp vdd vdd}
+    MPTN  pfet_01v8_lvt   96    1     6   2  {cn vbp vdd vdd}
+    MPKP  pfet_01v8_lvt   32    0.5   4   2  {x1p vbpc cp vdd}
+    MPKN  pfet_01v8_lvt   32    0.5   4   2  {x1n vbpc cn vdd}
+    MNKP  nfet_01v8_lvt   8     0.5   2   2  {x1p vbnc fp vss}
+    MNKN  nfet_01v8_lvt   8     0.5   2   2  {x1n vbnc fn vss}
+    MNFP  nfet_01v8       12    1     2   2  {fp vbn vss vss}
+    MNFN  nfet_01v8       12    1     2   2  {fn vbn vss vss}
+    MNCP  nfet_01v8       20    0.5   5   5  {fp cmfb vss vss}
+    MNCN  nfet_01v8       20    0.5   5   5  {fn cmfb vss vss}
+    MP2P  pfet_01v8_lvt   288   1     18  2  {sp vbp vdd vdd}
+    MP2N  pfet_01v8_lvt   288   1     18  2  {sn vbp vdd vdd}
+    MSTAP pfet_01v8_lvt   20    0.35  2   1  {oap p1 sp vdd}
+    MSTBP pfet_01v8_lvt   20    0.35  2   1  {obp p2 sp vdd}
+    MSTAN pfet_01v8_lvt   20    0.35  2   1  {oan p1 sn vdd}
+    MSTBN pfet_01v8_lvt   20    0.35  2   1  {obn p2 sn vdd}
+    MDAP  nfet_01v8_lvt   50    0.5   10  1  {oap gap dap vss}
+    MDBP  nfet_01v8_lvt   50    0.5   10  1  {obp gbp dbp vss}
+    MDAN  nfet_01v8_lvt   50    0.5   10  1  {oan gan dan vss}
+    MDBN  nfet_01v8_lvt   50    0.5   10  1  {obn gbn dbn vss}
+    MSDAP nfet_01v8       20    0.15  2   2  {dap p2 vss vss}
+    MSDBP nfet_01v8       20    0.15  2   2  {dbp p1 vss vss}
+    MSDAN nfet_01v8       20    0.15  2   2  {dan p2 vss vss}
+    MSDBN nfet_01v8       20    0.15  2   2  {dbn p1 vss vss}
+    MPUAP pfet_01v8_lvt   36    0.35  3   1  {oap p2 vdd vdd}
+    MPUBP pfet_01v8_lvt   36    0.35  3   1  {obp p1 vdd vdd}
+    MPUAN pfet_01v8_lvt   36    0.35  3   1  {oan p2 vdd vdd}
+    MPUBN pfet_01v8_lvt   36    0.35  3   1  {obn p1 vdd vdd}
+    MGAP  pfet_01v8_lvt   20    0.35  4   1  {gap p2b x1p x1p}
+    MGBP  pfet_01v8_lvt   20    0.35  4   1  {gbp p1b x1p x1p}
+    MGAN  pfet_01v8_lvt   20    0.35  4   1  {gan p2b x1n x1n}
+    MGBN  pfet_01v8_lvt   20    0.35  4   1  {gbn p1b x1n x1n}
+    MQAP  pfet_01v8_lvt   2     0.35  1   1  {gap p1b vdd vdd}
+    MQBP  pfet_01v8_lvt   2     0.35  1   1  {gbp p2b vdd vdd}
+    MQAN  pfet_01v8_lvt   2     0.35  1   1  {gan p1b vdd vdd}
+    MQBN  pfet_01v8_lvt   2     0.35  1   1  {gbn p2b vdd vdd}
+    CCAP  cap_mim_m3_1    24.35 24.35 1   1  {gap zap}
+    CCBP  cap_mim_m3_1    24.35 24.35 1   1  {gbp zbp}
+    CCAN  cap_mim_m3_1    24.35 24.35 1   1  {gan zan}
+    CCBN  cap_mim_m3_1    24.35 24.35 1   1  {gbn zbn}
+    CKAP  cap_mim_m3_1    6     6     1   1  {p2 gap}
+    CKBP  cap_mim_m3_1    6     6     1   1  {p1 gbp}
+    CKAN  cap_mim_m3_1    6     6     1   1  {p2 gan}
+    CKBN  cap_mim_m3_1    6     6     1   1  {p1 gbn}
+    RZAP  res_high_po     0.69  1.5   1   1  {oap zap}
+    RZBP  res_high_po     0.69  1.5   1   1  {obp zbp}
+    RZAN  res_high_po     0.69  1.5   1   1  {oan zan}
+    RZBN  res_high_po     0.69  1.5   1   1  {obn zbn}
+}
+
+# FLOORPLAN
+# Rows from the bottom up, each with the net of its tap ring ({} for none).
+# A name takes the device's next unit, and ~NAME is a one-finger dummy of
+# NAME with every terminal on its body.
+set rows {
+    {{}  {CCAP CCAN}}
+    {{}  {CCBP CCBN}}
+    {{}  {CKAP CKAN CKBP CKBN}}
+    {vss {RZAP RZAN RZBP RZBN}}
+    {vss {MDAP MSDAP MSDAP MDAN MSDAN MSDAN MDBP MSDBP MSDBP MDBN MSDBN MSDBN}}
+    {vss {MNKP MNKN MNKN MNKP MNFP MNFN MNFN MNFP
+          MNCP MNCN MNCN MNCP MNCP MNCN MNCN MNCP MNCP MNCN}}
+    {x1p {MGAP MGBP}}
+    {x1n {MGAN MGBN}}
+    {vdd {MSTAP MSTBP MSTAN MSTBN MPUAP MPUBP MPUAN MPUBN MQAP MQBP MQAN MQBN}}
+    {vdd {MP2P MP2N MP2N MP2P}}
+    {vdd {MPTP MPTN MPTN MPTP MPKP MPKN MPKN MPKP}}
+    {vdd {MSA MT MSB}}
+    {ta  {~MIAP MIAN MIAP MIAP MIAN ~MIAP}}
+    {tb  {~MIBP MIBN MIBP MIBP MIBN ~MIBP}}
+    {tb  {~MIBP MIBP MIBN MIBN MIBP ~MIBP}}
+    {ta  {~MIAP MIAP MIAN MIAN MIAP ~MIAP}}
+}
+
+set ports {inap inan inbp inbn oap oan obp obn cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vcm vdd vss}
+
+# WIRING PITCHES, um
+set slot_min 2.6        ;# room for three stubs over a unit
+set slot_gap 0.4
+set cap_gap 3.0
+set ring_margin 1.4     ;# ring contact line to the row's devices
+set track_pitch 0.9
+set track_width 0.4
+set stub_width 0.4
+set stub_offset 0.8     ;# source and drain stubs either side of the gate stub
+set spine_pitch 0.9
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir $root/build/layout
+cd $root/build/layout
+
+# DRAWING HELPERS
+# Magic's internal grid is 5 nm once snap is internal.
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc internal {v} {
+    return [expr {round($v * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set x [grid $x]
+    set y [grid $y]
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via12 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via23 {x y} {
+    square m2 $x $y 0.4
+    square m3 $x $y 0.4
+    square via2 $x $y 0.28
+}
+
+proc via34 {x y} {
+    square m3 $x $y 0.5
+    square m4 $x $y 0.5
+    square via3 $x $y 0.32
+}
+
+# A stub is an m3 riser from a terminal, already on m2 at (x, y), up to its
+# net's track in the channel above the row.
+proc stub {net x y} {
+    global stubs
+    via23 $x $y
+    lappend stubs [list $net $x $y]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+}
+
+set cells [dict create]
+proc generate {model args} {
+    global cells
+    set key [list $model {*}$args]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    }
+    return [dict get $cells $key]
+}
+
+# UNIT GEOMETRY
+# Half-widths and heights, measured from the unit's centre, follow the
+# generator's own rules so that terminals can be reached without reading
+# the cells back.
+proc mos_pitch {l nf} {
+    set effective [expr {($nf > 1 && $l < 0.185) ? 0.185 : $l}]
+    return [expr {$effective + 0.29}]
+}
+
+proc unit_size {model w l nf} {
+    global slot_min
+    switch -glob $model {
+        cap* {return [list [expr {$w + 1.86}] [expr {$l + 4.0}]]}
+        res* {return [list $slot_min [expr {$l + 5.2}]]}
+        default {
+            set width [expr {$nf * [mos_pitch $l $nf] + 0.65}]
+            if {$width < $slot_min} {set width $slot_min}
+            return [list $width [expr {$w + 2.0}]]
+        }
+    }
+}
+
+# MOS UNIT
+proc mos_unit {model fw l nf nets cx cy} {
+    global stub_offset
+    lassign $nets d g s
+    set cell [generate $model w $fw l $l nf $nf guard 0]
+    place $cell $cx $cy
+    set pitch [mos_pitch $l $nf]
+    set gate_gap [expr {[string match p* $model] ? 0.32 : 0.275}]
+
+    # gate bars over both rows of contacts, via stack just above the top one
+    set yg [expr {$cy + $fw / 2.0 + $gate_gap}]
+    set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    set x0 [expr {min($cx + (0.5 - $nf / 2.0) * $pitch - $pad, $cx - 0.3)}]
+    set x1 [expr {max($cx + ($nf - 0.5 - $nf / 2.0) * $pitch + $pad, $cx + 0.3)}]
+    rect m1 $x0 [expr {$yg - 0.115}] $x1 [expr {$yg + 0.115}]
+    set yb [expr {2 * $cy - $yg}]
+    rect m1 $x0 [expr {$yb - 0.115}] $x1 [expr {$yb + 0.115}]
+    rect m1 [expr {$cx - 0.16}] $yg [expr {$cx + 0.16}] [expr {$yg + 0.6}]
+    via12 $cx [expr {$yg + 0.44}]
+    stub $g $cx [expr {$yg + 0.44}]
+
+    # drain and source bars on m2
+    # Sources take the even strips, the outer ones, which keeps drain junctions
+    # small on the high-impedance nodes.
+    set ys [dict create $d [expr {$cy + $fw / 4.0}] $s [expr {$cy - $fw / 4.0}]]
+    set xstub [dict create $d [expr {$cx + $stub_offset}] $s [expr {$cx - $stub_offset}]]
+    foreach net [list $s $d] first {0 1} {
+        set y [dict get $ys $net]
+        set xs [dict get $xstub $net]
+        set lo $xs
+        set hi $xs
+        for {set i $first} {$i <= $nf} {incr i 2} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+            via12 $x $y
+            set lo [expr {min($lo, $x)}]
+            set hi [expr {max($hi, $x)}]
+        }
+        rect m2 [expr {$lo - 0.23}] [expr {$y - 0.16}] [expr {$hi + 0.23}] [expr {$y + 0.16}]
+        stub $net $xs $y
+    }
+}
+
+# A dummy shorts its own strips and gate with m1, then joins its body net.
+proc dummy_unit {model fw l net cx cy} {
+    set cell [generate $model w $fw l $l nf 1 guard 0]
+    place $cell $cx $cy
+    set gate_gap [expr {[string match p* $model] ? 0.32 : 0.275}]
+    set half [expr {[mos_pitch $l 1] / 2.0 + 0.115}]
+    set yg [expr {$cy + $fw / 2.0 + $gate_gap}]
+    rect m1 [expr {$cx - $half}] [expr {$cy + $fw / 2.0 - 0.5}] [expr {$cx + $half}] [expr {$yg + 0.115}]
+    rect m1 [expr {$cx - 0.16}] $yg [expr {$cx + 0.16}] [expr {$yg + 0.6}]
+    via12 $cx [expr {$yg + 0.44}]
+    stub $net $cx [expr {$yg + 0.44}]
+}
+
+# MIM UNIT
+# The top plate leaves through m4 and drops to m3 clear of the bottom plate;
+# the bottom plate rises on its own m3.
+proc cap_unit {w l nets cx cy} {
+    lassign $nets top bottom
+    place [generate cap_mim_m3_1 w $w l $l] $cx $cy
+    set xt [expr {$cx - $w / 4.0}]
+    set xb [expr {$cx + $w / 4.0}]
+    set edge [expr {$cy + $l / 2.0 + 0.2}]
+    set yv [expr {$edge + 1.6}]
+    rect m4 [expr {$xt - 0.3}] [expr {$cy + $l / 2.0 - 1.0}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
+    via34 $xt $yv
+    stub $top $xt $yv
+    rect m3 [expr {$xb - 0.2}] [expr {$edge - 0.5}] [expr {$xb + 0.2}] $yv
+    stub $bottom $xb $yv
+}
+
+# RESISTOR UNIT
+proc res_unit {w l nets cx cy} {
+    global stub_offset
+    lassign $nets a b
+    place [generate res_high_po_0p69 w $w l $l guard 0] $cx $cy
+    foreach net [list $a $b] side {1 -1} {
+        set y [expr {$cy + $side * ($l / 2.0 + 1.0)}]
+        set xs [expr {$cx - $side * $stub_offset}]
+        via12 $cx $y
+        rect m2 $cx [expr {$y - 0.16}] $xs [expr {$y + 0.16}]
+        stub $net $xs $y
+    }
+}
+
+# TAP RING
+# The kit's own guard ring, with m1 over most of its top and bottom sides; its
+# nwell or psub covers the whole ring. The riser to the track starts near the
+# corner, past the end of that m1, so it takes its own mcon.
+proc tap_ring {net kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $types \
+        {viagb 90 viagt 90 viagl 0 viagr 0 full_metal 1}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box values [internal $cx] [internal $cy] [internal $cx] [internal $cy]
+    tech unlock *
+    sky130::guard_ring [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]] $params
+    tech revert
+    set xr [expr {$x1 + 0.8}]
+    square mcon $xr $y2 0.17
+    via12 $xr $y2
+    stub $net $xr $y2
+}
+
+# PLACEMENT
+load opamp
+snap internal
+box values 0 0 0 0
+
+set units [dict create]
+foreach {name model w l nf count nets} $devices {
+    dict set units $name [dict create model $model w $w l $l nf $nf count $count nets $nets used 0]
+}
+
+set y 0.0
+set right 0.0
+set tracks {}
+foreach row $rows {
+    lassign $row ring members
+    set stubs {}
+
+    # slot widths and row height
+    set slots {}
+    set height 0.0
+    foreach member $members {
+        set name [string trimleft $member ~]
+        set unit [dict get $units $name]
+        set model [dict get $unit model]
+        set nf [expr {[string index $member 0] eq "~" ? 1 : [dict get $unit nf] / [dict get $unit count]}]
+        set fw [expr {[string match cap* $model] || [string match res* $model] ? \
+            [dict get $unit w] : [dict get $unit w] / double([dict get $unit nf])}]
+        lassign [unit_size $model $fw [dict get $unit l] $nf] width tall
+        lappend slots [list $member $name $model $fw $nf $width]
+        set height [expr {max($height, $tall)}]
+    }
+    set gap [expr {[string match cap* [lindex $slots 0 2]] ? $cap_gap : $slot_gap}]
+    set inset [expr {$ring eq "" ? 0.0 : $ring_margin + 0.5}]
+    set cy [grid [expr {$y + $inset + $height / 2.0}]]
+    set x [expr {$inset}]
+
+    foreach slot $slots {
+        lassign $slot member name model fw nf width
+        set cx [grid [expr {$x + $width / 2.0}]]
+        set unit [dict get $units $name]
+        set nets [dict get $unit nets]
+        set l [dict get $unit l]
+        if {[string index $member 0] eq "~"} {
+            dummy_unit $model $fw $l [lindex $nets 3] $cx $cy
+        } else {
+            switch -glob $model {
+                cap* {cap_unit $fw $l $nets $cx $cy}
+                res* {res_unit $fw $l $nets $cx $cy}
+                default {mos_unit $model $fw $l $nf $nets $cx $cy}
+            }
+            dict set units $name used [expr {[dict get $unit used] + 1}]
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+    set x [expr {$x - $gap}]
+
+    # ring
+    set top [expr {$y + $inset + $height}]
+    if {$ring ne ""} {
+        set kind [expr {[string match p* [lindex $slots 0 2]] ? "n" : "p"}]
+        set edge [expr {$x + $ring_margin}]
+        tap_ring $ring $kind 0.0 [expr {$y + 0.5}] $edge [expr {$top + $ring_margin}]
+        set x [expr {$edge + 0.5}]
+        set top [expr {$top + $ring_margin + 0.5}]
+    }
+    set right [expr {max($right, $x)}]
+
+    # channel above the row, one track per net in order of first stub
+    set order {}
+    foreach s $stubs {
+        set net [lindex $s 0]
+        if {$net ni $order} {lappend order $net}
+    }
+    set track_y [dict create]
+    set base [expr {$top + 1.2}]
+    foreach net $order {
+        dict set track_y $net $base
+        set base [expr {$base + $track_pitch}]
+    }
+    foreach s $stubs {
+        lassign $s net sx sy
+        set ty [dict get $track_y $net]
+        rect m3 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] $ty
+        via23 $sx $ty
+    }
+    foreach net $order {
+        set xs [lmap s $stubs {if {[lindex $s 0] eq $net} {lindex $s 1} else continue}]
+        lappend tracks [list $net [dict get $track_y $net] \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set y [expr {$base + 1.0}]
+}
+
+foreach name [dict keys $units] {
+    set unit [dict get $units $name]
+    if {[dict get $unit used] != [dict get $unit count]} {
+        error "$name: [dict get $unit used] of [dict get $unit count] units placed"
+    }
+}
+
+# SPINES
+# A net with tracks in more than one channel gets an m3 spine right of the rows.
+set channels [dict create]
+foreach t $tracks {
+    dict lappend channels [lindex $t 0] [lindex $t 1]
+}
+set spine_x [dict create]
+set sx [expr {$right + 2.0}]
+foreach net [dict keys $channels] {
+    if {[llength [dict get $channels $net]] > 1 || $net in $ports} {
+        dict set spine_x $net $sx
+        set sx [expr {$sx + $spine_pitch}]
+    }
+}
+foreach t $tracks {
+    lassign $t net ty lo hi
+    if {[dict exists $spine_x $net]} {
+        set hi [dict get $spine_x $net]
+        via23 $hi $ty
+    }
+    rect m2 [expr {$lo - 0.2}] [expr {$ty - $track_width / 2}] [expr {$hi + 0.2}] [expr {$ty + $track_width / 2}]
+}
+set label_at [dict create]
+dict for {net xs} $spine_x {
+    set ys [dict get $channels $net]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$xs - 0.2}] [expr {$lo - 0.2}] [expr {$xs + 0.2}] [expr {$hi + 1.0}]
+    dict set label_at $net [list [expr {$xs - 0.2}] [expr {$hi + 0.3}] [expr {$xs + 0.2}] [expr {$hi + 1.0}]]
+}
+
+# PORTS
+# vcm has no device in the opamp, so its pin is a lone m3 pad at the top right.
+set index 0
+foreach net $ports {
+    incr index
+    if {![dict exists $label_at $net]} {
+        set x [expr {$sx + 0.2}]
+        set sx [expr {$sx + $spine_pitch}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + 0.2}] [expr {$y - 0.3}]
+        dict set label_at $net [list [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + 0.2}] [expr {$y - 0.3}]]
+    }
+    lassign [dict get $label_at $net] x1 y1 x2 y2
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    label $net c m3
+    port make $index
+}
+
+# OUTPUT
+# Each guard ring leaves its own FIXED_BBOX on the top cell, which would stand in
+# for the cell's extent.
+property FIXED_BBOX {}
+select top cell
+gds write $root/build/layout/opamp.gds
+quit -noprompt

@@ -17,8 +17,8 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 |---|---|---|
 | `bootstrap_switch` | xschem | Bootstrapped nfet_01v8 input switch, 9 um, body switched between its source and vss |
 | `hold_switches` | xschem | nfet_01v8_lvt connect switches and nfet gate resets of one path |
-| `opamp` | xschem | Folded cascode with two 300 um^2 pfet_01v8_lvt input pairs on one steered tail, two Miller-compensated output stages per side on one steered source |
-| `cmfb` | xschem | Switched-capacitor sense of both output pairs, folded error pair driving the first-stage sinks |
+| `opamp` | xschem, Magic | Folded cascode with two 300 um^2 pfet_01v8_lvt input pairs on one steered tail, two Miller-compensated output stages per side on one steered source |
+| `cmfb` | xschem, Magic | Switched-capacitor sense of both output pairs, folded error pair driving the first-stage sinks |
 | `bias` | xschem | Cascoded mirrors from the 10 uA bench current, vcm divider |
 | `phase_gate` | xschem of `sky130_fd_sc_hd` cells | Clock gates (dlclkp) and force latches (dlxtp) for phi_s, phi1 and phi2 |
 | `phase_driver` | xschem | Bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
@@ -38,6 +38,18 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 | `obp`, `obn` | out | Path b output pair, valid in phi1 |
 | `vcm` | out | vdd/2 reference |
 | `vdd`, `vss` | supply | 1.14 to 1.26 V |
+
+## Interface timing
+
+The next stage (the ADC's first stage) takes its clocks from the raw path phases, as the bench fixture does:
+
+| Edge | Path a | Path b |
+|---|---|---|
+| Next stage may start tracking the output pair (ground its far plates) | phi2 rises | phi1 rises |
+| Held output read by the benches | 1 ns before phi2 falls | 1 ns before phi1 falls |
+| Next stage samples (opens its far-plate switch) | phi2 falls | phi1 falls |
+
+The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns at tt and 5.6 to 6.9 ns at ss_cold (a reading review of the phase driver's schematic runs), so the hold ends after the next stage has sampled at every corner. The benches read each held value 1 ns before the raw hold phase falls, found in the record, so a skewed phi2 moves the read with it. Between the fall of one path's hold phase and its next sampling phase the outputs are pulled to vdd and are not valid.
 
 ## Results
 
@@ -81,10 +93,11 @@ make test   # netlists, measurement tests, signoff run on signoff/awash.toml, th
 | Folder | Content |
 |---|---|
 | `xschem/` | The seven leaves |
+| `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/` |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
 | `benches/` | S/H benches, their shared harness, and block benches in `benches/blocks/` |
 | `scripts/` | Tcl measurements run after each bench |
-| `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
 | `doc/` | Design review, design notes and bench CPU times |
