@@ -9,7 +9,7 @@ LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists rtl layout sim test tests signoff pending clean
+.PHONY: all netlists rtl layout plots sim test tests signoff pending clean
 
 all: netlists rtl layout
 
@@ -64,3 +64,7 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log
 	@test -s $@
+
+# The layout pictures in doc/ are written by this target and committed.
+plots: layout
+	klayout -zz -r layout/plot.py

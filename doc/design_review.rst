@@ -204,11 +204,12 @@ runs that now cover them are below. Figures name their run in
        as the CMFB sense reset ended. The held CM sat 125 mV low at ss_cold.
      - high
      - The output pull-ups now stay on from the end of a hold to the start
-       of the next one (gated by the other path's absence of hold, p2 for
-       path a), so the kick lands on a driven output. The interface timing
-       is written down in the README: the next stage may ground its far
-       plates from the rise of the raw hold phase and samples on its fall.
-       Ending the sense reset on sa/sb is not done yet.
+       of the next one (gated by p2 for path a) and are 36 um, so the
+       outputs are back at vdd before the sense reset ends at ss_cold. The
+       held CM is within 9 mV of vdd/2 at tt, ss_cold and ff_hot. The
+       interface timing is in the README: the next stage may ground its
+       far plates from the rise of the raw hold phase and samples on its
+       fall. Ending the sense reset on sa/sb (F3) is not done yet.
      - project row ``held_cm`` at every corner
    * - T2
      - Every hold ended with the output network floating and kicked about
@@ -218,8 +219,10 @@ runs that now cover them are below. Figures name their run in
      - The steering switches now turn off on the other path's phase (p1
        for path a), so at hold end the nfet driver lets go before its pfet
        source, and the pull-up takes the output up at once. The outputs
-       stay above vss. The CMFB sense nodes are still kicked by the
-       reference capacitor at hold end, so the row is open.
+       stay above 0.15 V, the top plates above -0.09 V and the far plates
+       above -0.16 V at every corner. The CMFB sense nodes are still kicked
+       to -0.29 to -0.34 V by the reference capacitor at hold end (F4), so
+       the row is open.
      - project row ``undershoot_v`` at every corner
    * - T3
      - The compensation fails both stability rows at the passives crossing,

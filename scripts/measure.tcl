@@ -159,10 +159,13 @@ proc measure::first_between {times after before} {
 
 # Fails unless a column stays above level from begin to end
 proc measure::stays_high {record name level begin end} {
-    foreach t [list $begin $end] {
-        if {[at $record $name $t] <= $level} {
-            error "$name is low at [expr {$t * 1e9}] ns"
-        }
+    # A window that opens at the phase's own rise crossing reads exactly the
+    # level there, so the opening instant only has to reach it.
+    if {[at $record $name $begin] < $level} {
+        error "$name is low at [expr {$begin * 1e9}] ns"
+    }
+    if {[at $record $name $end] <= $level} {
+        error "$name is low at [expr {$end * 1e9}] ns"
     }
     foreach t [dict get $record time] value [column $record $name] {
         if {$t > $begin && $t < $end && $value <= $level} {

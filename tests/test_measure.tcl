@@ -456,6 +456,9 @@ section "edges" {
     check_error "phase dips inside a window" {measure::stays_high $high_record p 0.6 1.5 5.5} "p is low at*"
     check_error "phase low at the window's end" {measure::stays_high $high_record p 0.6 1.5 4.0} "p is low at*"
     check_error "window past the record" {measure::stays_high $high_record p 0.6 5 7} "*outside*"
+    set rise [lindex [measure::crossings $high_record p 0.6 rise] 0]
+    check_runs "window opening at the phase's own rise" {measure::stays_high $high_record p 0.6 $rise 3.2}
+    check_error "window opening before the rise" {measure::stays_high $high_record p 0.6 0.3 3.2} "p is low at*"
 }
 
 # LONG STRETCHES
@@ -632,7 +635,7 @@ section "post scripts on synthetic records" {
     set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record held -0.484 input -0.5]]]
     check "testmode_droop negative input, 16 mV off, fails" {[post_failed $result droop_mv "*the held value is*"]}
     set result [run_post testmode_droop [list testmode_droop.dat $droop_names [droop_record drop_ns 3000]]]
-    check "testmode_droop post fails when the phase drops" {[post_failed $result droop_mv "*phase is low at*"]}
+    check "testmode_droop post fails when the phase drops" {[post_failed $result droop_mv "*outside the record*"]}
     set result [run_post testmode_droop [list testmode_droop.dat [lrange $droop_names 0 end-1] [droop_record]]]
     check "testmode_droop post fails without vin" {[post_failed $result droop_mv "*no column vin*"]}
 

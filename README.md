@@ -93,7 +93,7 @@ make test   # netlists, measurement tests, signoff run on signoff/awash.toml, th
 | Folder | Content |
 |---|---|
 | `xschem/` | The seven leaves |
-| `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/` |
+| `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
 | `benches/` | S/H benches, their shared harness, and block benches in `benches/blocks/` |
