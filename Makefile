@@ -57,13 +57,20 @@ test: all tests signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := opamp cmfb
 
-layout: $(CORE:%=build/layout/%.gds)
+layout: $(CORE:%=build/layout/%.gds) $(CORE:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log
 	@test -s $@
+
+# The S/H simulates signoff's extraction of each drawn cell (flat, capacitance
+# only, schematic net names) with each device's fingers merged into one
+# instance, as they are in the schematic.
+build/layout/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.tcl
+	signoff extract signoff/opamp.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # The layout pictures in doc/ are written by this target and committed.
 plots: layout

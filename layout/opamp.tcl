@@ -45,10 +45,10 @@ set devices {
     MQBP  pfet_01v8_lvt   2     0.35  1   1  {gbp p2b vdd vdd}
     MQAN  pfet_01v8_lvt   2     0.35  1   1  {gan p1b vdd vdd}
     MQBN  pfet_01v8_lvt   2     0.35  1   1  {gbn p2b vdd vdd}
-    CCAP  cap_mim_m3_1    24.35 24.35 1   1  {gap zap}
-    CCBP  cap_mim_m3_1    24.35 24.35 1   1  {gbp zbp}
-    CCAN  cap_mim_m3_1    24.35 24.35 1   1  {gan zan}
-    CCBN  cap_mim_m3_1    24.35 24.35 1   1  {gbn zbn}
+    CCAP  cap_mim_m3_1    29.5  29.5  1   1  {gap zap}
+    CCBP  cap_mim_m3_1    29.5  29.5  1   1  {gbp zbp}
+    CCAN  cap_mim_m3_1    29.5  29.5  1   1  {gan zan}
+    CCBN  cap_mim_m3_1    29.5  29.5  1   1  {gbn zbn}
     CKAP  cap_mim_m3_1    6     6     1   1  {p2 gap}
     CKBP  cap_mim_m3_1    6     6     1   1  {p1 gbp}
     CKAN  cap_mim_m3_1    6     6     1   1  {p2 gan}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
 
 set passed 0
 set failed 0
@@ -768,6 +769,56 @@ section "broken records" {
     check_error "record with a short row" {measure::read_record [file join $here cases short_row.dat]} "*values*"
     check_error "record running backwards" {measure::read_record [file join $here cases backwards.dat]} "*backwards*"
     check_error "missing column" {measure::column $edge_record oa} "*no column*"
+}
+
+# MERGED FINGERS
+proc read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc device_lines {text} {
+    return [lsearch -all -inline -regexp [split $text \n] {^X}]
+}
+
+section "merged fingers" {
+    set fingers [read_text [file join $here cases fingers.spice]]
+    set merged [merge::netlist $fingers]
+    set lines [device_lines $merged]
+    set pfet [lsearch -inline $lines {*pfet*}]
+    check "four fingers become one instance" {[llength [lsearch -all $lines {*pfet*}]] == 1}
+    check "the merged instance counts its fingers" {[string match {* m=4} $pfet]}
+    # Drain a: 0.6 + 0.3 (X1's source) + 0.3 + 0.6 (X3's source) = 1.8 over 4
+    check "drain area is the mean of the drain sides" {[regexp { ad=0.45 } $pfet]}
+    # Source b: 0.3 + 0.3 + 0.3 + 0.3 = 1.2 over 4
+    check "source area is the mean of the source sides" {[regexp { as=0.3 } $pfet]}
+    check "drain perimeter follows its side" {[regexp { pd=3 } $pfet]}
+    check "the lone nfet keeps m=1" {[string match {* ps=1.4} [lsearch -inline $lines {*nfet*}]]}
+    check "the resistor is kept" {[llength [lsearch -all $lines {*res_high_po*}]] == 1}
+    check "the capacitor is kept" {[string match {*C0 a b 1.5e-15*} $merged]}
+    check "the instance lies inside its subcircuit" {[lsearch [split $merged \n] {.ends*}] > [lsearch [split $merged \n] {X0 *}]}
+    set other [string map {{X4 a g vss vss sky130_fd_pr__nfet_01v8} {X4 a g b vdd sky130_fd_pr__pfet_01v8}} $fingers]
+    check "a finger of another width stays apart" {
+        [llength [lsearch -all [device_lines [merge::netlist [string map {{X3 b g a vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2 as=0.6 ps=4 w=2} {X3 b g a vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2 as=0.6 ps=4 w=3}} $fingers]]] {*pfet*}]] == 2
+    }
+    check "a finger on another gate stays apart" {
+        [llength [lsearch -all [device_lines [merge::netlist [string map {{X2 a g b} {X2 a vss b}} $fingers]]] {*pfet*}]] == 2
+    }
+    check "a device on other diffusion nets stays apart" {
+        [llength [lsearch -all [device_lines [merge::netlist $other]] {*pfet*}]] == 2
+    }
+    check "m of an extracted device adds" {
+        [string match {* m=5} [lsearch -inline [device_lines [merge::netlist [string map {{l=0.5
+X1} {l=0.5 m=2
+X1}} $fingers]]] {*pfet*}]]
+    }
+    check_error "garbled parameter" {merge::netlist [string map {ad=0.6 ad:0.6} $fingers]} "*unparsed parameter*"
+    check_error "garbled number" {merge::netlist [string map {ad=0.6 ad=0.6x} $fingers]} "*unparsed number*"
+    check_error "continuation line" {merge::netlist [string map {{ l=0.15} "\n+ l=0.15"} $fingers]} "*continuation*"
+    check_error "missing .ends" {merge::netlist [string map {.ends *} $fingers]} "*no .ends*"
+    check_error "device with no length" {merge::netlist [string map {{w=1 l=0.15} w=1} $fingers]} "*no l*"
 }
 
 puts "$passed passed, $failed failed"

@@ -175,10 +175,10 @@ C {lab_pin.sym} 20 1590 0 1 {name=l114 lab=gap}
 C {lab_pin.sym} 20 1560 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} -20 1560 0 0 {name=l116 lab=p1b}
 T {parks the idle driver gate at vdd} 90 1540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=CCAP model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=CCAP model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 520 1530 0 1 {name=l117 lab=gap}
 C {lab_pin.sym} 520 1590 0 1 {name=l118 lab=zap}
-T {Miller capacitor 1.20 pF, stays on the output} 610 1540 0 0 0.25 0.25 {}
+T {Miller capacitor 1.76 pF, stays on the output} 610 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1560 0 0 {name=RZAP W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1530 0 1 {name=l119 lab=zap}
 C {lab_pin.sym} 1040 1590 0 1 {name=l120 lab=oap}
@@ -224,10 +224,10 @@ C {lab_pin.sym} 1580 1850 0 1 {name=l145 lab=gbp}
 C {lab_pin.sym} 1580 1820 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 1540 1820 0 0 {name=l147 lab=p2b}
 T {parks the idle driver gate at vdd} 1650 1800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1820 0 0 {name=CCBP model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1820 0 0 {name=CCBP model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1790 0 1 {name=l148 lab=gbp}
 C {lab_pin.sym} 2080 1850 0 1 {name=l149 lab=zbp}
-T {Miller capacitor 1.20 pF, stays on the output} 2170 1800 0 0 0.25 0.25 {}
+T {Miller capacitor 1.76 pF, stays on the output} 2170 1800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 1820 0 0 {name=RZBP W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 1790 0 1 {name=l150 lab=zbp}
 C {lab_pin.sym} 2600 1850 0 1 {name=l151 lab=obp}
@@ -280,10 +280,10 @@ C {lab_pin.sym} 20 2630 0 1 {name=l180 lab=gan}
 C {lab_pin.sym} 20 2600 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} -20 2600 0 0 {name=l182 lab=p1b}
 T {parks the idle driver gate at vdd} 90 2580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2600 0 0 {name=CCAN model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2600 0 0 {name=CCAN model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 1 {name=l183 lab=gan}
 C {lab_pin.sym} 520 2630 0 1 {name=l184 lab=zan}
-T {Miller capacitor 1.20 pF, stays on the output} 610 2580 0 0 0.25 0.25 {}
+T {Miller capacitor 1.76 pF, stays on the output} 610 2580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 2600 0 0 {name=RZAN W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2570 0 1 {name=l185 lab=zan}
 C {lab_pin.sym} 1040 2630 0 1 {name=l186 lab=oan}
@@ -329,10 +329,10 @@ C {lab_pin.sym} 1580 2890 0 1 {name=l211 lab=gbn}
 C {lab_pin.sym} 1580 2860 0 1 {name=l212 lab=vdd}
 C {lab_pin.sym} 1540 2860 0 0 {name=l213 lab=p2b}
 T {parks the idle driver gate at vdd} 1650 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2860 0 0 {name=CCBN model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2860 0 0 {name=CCBN model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2080 2830 0 1 {name=l214 lab=gbn}
 C {lab_pin.sym} 2080 2890 0 1 {name=l215 lab=zbn}
-T {Miller capacitor 1.20 pF, stays on the output} 2170 2840 0 0 0.25 0.25 {}
+T {Miller capacitor 1.76 pF, stays on the output} 2170 2840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 2860 0 0 {name=RZBN W=0.69 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 2830 0 1 {name=l216 lab=zbn}
 C {lab_pin.sym} 2600 2890 0 1 {name=l217 lab=obn}
