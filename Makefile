@@ -9,7 +9,8 @@ LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists rtl layout plots sim test tests signoff pending clean
+.PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
+  path_offset_200 crossings gds
 
 all: netlists rtl layout
 
@@ -53,11 +54,39 @@ pending:
 
 test: all tests signoff
 
+# RUNS OUTSIDE CI
+# The path offset over 200 mismatch samples at ss_cold, for its yield
+path_offset_200: all
+	@mkdir -p build/runs
+	signoff sim signoff/awash.toml path_offset --corner ss_cold --samples 200 \
+	  --out build/runs/path_offset_200 | tee build/runs/path_offset_200.log
+
+# Every block bench and the hold loop at the crossings of the supply,
+# temperature, process and passives ranges. A run that fails is kept in its
+# log with its exit code, so the rest still run (make -j8 crossings).
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES := opamp_loop opamp_open_loop cmfb_gain bootstrap_switch_tran \
+  bootstrap_switch_leak amp_hold amp_bias phase_tran phase_testmode \
+  hold_switches_tran phase_driver_interlock
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),\
+  $(foreach corner,$(CROSSING_CORNERS),build/runs/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	cat $(CROSSING_LOGS) > build/runs/crossings.log
+
+build/runs/crossings/%.log: | all
+	@mkdir -p build/runs/crossings
+	signoff sim benches/crossings/crossings.toml $(basename $*) \
+	  --corner $(subst .,,$(suffix $*)) --out build/runs/crossings/$* >$@ 2>&1; \
+	  echo "exit $$?" >>$@
+
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := opamp cmfb
 
-layout: $(CORE:%=build/layout/%.gds) $(CORE:%=build/layout/%.spice)
+layout: gds $(CORE:%=build/layout/%.spice)
+
+gds: $(CORE:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

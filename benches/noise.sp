@@ -32,8 +32,10 @@ let opamp_uv = onoise_total * 1e6
 * kT/C of the two 1 pF sampling capacitors, and the reset of each 0.83 pF
 * input gate carried through C onto the output, at 300 K.
 let kt = 1.380649e-23 * 300.15
-let sampled_uv = sqrt(2 * kt / 1e-12) * 1e6
-let reset_uv = sqrt(2 * kt * 0.83e-12) / 1e-12 * 1e6
+let cs = 1e-12
+let cg = 0.83e-12
+let sampled_uv = sqrt(2 * kt / cs) * 1e6
+let reset_uv = sqrt(2 * kt * cg) / cs * 1e6
 let total_uv = sqrt(opamp_uv^2 + sampled_uv^2 + reset_uv^2)
 let snr_est_db = 20 * log10(0.5 / sqrt(2) / (total_uv * 1e-6))
 echo "opamp_noise_uv = $&opamp_uv"

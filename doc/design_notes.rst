@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that
-went in. Figures name the bench and corner that printed them; all are from
-schematics.
+went in. Figures name the bench and corner that printed them. They are from
+schematics unless the entry says that the opamp and cmfb were extracted.
 
 Input switches
 --------------
@@ -60,13 +60,30 @@ Opamp and CMFB
 - A transmission gate in series with the Miller capacitor put a low
   left-half-plane zero in the loop. A fixed poly resistor replaced it.
 - A 20 um output pull-up lifted the outputs 117 mV above vdd at turn-off,
-  and a 4 um one left the bottom plates 2 % short at ss_cold. It is 12 um.
+  and a 4 um one left the bottom plates 2 % short at ss_cold. It was then
+  12 um, and is now 36 um for the held CM (see the whole sample-and-hold).
 - Mismatched drain voltages in the CMFB gave up to 39 mV of pair offset.
   Both pair drains and the ``cmfb`` diode are cascoded and the pfet mirrors
   use L = 1 um.
 - The AC loop bench read its operating point from leakage with 1 Tohm DC
   paths, 327 mV off the transient. The DC paths are now 100 Mohm on the top
   plates and 10 Mohm on the sense nodes.
+- The drawn opamp lowered both margins. With 1.20 pF Miller capacitors the
+  clean-clone ``signoff run`` on the extracted cells read 59.3 deg
+  differential at ss_cold and 39.1 deg CM at tt, against 60 and 45 deg.
+  ``opamp_loop`` on the extracted cells read 67.9 and 46.6 deg at tt with
+  1.45 pF (27 um square), and with 1.76 pF (29.5 um square) 73.9 and
+  52.6 deg at tt, 74.2 and 56.4 deg at ss_cold, 75.5 and 59.0 deg at
+  ff_hot. The Miller capacitors are 1.76 pF. The slower loop moved
+  ``hold_thd`` at tt from 3.90 to 4.04 mV sample error and from -84.6 to
+  -86.2 dB, and at ss_cold from -87.6 to -76.6 dB THD, all well inside
+  their rows.
+- The CMFB reference capacitor kicks the sense node about 0.3 V below vss
+  at hold end, before the pull-ups bring the outputs up (``undershoot_v``).
+  Driving the sense reset from the complement of the hold phase (p2b for
+  path a) instead of the other path's phase read -0.30 V at tt and
+  -0.31 V at ss_cold, and raised the held CM error at tt from 5 to 23 mV
+  (``hold_thd`` on schematics). It was not kept, and the row stays open.
 
 Clocks and sequencer
 --------------------
@@ -100,6 +117,34 @@ Benches
 Whole sample-and-hold
 ---------------------
 
+- The path offset has too little margin. On the extracted opamp and cmfb
+  with fingers merged, the 200-sample ``path_offset`` run at ss_cold
+  (``make path_offset_200``) read a mean of 0.61 mV and a sigma of
+  2.06 mV, and sample 26, one of the 30 that CI runs, read 9.18 mV against
+  8 mV. The next worst of those 30 is 5.89 mV. The sigma is set by the
+  pfet_01v8_lvt input pairs (10.9 mV um, 300 um^2 each) divided by the
+  feedback factor, 0.54, as the opamp schematic's comment predicts
+  (2.3 mV). We made three attempts:
+
+  - The design as it stands, 9.18 mV (above).
+  - Regular-Vt pfet_01v8 pairs (5.9 mV um) ran out of tail headroom at
+    ss_cold, where the paths held 0.07 to 0.16 V for a 0.2 V input
+    (``path_offset``, 30 samples).
+  - 2 pF sampling capacitors raised the feedback factor to 0.70. The same
+    30 samples read -1.67 to 6.68 mV, and 200 samples a sigma of 1.51 mV
+    with none outside 8 mV. The sample error at tt fell from 4.04 to
+    1.98 mV and every margin held (``hold_thd`` and ``opamp_loop`` at the
+    three corners). The specification sets four 1 pF sampling capacitors,
+    so this was not kept.
+
+  At 1 pF the pair's area is within 5 % of the optimum, where its gate
+  capacitance equals the sampling capacitor, so a larger pair cannot close
+  the gap, and the regular-Vt pair needs a tail that the 1.14 V supply
+  cannot give. The row is listed with its figure. Note that the
+  clean-clone run before the fingers were merged read 4.47 mV worst over
+  the same 30 seeds, because the unmerged netlist draws one mismatch value
+  per finger and the merged one one per device. The spread is the same,
+  but every sample's draw differs, so that run does not clear the design.
 - The first top level reset the idle input gates on the path's sampling
   phase, as the plan drew it. With the tail on in the non-overlap gaps the
   gates floated there, and ``hold_thd`` at tt read -64.2 dB THD and 2.5 mV
@@ -119,16 +164,17 @@ Whole sample-and-hold
   phase, and the kick is printed apart as ``ripple_mv`` (1.9 mV).
 - ``hold_thd`` at ff_hot ran past the default 30-minute limit of a run and
   gave no figure. The S/H benches now set their own limits.
-- ``power_up`` at ff_hot crawls through the supply ramp with every
+- ``power_up`` at ff_hot crawled through the supply ramp with every
   capacitor empty. A 47 ns stretch of the ramp took 4 CPU-minutes and 4,479
   time points, and the step fell to 0.16 ps between 44 and 47 ns, where vdd
   passes about 0.45 V, with no node oscillating. The same stretch took 1 s
   and 106 points with the sequencer's co-simulation replaced by resistors to
   the rails, and it still crawled with only the ``dac_bridge`` outputs kept
-  (constant inputs, or 100 ohm in series). The cause is the XSPICE bridge
-  that drives the sequencer's output cells while their supply ramps, not
-  the S/H. The row stays open at that corner until the sequencer runs as
-  kit cells (its synthesised netlist, which the power row needs anyway).
+  (constant inputs, or 100 ohm in series), so the XSPICE bridge that drives
+  the sequencer's output cells while their supply ramps is the cause. With
+  ``xtrtol`` 7, the 1 ns step and the drawn phase-driver devices the whole
+  run at ff_hot finished in about 8 minutes and read 0.40 us in the
+  clean-clone run of the extracted cells.
 - Every hold ended with the whole output network floating and kicked below
   vss: at tt the outputs reached -0.12 V, the top plates -0.35 V, the CMFB
   sense nodes -0.66 V and the far plates -0.48 V (``hold_thd`` at tt). The
@@ -172,3 +218,29 @@ Simulation cost
   0.17 ns, power 0.809 mW both, and the 72 held values from the first full
   frame (0.1 us) agreed within 0.13 mV. The baseline run used trtol 1 and a
   0.1 ns step, the tighter numerics.
+- Magic extracts every finger as its own transistor: 286 in the opamp and
+  41 in the cmfb, against 43 and 24 instances in the schematics, and the
+  extracted cells doubled the cost of every S/H run. The S/H now simulates
+  signoff's extraction with the parallel fingers of each device merged
+  into one instance (``scripts/merge_fingers.tcl``, 57 and 27 instances).
+  Three ``hold_thd`` runs at tt took 250 s each unmerged and 153 s merged,
+  with six and five runs sharing the cores, and gave 4.042 mV sample error
+  both, -86.22 and -86.15 dB THD and -100.4 and -100.6 dBc skew spur.
+  ``opamp_loop`` at tt agreed to four digits.
+- The first merged netlist gave each merged instance the mismatch of a
+  single finger, because the kit's models scale their mismatch by
+  1/sqrt(w l mult) and ngspice's ``m`` does not enter it. The 200-sample
+  ``path_offset`` run at ss_cold read offsets from -20.0 to +22.0 mV, and 28
+  samples held a path more than 20 mV from its input, against a worst
+  4.47 mV over 30 samples unmerged. Each merged instance now also carries
+  ``mult`` equal to its finger count, and a test checks it.
+
+Measurements
+------------
+
+- The droop window's check that the hold phase stays high read the phase
+  as low at 352.36 ns in the clean-clone run (``hold_droop`` at ff_hot,
+  ``hold_path`` 0), because the window opened exactly at the phase's own
+  rise and the check asked the opening instant to lie strictly above the
+  level. The opening instant now only has to reach the level, with tests
+  for a window that opens at the rise and one that opens before it.

@@ -144,11 +144,11 @@ The review found all four sound in structure and showed the faults below.
        CM margin to about 43 deg, below both rows. The CI corners pair slow
        devices with high passives, the easy pairing.
      - high
-     - Open. A nulling resistor that tracks 1/gm2 of the driver (a triode
-       device biased from a replica), or about 2 kohm, with settling checked
-       at ss_cold.
-     - ``opamp_loop`` at the crossings, both paths (listed as
-       ``crossings``)
+     - The nulling resistor was kept, and the Miller capacitors grew to
+       1.76 pF. At this crossing the extracted loop of path a reads
+       66.1 deg differential and 46.7 deg CM (``make crossings``), so both
+       rows hold, the CM one by 1.7 deg.
+     - ``opamp_loop`` at the crossings (``doc/outside_ci.rst``)
    * - A2
      - The output CM at the start of a hold lands where the charge on the
        parked driver gate puts it, 0.36 to 0.49 V against a final 0.59 to
@@ -228,7 +228,11 @@ runs that now cover them are below. Figures name their run in
      - The compensation fails both stability rows at the passives crossing,
        and the AC bench sat at a CM the whole circuit does not reach.
      - high
-     - Open. The crossings are not run yet.
+     - The AC bench takes its hold levels from a transient at its own
+       corner. The Miller capacitors are 1.76 pF, and the extracted loops
+       read 73.9 to 75.5 deg differential and 52.6 to 59.0 deg CM at the
+       three corners, and the same again with a 0.5 V held output. The
+       crossings are in ``doc/outside_ci.rst``.
      - ``diff_loop_pm``, ``cm_loop_pm``; the crossings (listed)
    * - T4
      - The hold CM lands far from its target and settles 40 ns into a
@@ -350,3 +354,73 @@ test mode, power-up and the CMFB reference.
      - Kept deleted. Both blocks are drawn, and every S/H bench simulates
        their extracted netlists.
      - ``signoff/awash.toml`` layout keys
+
+Sampling capacitor change
+-------------------------
+
+Doubling the sampling capacitors to 2 pF, for margin on ``path_offset``,
+was reviewed by reading before it was kept. The review found the case
+below that rules it out, so the capacitors stay at 1 pF and the row is
+listed (see the design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The specification sets four 1 pF sampling capacitors, and the plan's
+       feedback factor, noise, droop and headroom budgets rest on 1 pF.
+     - high
+     - Not kept. The capacitors stay at 1 pF.
+     - ``signoff/pending`` (``path_offset``)
+   * - C2
+     - The gate common mode at hold start rises with the feedback factor
+       (0.31 to 0.40 V at ss_cold), which takes tail headroom and slows the
+       CM at hold start further.
+     - medium
+     - None needed at 1 pF.
+     - ``cm_settle`` (listed)
+   * - C3
+     - The connect switch has less gate drive at hold start with the higher
+       gate common mode, and ``hold_switches_tran`` probes it at the 1 pF
+       level only.
+     - medium
+     - None needed at 1 pF.
+     - ``hold_switches_tran`` in the crossings
+   * - C4
+     - The block benches ``bootstrap_switch_tran``, ``bootstrap_switch_leak``
+       and ``hold_switches_tran`` load with 1 pF and would not follow the
+       change.
+     - medium
+     - None needed at 1 pF.
+     - the crossings
+   * - C5
+     - Magic's generator draws cap_mim_m3_1 at most 30 um on a side, so a
+       31.41 um square is not one device.
+     - medium
+     - None needed at 1 pF.
+     - not applicable
+   * - C6
+     - The differential margin falls by about 6 deg with the higher
+       feedback factor.
+     - low
+     - The runs read 66 to 69 deg at the three corners at 2 pF.
+     - ``diff_loop_pm``
+   * - C7
+     - The 2 pF figures in the notes had no run in the project's build
+       folder when the review read it.
+     - medium
+     - They come from runs of a copy of the project, named by bench and
+       corner in the design notes. The change was not kept.
+     - design notes
+   * - C8
+     - The input source sees twice the kickback at the start of tracking,
+       0.68 pC per side, which still settles in about 50 time constants.
+     - low
+     - None needed at 1 pF.
+     - ``hold_thd``

@@ -6,7 +6,10 @@
 # the same pair of diffusion nets become one instance with m equal to their
 # count. Source and drain may be swapped between fingers. The junction areas
 # and perimeters of the merged instance are the fingers' means, so m times
-# each equals the drawn total. Every other line is kept as it is.
+# each equals the drawn total. The kit's models scale their mismatch by
+# 1/sqrt(w l mult) and ignore ngspice's m, so the merged instance also gets
+# mult equal to its count, and keeps the spread of its fingers' average.
+# Every other line is kept as it is.
 #
 #     tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
 
@@ -76,6 +79,11 @@ proc merge::netlist {text} {
                 error "device with no $key: '$line'"
             }
         }
+        foreach key [dict keys $p] {
+            if {$key ni {w l ad as pd ps m}} {
+                error "parameter $key is not merged: '$line'"
+            }
+        }
         set m [expr {[dict exists $p m] ? [merge::number [dict get $p m]] : 1.0}]
         set diffusion [lsort [list $d $s]]
         set key [list $model [dict get $p w] [dict get $p l] $g $b {*}$diffusion]
@@ -116,7 +124,7 @@ proc merge::instance {group} {
         append line [format " %s=%.6g" $key [expr {[dict get $group $key] / $m}]]
     }
     if {$m != 1.0} {
-        append line [format " m=%.6g" $m]
+        append line [format " mult=%.6g m=%.6g" $m $m]
     }
     return $line
 }

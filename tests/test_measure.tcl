@@ -790,6 +790,7 @@ section "merged fingers" {
     set pfet [lsearch -inline $lines {*pfet*}]
     check "four fingers become one instance" {[llength [lsearch -all $lines {*pfet*}]] == 1}
     check "the merged instance counts its fingers" {[string match {* m=4} $pfet]}
+    check "the mismatch sees every finger" {[string match {* mult=4 m=4} $pfet]}
     # Drain a: 0.6 + 0.3 (X1's source) + 0.3 + 0.6 (X3's source) = 1.8 over 4
     check "drain area is the mean of the drain sides" {[regexp { ad=0.45 } $pfet]}
     # Source b: 0.3 + 0.3 + 0.3 + 0.3 = 1.2 over 4
@@ -818,6 +819,7 @@ X1}} $fingers]]] {*pfet*}]]
     check_error "garbled number" {merge::netlist [string map {ad=0.6 ad=0.6x} $fingers]} "*unparsed number*"
     check_error "continuation line" {merge::netlist [string map {{ l=0.15} "\n+ l=0.15"} $fingers]} "*continuation*"
     check_error "missing .ends" {merge::netlist [string map {.ends *} $fingers]} "*no .ends*"
+    check_error "parameter that is not merged" {merge::netlist [string map {{w=1 l=0.15} {w=1 l=0.15 nrd=0.3}} $fingers]} "*nrd is not merged*"
     check_error "device with no length" {merge::netlist [string map {{w=1 l=0.15} w=1} $fingers]} "*no l*"
 }
 

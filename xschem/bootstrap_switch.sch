@@ -108,3 +108,7 @@ C {capa.sym} 2200 -80 0 0 {name=C6 m=1 value=15f}
 C {lab_pin.sym} 2200 -110 0 1 {name=l65 lab=well}
 C {lab_pin.sym} 2200 -50 0 1 {name=l66 lab=vdd}
 T {p-well to deep n-well} 2230 -20 0 0 0.2 0.2 {}
+C {capa.sym} 2300 -80 0 0 {name=C7 m=1 value=4f}
+C {lab_pin.sym} 2300 -110 0 1 {name=l67 lab=boost}
+C {lab_pin.sym} 2300 -50 0 1 {name=l68 lab=vss}
+T {C1 bottom plate, m3 to substrate} 2330 -20 0 0 0.2 0.2 {}

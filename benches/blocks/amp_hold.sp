@@ -42,13 +42,9 @@ xamp inap inan inbp inbn oap oan obp obn cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vc
 xcm oap oan obp obn vcm cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vdd_cm vss cmfb
 
 * SAMPLING NETWORK AND NEXT STAGE, one side
-* The gate reset runs on the complement of the hold phase, so the idle pair's gates stay at vss
-* through the gaps between phases while the tail keeps running.
-.subckt side top gate bot vin clk hold reset vss
+.subckt side top bot vin clk hold vss
 xcs top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 xsw top clk vin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xcon top hold gate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xrst gate reset vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * next stage, 1 pF grounded in hold plus 20 fF
 xnext bot far sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 xgnd far hold vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd=0.029 nrs=0.029
@@ -56,10 +52,16 @@ xcmp bot vss sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
 .ends side
 
 * Each capacitor returns to the gate whose rise lowers its own bottom plate, so the outputs are crossed.
-xap tap inap oan vinp sap p2 p2b vss side
-xan tan inan oap vinn san p2 p2b vss side
-xbp tbp inbp obn vinp sbp p1 p1b vss side
-xbn tbn inbn obp vinn sbn p1 p1b vss side
+xap tap oan vinp sap p2 vss side
+xan tan oap vinn san p2 vss side
+xbp tbp obn vinp sbp p1 vss side
+xbn tbn obp vinn sbn p1 vss side
+
+* HOLD SWITCHES
+* The gate reset runs on the complement of the hold phase, so the idle pair's gates stay at vss
+* through the gaps between phases while the tail keeps running.
+xholda tap tan inap inan p2 p2b vdd_op vss hold_switches
+xholdb tbp tbn inbp inbn p1 p1b vdd_op vss hold_switches
 
 .tran 0.1n 450n 0 0.1n
 

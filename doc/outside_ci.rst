@@ -1,0 +1,176 @@
+Runs outside CI
+===============
+
+Two make targets run what CI has no time for. Both simulate the S/H and its
+blocks with the opamp and cmfb as extracted (signoff's extraction with the
+fingers of each device merged), every other block from its schematic.
+
+Path offset over 200 samples
+----------------------------
+
+``make path_offset_200`` runs ``path_offset`` at ss_cold (ss, 1.14 V, 0 C,
+high resistors and capacitors) over 200 fixed-seed mismatch samples. CI
+runs the first 30 of the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Samples within 8 mV
+     - PATH_YIELD
+   * - Mean
+     - PATH_MEAN
+   * - Sigma
+     - PATH_SIGMA
+   * - Range
+     - PATH_RANGE
+   * - Worst sample
+     - PATH_WORST
+
+Sample 26 lies 4.2 sigma from the mean and is one of CI's 30, so the
+``path_offset`` row is listed. The design notes give the cause and the three
+attempts.
+
+Crossings
+---------
+
+``make -j8 crossings`` runs every block bench, and the S/H's own AC loop
+bench, once at each crossing of the specification's ranges that CI does not
+cover. The corners are ss_cold as in CI, ff at 1.14 V and 70 C with low
+passives (fast and hot at low supply), ss at 1.14 V and 0 C with low
+resistors and capacitors, and ff at 1.26 V and 70 C with high ones (passives
+crossed against transistors). Each bench printed its figures at every
+corner, and none failed to run. ``opamp_loop`` ran path a only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_cold
+     - ff, 1.14 V, 70 C
+     - ss, low R and C
+     - ff, high R and C
+   * - ``opamp_loop``
+     - differential phase margin (deg)
+     - 74.5
+     - 74.3
+     - 66.1
+     - 82.4
+   * - ``opamp_loop``
+     - CM phase margin (deg)
+     - 56.4
+     - 58.8
+     - 46.7
+     - 66.9
+   * - ``opamp_loop``
+     - DC gain (dB)
+     - 82.1
+     - 58.8
+     - 82.1
+     - 58.6
+   * - ``opamp_open_loop``
+     - DC gain (dB)
+     - 82.0
+     - 58.9
+     - 82.0
+     - 59.0
+   * - ``cmfb_gain``
+     - folding current step (uA)
+     - 3.58
+     - 2.14
+     - 3.50
+     - 2.24
+   * - ``amp_hold``
+     - hold error (mV)
+     - 2.96
+     - 2.04
+     - 3.43
+     - 2.11
+   * - ``amp_hold``
+     - CM settling (ns)
+     - 42.3
+     - 43.5
+     - 39.8
+     - 41.7
+   * - ``amp_bias``
+     - bias settling (us)
+     - 0.37
+     - 0.25
+     - 0.23
+     - 0.42
+   * - ``bootstrap_switch_tran``
+     - on-resistance (ohm)
+     - 262
+     - 260
+     - 293
+     - 188
+   * - ``bootstrap_switch_tran``
+     - device stress (V)
+     - 1.56
+     - 1.45
+     - 1.53
+     - 1.59
+   * - ``bootstrap_switch_tran``
+     - THD (dB)
+     - -96.4
+     - -93.6
+     - -93.0
+     - -100.5
+   * - ``bootstrap_switch_leak``
+     - droop over 5 us (mV)
+     - 0.0003
+     - 0.36
+     - 0.0003
+     - 0.38
+   * - ``hold_switches_tran``
+     - connect switch at 0.1 V (ohm)
+     - 687
+     - 571
+     - 687
+     - 475
+   * - ``hold_switches_tran``
+     - connect switch at 0.45 V (ohm)
+     - 34,500
+     - 3,130
+     - 34,500
+     - 1,260
+   * - ``hold_switches_tran``
+     - top-plate capacitance (fF)
+     - 9.58
+     - 8.59
+     - 9.58
+     - 8.59
+   * - ``phase_tran``
+     - phi_s lead on the path phase (ns)
+     - 5.53
+     - 3.74
+     - 5.52
+     - 3.56
+   * - ``phase_tran``
+     - non-overlap gap (ns)
+     - 3.82
+     - 2.90
+     - 3.82
+     - 2.88
+   * - ``phase_driver_interlock``
+     - overlap (ns)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``phase_testmode``
+     - entry to test_ready (ns)
+     - 299.9
+     - 300.0
+     - 299.9
+     - 299.9
+
+Every figure that a locked row also judges in the S/H holds at the
+crossings. The closest is the CM phase margin at ss with low passives,
+46.7 deg against the 45 deg of ``cm_loop_pm``, because the nulling zero
+moves up with the low resistors while the crossover rises. The opamp's
+gain at the fast corners is 58.6 to 59.0 dB, as at ff_hot in CI, where no
+row asks for more. The CM settling of ``amp_hold`` stays near 40 ns at
+every crossing, as in the S/H (``cm_settle``, listed).

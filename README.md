@@ -96,8 +96,8 @@ make test   # netlists, measurement tests, signoff run on signoff/awash.toml, th
 | `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
-| `benches/` | S/H benches, their shared harness, and block benches in `benches/blocks/` |
-| `scripts/` | Tcl measurements run after each bench |
+| `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the crossings configuration in `benches/crossings/` |
+| `scripts/` | Tcl measurements run after each bench, and the finger merge of the extracted cells |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
-| `doc/` | Design review, design notes and bench CPU times |
+| `doc/` | Design review, design notes, runs outside CI and bench CPU times |
