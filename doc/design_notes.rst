@@ -120,7 +120,7 @@ Whole sample-and-hold
 - The path offset has too little margin. On the extracted opamp and cmfb
   with fingers merged, the 200-sample ``path_offset`` run at ss_cold
   (``make path_offset_200``) read a mean of 0.61 mV and a sigma of
-  2.06 mV, and sample 26, one of the 30 that CI runs, read 9.18 mV against
+  2.07 mV, and sample 26, one of the 30 that CI runs, read 9.18 mV against
   8 mV. The next worst of those 30 is 5.89 mV. The sigma is set by the
   pfet_01v8_lvt input pairs (10.9 mV um, 300 um^2 each) divided by the
   feedback factor, 0.54, as the opamp schematic's comment predicts

@@ -289,8 +289,9 @@ runs that now cover them are below. Figures name their run in
      - high
      - ``xtrtol`` 7, a 1 ns maximum step, and the phase driver's kit
        inverters drawn as single fingered devices. ``hold_thd`` at tt fell
-       from 18 to 5 CPU-minutes a run with the same figures. The slow corner
-       is still slow (see the design notes).
+       from 18 to 5 CPU-minutes a run with the same figures. The extracted
+       opamp and cmfb are simulated with each device's fingers merged into
+       one instance, which keeps their mismatch (see the design notes).
      - ``doc/bench_cpu.rst``
    * - T12
      - ``first_sample_error_mv`` counted each path's own offset.

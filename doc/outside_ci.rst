@@ -18,15 +18,15 @@ runs the first 30 of the same seeds.
    * - Figure
      - Value
    * - Samples within 8 mV
-     - PATH_YIELD
+     - 199 of 200
    * - Mean
-     - PATH_MEAN
+     - 0.61 mV
    * - Sigma
-     - PATH_SIGMA
+     - 2.07 mV
    * - Range
-     - PATH_RANGE
+     - -4.24 to 9.18 mV
    * - Worst sample
-     - PATH_WORST
+     - 9.18 mV (sample 26)
 
 Sample 26 lies 4.2 sigma from the mean and is one of CI's 30, so the
 ``path_offset`` row is listed. The design notes give the cause and the three
