@@ -159,9 +159,10 @@ proc measure::first_between {times after before} {
 
 # Fails unless a column stays above level from begin to end
 proc measure::stays_high {record name level begin end} {
-    # A window that opens at the phase's own rise crossing reads exactly the
-    # level there, so the opening instant only has to reach it.
-    if {[at $record $name $begin] < $level} {
+    # A window that opens at the phase's own rise crossing reads the level
+    # there, to within the rounding of the interpolation, so the opening
+    # instant only has to reach it.
+    if {[at $record $name $begin] < $level - 1e-9} {
         error "$name is low at [expr {$begin * 1e9}] ns"
     }
     if {[at $record $name $end] <= $level} {

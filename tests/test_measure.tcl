@@ -460,6 +460,12 @@ section "edges" {
     set rise [lindex [measure::crossings $high_record p 0.6 rise] 0]
     check_runs "window opening at the phase's own rise" {measure::stays_high $high_record p 0.6 $rise 3.2}
     check_error "window opening before the rise" {measure::stays_high $high_record p 0.6 0.3 3.2} "p is low at*"
+    # Interpolating back at this crossing reads 6e-14 V below the level
+    set rounded_record [dict create time {0 3.9e-7 3.9037e-7 6e-7} p {0 0.05 1.26 1.26}]
+    set rounded_rise [lindex [measure::crossings $rounded_record p 0.63 rise] 0]
+    check "the rise crossing rounds below the level" {[measure::at $rounded_record p $rounded_rise] < 0.63}
+    check_runs "window opening at a rounded rise" {measure::stays_high $rounded_record p 0.63 $rounded_rise 5e-7}
+    check_error "window opening a picosecond before the rise" {measure::stays_high $rounded_record p 0.63 [expr {$rounded_rise - 1e-12}] 5e-7} "p is low at*"
 }
 
 # LONG STRETCHES
