@@ -53,40 +53,51 @@ The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns a
 
 ## Results
 
-Every figure below comes from the schematics of the first transistor cut (kit devices with junction areas and estimated wire loads), from one `signoff run` of `signoff/awash.toml` on a clean clone, whose runs are named by bench and corner. Nothing has been drawn or extracted yet.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 35df906), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `sample_error_typical` | at most 10 mV at tt | 3.03 mV | `hold_thd` tt |
-| `sample_error` | at most 15 mV | 3.03 mV at tt, 2.85 mV at ss_cold, 2.44 mV at ff_hot | `hold_thd` at each corner |
-| `thd_typical` | at most -62 dB at tt | -90.0 dB | `hold_thd` tt |
-| `thd_corners` | at most -56 dB | -91.2 dB at ss_cold, -81.6 dB at ff_hot | `hold_thd` at each corner |
-| `skew_spur` | at most -60 dBc | -100.0 dBc | `hold_thd` tt with `skew_ns` = 1 |
-| `path_offset` | within 8 mV in every sample | worst 4.24 mV, 30 samples | `path_offset` ss_cold |
-| `hold_droop` | at most 1 mV | 0.049 mV (path a), 0.048 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
-| `testmode_match` | within 1.5 mV in every sample | worst 0.10 mV, 20 samples | `testmode_offset` tt |
-| `power` | at most 3.2 mW at tt | 0.81 mW | `hold_thd` tt |
-| `diff_loop_pm` | at least 60 deg | 67.1 deg at tt, 68.1 at ss_cold, 67.4 at ff_hot | `opamp_loop`, both paths |
-| `cm_loop_pm` | at least 45 deg | 49.2 deg at tt, 53.0 at ss_cold, 58.8 at ff_hot | `opamp_loop`, both paths |
-| `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, no figure at ff_hot (open) | `power_up` at each corner |
-| `resume_first_sample` (own row) | at most 15 mV | 1.24 mV at tt, 1.12 at ss_cold, 0.99 at ff_hot | `testmode_offset` at each corner |
+| `sample_error_typical` | at most 10 mV at tt | 4.11 mV | `hold_thd` tt |
+| `sample_error` | at most 15 mV | 4.11 mV at tt, 3.33 mV at ss_cold, 3.43 mV at ff_hot | `hold_thd` at each corner |
+| `thd_typical` | at most -62 dB at tt | -86.4 dB | `hold_thd` tt |
+| `thd_corners` | at most -56 dB | -76.8 dB at ss_cold, -79.7 dB at ff_hot | `hold_thd` at each corner |
+| `skew_spur` | at most -60 dBc | -96.8 dBc with `skew_ns` -1, -104.0 dBc with +1 | `hold_thd` tt |
+| `path_offset` | within 8 mV in every sample | 9.18 mV at sample 26, the rest of the 30 within -2.82 to 5.89 mV (open) | `path_offset` ss_cold |
+| `hold_droop` | at most 1 mV | 0.044 mV (path a); path b gave no figure in this run (see below) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
+| `testmode_match` | within 1.5 mV in every sample | 0.24 to 0.49 mV, 20 samples | `testmode_offset` tt |
+| `power` | at most 3.2 mW at tt | 0.86 mW | `hold_thd` tt |
+| `diff_loop_pm` | at least 60 deg | 73.9 deg at tt, 74.2 at ss_cold, 75.5 at ff_hot | `opamp_loop`, both paths |
+| `cm_loop_pm` | at least 45 deg | 52.6 deg at tt, 56.4 at ss_cold, 59.0 at ff_hot | `opamp_loop`, both paths |
+| `power_up` | at most 2 us | 0.50 us at tt, 0.60 us at ss_cold, 0.40 us at ff_hot | `power_up` at each corner |
 | `model_agreement` | within 3 dB | not built | |
 | `sequencer_*` rows | | not built | |
-| `snr_estimate` (stretch) | at least 64 dB | 59.3 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
+| `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
 | `sfdr_model` (stretch) | at least 66 dB | not built | |
 
-Other figures of the same runs: `stress_v` 1.59 V at tt, 1.57 V at ss_cold and 1.61 V at ff_hot (limit 1.95 V), `cm_settle_ns` 32 ns at tt, 39.5 ns at ss_cold and 30.9 ns at ff_hot against a 15 ns budget, aperture 0.19 ns at tt, 1.49 ns at ss_cold and -0.10 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `resume_first_sample` | at most 15 mV | 0.34 mV at tt, 0.43 at ss_cold, 0.46 at ff_hot | `testmode_offset` at each corner |
+| `held_cm` | at most 30 mV | 5.0 mV at tt, 15.8 at ss_cold, 5.6 at ff_hot | `hold_thd` at each corner |
+| `undershoot_v` | at least -0.2 V | -0.315 V at tt, -0.334 at ss_cold, -0.289 at ff_hot (open) | `hold_thd` at each corner |
+| `cm_settle` | at most 15 ns | 41.5 ns at tt, 44.9 at ss_cold, 42.4 at ff_hot (open) | `hold_thd` at each corner |
+| `stress` | at most 1.95 V | 1.56 V at tt, 1.54 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
+| `diff_loop_pm_full_scale` | at least 60 deg | 74.1 deg at tt, 74.2 at ss_cold, 75.7 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `cm_loop_pm_full_scale` | at least 45 deg | 52.7 deg at tt, 56.0 at ss_cold, 59.5 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+
+In that run the droop post of path b stopped on its own window check, which read the phase a rounding error below the threshold at the instant the phase crossed it. The check now allows for the rounding, and the same record then gives 0.040 mV. Other figures of the same runs: aperture 0.55 ns at tt, 1.99 ns at ss_cold and 0.18 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 43,380 um^2 and the cmfb 2,105 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run and the crossings are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
-The tools are the ones of this machine kind: xschem, ngspice with d_cosim, Icarus Verilog, Tcl, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ```
 make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
-make test   # netlists, measurement tests, signoff run on signoff/awash.toml, then signoff/pending
+make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200` and `make -j8 crossings` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
