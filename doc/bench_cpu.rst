@@ -1,73 +1,107 @@
 Bench CPU time
 ==============
 
-CPU time of one run of each bench on one ngspice thread, from ``signoff sim``
-on this machine kind with other runs sharing the cores. All are schematic
-runs of the first transistor cut with KLU as the transient solver.
+The whole ``.ci/run`` of commit 2b2e441 on a clean clone took 8 minutes
+4 seconds on this machine's 8 cores and 57.7 CPU-minutes (3,419 s user and
+44 s system, from ``time``). ngspice took 52.1 of them. The rest is xschem,
+Magic, signoff's extraction, DRC and LVS, and the measurement tests. On 2
+cores the same run needs about 30 minutes.
+
+The CPU time of each ngspice run was sampled from ``ps`` every 5 s during
+that run, so each figure is low by up to 5 s and runs shorter than that
+(``signoff/opamp.toml``'s two block benches) do not appear. Every run is on
+one thread with KLU, ``xtrtol`` 7 and a 1 ns maximum step, and simulates
+the opamp and cmfb as extracted with their fingers merged.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner of the run
      - Simulated time
-     - CPU time
-     - Target
-   * - ``hold_thd``
-     - tt
-     - 3.8 us
-     - 19.6 min
-     - 2 to 5 min
-   * - ``path_offset``
-     - tt
-     - 1.2 us
-     - 4.1 min
-     - 1.5 min
-   * - ``testmode_droop``
-     - ff_hot
-     - 6 us
-     - 8.4 min
-     - 7.5 min
+     - Runs
+     - CPU-minutes
+     - Longest run
    * - ``testmode_offset``
-     - tt
      - 2.4 us
-     - 7.8 min
-     - 3 min
-   * - ``opamp_loop``
-     - tt
-     - 0.45 us and AC
-     - 0.4 min
-     - 0.2 min
+     - 23 (20 samples at tt, three corners)
+     - 20.3
+     - 61 s
+   * - ``path_offset``
+     - 0.8 us
+     - 30 samples at ss_cold
+     - 11.4
+     - 28 s
+   * - ``hold_thd``
+     - 3.8 us
+     - 5 (three corners, two skews at tt)
+     - 10.7
+     - 135 s
    * - ``power_up``
-     - tt
      - 2.5 us
-     - 11.1 min
-     - 3 min
+     - 3
+     - 4.0
+     - 84 s
+   * - ``opamp_loop``
+     - 0.45 us and AC
+     - 12 (two paths, zero and full-scale output, three corners)
+     - 2.0
+     - 14 s
+   * - ``testmode_droop``
+     - 6 us
+     - 2 at ff_hot
+     - 1.9
+     - 59 s
    * - ``noise``
-     - tt
      - 0.45 us and .noise
-     - 0.4 min
-     - 0.5 min
+     - 1
+     - 0.1
+     - 8 s
+   * - faults ``miller_tenth`` and ``miller_third``
+     - as ``opamp_loop``
+     - 12
+     - 1.7
+     - 9 s
+   * - Total
+     -
+     - 88
+     - 52.1
+     -
 
-The plan assumed about 350 transistors at one time point per 0.1 ns. The
-whole circuit has about 700 devices once the kit cells of ``phase_gate`` and
-the sequencer's output buffers are counted, and the solver takes 15 to 20
-accepted points per nanosecond, because every frame carries about twenty
-150 ps clock edges and the bootstrap and steering switches move with them.
-A 300 ns stretch of the S/H took 5,800 accepted and 1,600 rejected points,
-half of the CPU time in device evaluation. The sparse solver was six times
-slower than KLU on the same deck, and looser tolerances (reltol 1e-3,
-trapezoidal integration) saved less than 20 %, so ``hold_thd``,
-``path_offset``, ``testmode_offset`` and ``power_up`` stay two to four times
-over their targets. ``power_up`` is slower again per simulated microsecond
-because the supply ramp starts every capacitor empty.
+The fault ``miller_half`` came after this run and adds six ``opamp_loop``
+runs, about 0.8 CPU-minutes. ``hold_thd`` took 120 to 135 s a run, the
+``testmode_offset`` samples 48 to 61 s and the ``path_offset`` samples 19 to
+28 s, so no run stood out from its bench.
 
-In the whole ``signoff run`` a few runs take far longer than the rest:
-``hold_thd`` at ff_hot took 40 CPU minutes, and ``power_up`` at ff_hot did
-not finish within its 60-minute limit, because it crawls through the supply ramp (its
-first 300 ns took over 8 minutes alone). Some mismatch samples of ``testmode_offset`` and ``path_offset`` three
-to four times the others. The whole run on a clean clone took close to two
-hours on eight cores with ``power_up`` allowed 60 minutes, so it now keeps
-the default 30-minute limit, which ``power_up`` at ff_hot reaches with no
-figure. We expect about 90 minutes from that, not yet measured, against the 30
-minutes aimed at.
+How the runs got cheap
+----------------------
+
+The first transistor cut's clean-clone run took 127 minutes and 765
+CPU-minutes. The clean-clone run of bd45054 took 39 minutes and about 278
+CPU-minutes, and this one 8 minutes and 58. The steps, each measured:
+
+- ``xtrtol`` 7, a 1 ns maximum step and the phase driver's kit inverters
+  drawn as single fingered devices took ``hold_thd`` at tt from 18.0 to
+  5.0 CPU-minutes a run on the schematics. Sample error 3.031 and
+  3.035 mV, THD -90.0 and -89.65 dB, and the 72 held values from the first
+  full frame agreed within 0.13 mV.
+- The drawn opamp and cmfb doubled every S/H run, because Magic extracts
+  each finger as a transistor. With the fingers merged (``mult`` and ``m``
+  set to the count) three ``hold_thd`` runs at tt took 153 s each instead
+  of 250 s (wall time, with five and six runs sharing the cores), with
+  the same sample error (4.042 mV) and THD within 0.07 dB.
+- The mismatch runs gained most from the merge: a ``path_offset`` sample at
+  ss_cold took about 2 minutes in the clean-clone run of bd45054 and
+  19 to 28 s here.
+
+The few mismatch samples of the first cut that ran three to five times
+longer than the rest were not seen again after the changes above, neither
+in this run nor in the 200-sample offset runs (23 to 54 s a sample of wall
+time, with the crossings sharing the cores). Their cause was not found.
+
+Convergence
+-----------
+
+``hold_thd`` at tt with reltol 1e-5 instead of 1e-4, on the same design,
+read 4.102 mV sample error and -86.41 dB THD, against 4.107 mV and
+-86.40 dB in the run above, so the THD is converged well within 1 dB. The
+tight runs took about three times as long.

@@ -238,6 +238,20 @@ Simulation cost
 Measurements
 ------------
 
+- The planted Miller capacitor at a tenth of its size is not caught by
+  ``diff_loop_pm``. The hold loop latches in the transient of
+  ``opamp_loop`` (outputs at 0.11 V, gates at -0.32 V at tt), so the bench
+  finds no hold operating point for its AC run and prints no margin, and
+  signoff counts a row with no value as no catch. At a third the loop
+  latches at ss_cold only (27 deg at tt, 38 deg at ff_hot). At half it
+  holds at every corner and reads 45 to 54 deg, which fails the row. All
+  three stay as faults, the first two listed as misses.
+- A droop window that opens at the phase's rise crossing read the phase
+  6e-14 V below the threshold there, from the rounding of the
+  interpolation, and stopped ``hold_droop`` at ff_hot for path b in a
+  clean-clone run. The opening instant may now sit up to 1 nV below the
+  threshold, and a test covers that rounding.
+
 - The droop window's check that the hold phase stays high read the phase
   as low at 352.36 ns in the clean-clone run (``hold_droop`` at ff_hot,
   ``hold_path`` 0), because the window opened exactly at the phase's own
