@@ -247,8 +247,8 @@ Measurements
   holds at every corner and reads 45 to 54 deg, which fails the row. All
   three stay as faults, the first two listed as misses.
 - A droop window that opens at the phase's rise crossing read the phase
-  6e-14 V below the threshold there, from the rounding of the
-  interpolation, and stopped ``hold_droop`` at ff_hot for path b in a
+  a rounding error below the threshold there (about 6e-14 V in the test
+  record), and stopped ``hold_droop`` at ff_hot for path b in a
   clean-clone run. The opening instant may now sit up to 1 nV below the
   threshold, and a test covers that rounding.
 
