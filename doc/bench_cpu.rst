@@ -68,7 +68,8 @@ the opamp and cmfb as extracted with their fingers merged.
      -
 
 The fault ``miller_half`` came after this run and adds six ``opamp_loop``
-runs, about 0.8 CPU-minutes. ``hold_thd`` took 120 to 135 s a run, the
+runs, about 0.8 CPU-minutes. The clean-clone run of 257f56d, with it, took
+8 minutes 25 seconds and 59.0 CPU-minutes (3,496 s user and 45 s system). ``hold_thd`` took 120 to 135 s a run, the
 ``testmode_offset`` samples 48 to 61 s and the ``path_offset`` samples 19 to
 28 s, so no run stood out from its bench.
 

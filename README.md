@@ -53,7 +53,7 @@ The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns a
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 35df906), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 257f56d), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below comes from one `signoff run` of `signoff/awash.toml` on a cle
 | `thd_corners` | at most -56 dB | -76.8 dB at ss_cold, -79.7 dB at ff_hot | `hold_thd` at each corner |
 | `skew_spur` | at most -60 dBc | -96.8 dBc with `skew_ns` -1, -104.0 dBc with +1 | `hold_thd` tt |
 | `path_offset` | within 8 mV in every sample | 9.18 mV at sample 26, the rest of the 30 within -2.82 to 5.89 mV (open) | `path_offset` ss_cold |
-| `hold_droop` | at most 1 mV | 0.044 mV (path a); path b gave no figure in this run (see below) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
+| `hold_droop` | at most 1 mV | 0.044 mV (path a), 0.040 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
 | `testmode_match` | within 1.5 mV in every sample | 0.24 to 0.49 mV, 20 samples | `testmode_offset` tt |
 | `power` | at most 3.2 mW at tt | 0.86 mW | `hold_thd` tt |
 | `diff_loop_pm` | at least 60 deg | 73.9 deg at tt, 74.2 at ss_cold, 75.5 at ff_hot | `opamp_loop`, both paths |
@@ -86,7 +86,7 @@ The project's own rows, from the same run:
 | `diff_loop_pm_full_scale` | at least 60 deg | 74.1 deg at tt, 74.2 at ss_cold, 75.7 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 | `cm_loop_pm_full_scale` | at least 45 deg | 52.7 deg at tt, 56.0 at ss_cold, 59.5 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 
-In that run the droop post of path b stopped on its own window check, which read the phase a rounding error below the threshold at the instant the phase crossed it. The check now allows for the rounding, and the same record then gives 0.040 mV. Other figures of the same runs: aperture 0.55 ns at tt, 1.99 ns at ss_cold and 0.18 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 43,380 um^2 and the cmfb 2,105 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run and the crossings are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.55 ns at tt, 1.99 ns at ss_cold and 0.18 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 43,380 um^2 and the cmfb 2,105 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run and the crossings are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
