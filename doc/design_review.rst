@@ -231,9 +231,10 @@ runs that now cover them are below. Figures name their run in
      - The AC bench takes its hold levels from a transient at its own
        corner. The Miller capacitors are 1.76 pF, and the extracted loops
        read 73.9 to 75.5 deg differential and 52.6 to 59.0 deg CM at the
-       three corners, and the same again with a 0.5 V held output. The
-       crossings are in ``doc/outside_ci.rst``.
-     - ``diff_loop_pm``, ``cm_loop_pm``; the crossings (listed)
+       three corners, and 74.1 to 75.8 deg and 52.7 to 59.5 deg with a
+       0.5 V held output. The crossings are in ``doc/outside_ci.rst``.
+     - ``diff_loop_pm``, ``cm_loop_pm`` and their full-scale rows; the
+       crossings
    * - T4
      - The hold CM lands far from its target and settles 40 ns into a
        39 ns hold at ss_cold.
@@ -276,7 +277,7 @@ runs that now cover them are below. Figures name their run in
      - The post scripts only read records and call procedures. 42 hand
        mutations of the procedures that pick a worst were each caught by a
        test.
-     - measurement tests (149)
+     - measurement tests (174)
    * - T10
      - At ``skew_ns`` -1 path a was read at 97 ns, the instant the next
        stage's switch opens, and the spur read -57.7 dBc.
