@@ -134,7 +134,8 @@ Whole sample-and-hold
     30 samples read -1.67 to 6.68 mV, and 200 samples a sigma of 1.51 mV
     with none outside 8 mV. The sample error at tt fell from 4.04 to
     1.98 mV and every margin held (``hold_thd`` and ``opamp_loop`` at the
-    three corners). The specification sets four 1 pF sampling capacitors,
+    three corners, run in a copy of the project with the capacitors
+    changed). The specification sets four 1 pF sampling capacitors,
     so this was not kept.
 
   At 1 pF the pair's area is within 5 % of the optimum, where its gate

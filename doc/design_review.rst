@@ -145,9 +145,10 @@ The review found all four sound in structure and showed the faults below.
        devices with high passives, the easy pairing.
      - high
      - The nulling resistor was kept, and the Miller capacitors grew to
-       1.76 pF. At this crossing the extracted loop of path a reads
-       66.1 deg differential and 46.7 deg CM (``make crossings``), so both
-       rows hold, the CM one by 1.7 deg.
+       1.76 pF. At this crossing the extracted loops read at worst
+       65.8 deg differential and 46.2 deg CM, over both paths at zero and
+       full-scale output (``make crossings``), so both rows hold, the CM
+       one by 1.2 deg.
      - ``opamp_loop`` at the crossings (``doc/outside_ci.rst``)
    * - A2
      - The output CM at the start of a hold lands where the charge on the

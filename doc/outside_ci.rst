@@ -41,7 +41,9 @@ cover. The corners are ss_cold as in CI, ff at 1.14 V and 70 C with low
 passives (fast and hot at low supply), ss at 1.14 V and 0 C with low
 resistors and capacitors, and ff at 1.26 V and 70 C with high ones (passives
 crossed against transistors). Each bench printed its figures at every
-corner, and none failed to run. ``opamp_loop`` ran path a only.
+corner, and none failed to run. ``opamp_loop`` ran both paths at zero and
+at a 0.5 V held output, and judged the stability rows at each corner. The
+table gives the worst of its four runs.
 
 .. list-table::
    :header-rows: 1
@@ -54,15 +56,15 @@ corner, and none failed to run. ``opamp_loop`` ran path a only.
      - ff, high R and C
    * - ``opamp_loop``
      - differential phase margin (deg)
-     - 74.5
-     - 74.3
-     - 66.1
-     - 82.4
+     - 74.2
+     - 74.2
+     - 65.8
+     - 82.3
    * - ``opamp_loop``
      - CM phase margin (deg)
-     - 56.4
+     - 56.0
      - 58.8
-     - 46.7
+     - 46.2
      - 66.9
    * - ``opamp_loop``
      - DC gain (dB)
@@ -169,8 +171,8 @@ corner, and none failed to run. ``opamp_loop`` ran path a only.
 
 Every figure that a locked row also judges in the S/H holds at the
 crossings. The closest is the CM phase margin at ss with low passives,
-46.7 deg against the 45 deg of ``cm_loop_pm``, because the nulling zero
-moves up with the low resistors while the crossover rises. The opamp's
+46.2 deg against 45 deg, with a 0.5 V held output, the case that review
+item A1 worked through by hand. The opamp's
 gain at the fast corners is 58.6 to 59.0 dB, as at ff_hot in CI, where no
 row asks for more. The CM settling of ``amp_hold`` stays near 40 ns at
 every crossing, as in the S/H (``cm_settle``, listed).
