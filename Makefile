@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings gds
+  path_offset_200 crossings feedback_range gds
 
 all: netlists rtl layout
 
@@ -79,6 +79,23 @@ build/runs/crossings/%.log: | all
 	signoff sim benches/crossings/crossings.toml $(basename $*) \
 	  --corner $(subst .,,$(suffix $*)) --out build/runs/crossings/$* >$@ 2>&1; \
 	  echo "exit $$?" >>$@
+
+# The hold loop closed by capacitive feedback of factor 0.3 and 1, the range of
+# a later pipelined ADC stage, on each path at CI's corners. Logs are named
+# CORNER-BETA-PATH and kept as in crossings (make -j2 feedback_range).
+FEEDBACK_CORNERS := tt ss_cold ff_hot
+FEEDBACK_BETAS := 0.3 1
+FEEDBACK_LOGS := $(foreach corner,$(FEEDBACK_CORNERS),$(foreach beta,$(FEEDBACK_BETAS),\
+  $(foreach path,0 1,build/runs/feedback_range/$(corner)-$(beta)-$(path).log)))
+
+feedback_range: $(FEEDBACK_LOGS)
+	cat $(FEEDBACK_LOGS) > build/runs/feedback_range.log
+
+build/runs/feedback_range/%.log: | all
+	@mkdir -p build/runs/feedback_range
+	signoff sim benches/beta/beta.toml opamp_beta_loop --corner $(word 1,$(subst -, ,$*)) \
+	  --at beta=$(word 2,$(subst -, ,$*)) --at hold_path=$(word 3,$(subst -, ,$*)) \
+	  --out build/runs/feedback_range/$* >$@ 2>&1; echo "exit $$?" >>$@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -246,7 +246,10 @@ Measurements
   signoff counts a row with no value as no catch. At a third the loop
   latches at ss_cold only (27 deg at tt, 38 deg at ff_hot). At half it
   holds at every corner and reads 45 to 54 deg, which fails the row. All
-  three stay as faults, the first two listed as misses.
+  three stay as faults, the first two listed as misses. The latch at a tenth
+  is plain in the held samples, so the same patch is planted a second time
+  against ``sample_error_typical`` (``miller_tenth_hold``), where
+  ``hold_thd`` at tt read 182 mV against 10 mV.
 - A droop window that opens at the phase's rise crossing read the phase
   a rounding error below the threshold there (about 6e-14 V in the test
   record), and stopped ``hold_droop`` at ff_hot for path b in a

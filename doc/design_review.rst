@@ -176,7 +176,8 @@ The review found all four sound in structure and showed the faults below.
        the opamp does not yet carry a later pipeline stage over 0.3 to 1.
      - low
      - Open, after A1.
-     - A variant of ``opamp_loop`` at beta 0.3 and 1 (not built)
+     - ``opamp_beta_loop`` at beta 0.3 and 1 (``make feedback_range``,
+       ``doc/outside_ci.rst``)
 
 The review also checked test-mode droop (set by the input switches), the
 held CMFB sense node in test mode (about 2 mV of CM drift over 5 us, none

@@ -1,9 +1,10 @@
 Runs outside CI
 ===============
 
-Two make targets run what CI has no time for. Both simulate the S/H and its
-blocks with the opamp and cmfb as extracted (signoff's extraction with the
-fingers of each device merged), every other block from its schematic.
+Three make targets run what CI has no time for. Each simulates the S/H, its
+blocks or its hold loop with the opamp and cmfb as extracted (signoff's
+extraction with the fingers of each device merged), every other block from
+its schematic.
 
 Path offset over 200 samples
 ----------------------------
@@ -176,3 +177,147 @@ item A1 worked through by hand. The opamp's
 gain at the fast corners is 58.6 to 59.0 dB, as at ff_hot in CI, where no
 row asks for more. The CM settling of ``amp_hold`` stays near 40 ns at
 every crossing, as in the S/H (``cm_settle``, listed).
+
+Feedback range
+--------------
+
+The opamp is meant to serve a later pipelined ADC stage with a feedback
+factor from 0.3 to 1. ``make -j2 feedback_range`` runs ``opamp_beta_loop``
+(``benches/beta/beta.toml``) at tt, ss_cold and ff_hot for beta 0.3 and 1 on
+each path, one run each, and keeps every run's log with its exit code in
+``build/runs/feedback_range/``. The bench is ``opamp_loop`` with the sampling
+network of each side replaced by a feedback capacitor from the crossed output
+to the top plate and a shunt capacitor from the top plate to vss, both
+cap_mim_m3_1. The hold switches stay in place and each output carries the
+next-stage fixture (1 pF plus 20 fF). The capacitors are sized against the
+1.05 pF that the summing node adds at tt, which gives 1 pF of feedback and
+1.28 pF of shunt capacitance for beta 0.3. A capacitor network cannot reach
+beta 1, so it is built as 0.99 with 105 pF of feedback capacitance. The
+feedback factor in the table is measured on each run, from the gate and
+output voltages at 100 Hz, and it moves with the capacitor corner and the
+input capacitance.
+
+The static gain error is 1/(1 + T), with the differential loop gain T read
+at 100 Hz, below the opamp's first pole at every corner (about 5 kHz at
+ss_cold). The top plates return to their hold levels through 10 GH
+inductors rather than the 100 Mohm resistors of ``opamp_loop``, because a
+resistor would shunt the network up to about 500 Hz.
+
+Every run printed its figures and none failed. The figures below are from
+one run of the target on the opamp and cmfb as extracted at commit
+``8510514`` (``build/runs/feedback_range.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Beta
+     - Path
+     - Measured beta
+     - Differential margin (deg)
+     - CM margin (deg)
+     - Unity-gain frequency (MHz)
+     - Gain error (%)
+   * - tt
+     - 0.3
+     - a
+     - 0.301
+     - 79.2
+     - 52.9
+     - 18.6
+     - 0.062
+   * - tt
+     - 0.3
+     - b
+     - 0.302
+     - 79.1
+     - 52.7
+     - 18.7
+     - 0.062
+   * - tt
+     - 1
+     - a
+     - 0.990
+     - 50.4
+     - 52.4
+     - 57.0
+     - 0.019
+   * - tt
+     - 1
+     - b
+     - 0.990
+     - 50.4
+     - 52.3
+     - 57.0
+     - 0.019
+   * - ss_cold
+     - 0.3
+     - a
+     - 0.313
+     - 79.7
+     - 56.5
+     - 17.8
+     - 0.025
+   * - ss_cold
+     - 0.3
+     - b
+     - 0.314
+     - 79.6
+     - 56.3
+     - 17.9
+     - 0.024
+   * - ss_cold
+     - 1
+     - a
+     - 0.991
+     - 53.0
+     - 56.2
+     - 53.5
+     - 0.0077
+   * - ss_cold
+     - 1
+     - b
+     - 0.991
+     - 53.0
+     - 56.2
+     - 53.5
+     - 0.0078
+   * - ff_hot
+     - 0.3
+     - a
+     - 0.285
+     - 80.2
+     - 59.5
+     - 15.0
+     - 0.41
+   * - ff_hot
+     - 0.3
+     - b
+     - 0.286
+     - 80.1
+     - 59.4
+     - 15.1
+     - 0.40
+   * - ff_hot
+     - 1
+     - a
+     - 0.989
+     - 53.1
+     - 58.7
+     - 47.5
+     - 0.12
+   * - ff_hot
+     - 1
+     - b
+     - 0.989
+     - 53.0
+     - 58.8
+     - 47.6
+     - 0.12
+
+At beta 0.99 the differential margin is 50.4 deg at tt and 53.0 to 53.1 deg
+at the other two corners, against the 60 deg that the S/H's own loop must hold, and
+the unity-gain frequency reaches 57 MHz. At beta 0.3 the margin is about
+80 deg, but the opamp's gain of 58.7 dB at ff_hot leaves a static error of
+0.41 % (at a measured beta of 0.285). Both paths agree to 0.2 deg and 1 %.
+The CM margin follows the CMFB loop and hardly depends on beta.

@@ -641,6 +641,21 @@ proc measure::magnitude_db {record real_name imaginary_name f} {
     return [expr {10.0 * log10($re * $re + $im * $im)}]
 }
 
+# Static gain error 1 - A beta / (1 + A beta) = 1 / (1 + T) of a closed loop,
+# with T read at a frequency f (Hz) low enough that it is flat. A phase of
+# more than 10 deg at f means that f is not low enough.
+proc measure::static_error {record real_name imaginary_name f} {
+    set re [at $record $real_name $f]
+    set im [at $record $imaginary_name $f]
+    if {$re <= 0} {
+        error "$real_name has the sign of positive feedback at $f Hz"
+    }
+    if {abs($im) > $re * tan(10.0 * acos(-1) / 180.0)} {
+        error "$real_name is not flat at $f Hz"
+    }
+    return [expr {1.0 / hypot(1.0 + $re, $im)}]
+}
+
 # DEVICE STRESS
 # Drain, gate and source nets of every MOSFET in a subcircuit netlist
 proc measure::device_terminals {netlist} {

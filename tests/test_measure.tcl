@@ -671,11 +671,11 @@ section "post scripts on synthetic records" {
 
 # LOOP GAIN
 section "loop gain" {
-    # T = A / ((1 + jf/p1)(1 + jf/p2)) and its kin, 40 points a decade from 1 kHz
-    proc loop_record {columns {points 40}} {
+    # T = A / ((1 + jf/p1)(1 + jf/p2)) and its kin, 40 points a decade over six decades from 1 kHz
+    proc loop_record {columns {points 40} {start 1e3}} {
         set record [dict create time {}]
         for {set n 0} {$n <= 6 * $points} {incr n} {
-            set f [expr {1e3 * 10.0 ** ($n / double($points))}]
+            set f [expr {$start * 10.0 ** ($n / double($points))}]
             dict lappend record time $f
             foreach {name gain poles} $columns {
                 set re $gain
@@ -748,6 +748,46 @@ section "loop gain" {
     check "opamp_loop post fails on positive differential feedback" {[post_failed $result diff_pm_deg "*tdm_re has the sign of positive feedback*"]}
     set result [run_post opamp_loop [opamp_files 1000.0 -800.0 1.2]]
     check "opamp_loop post fails on positive cm feedback" {[post_failed $result cm_pm_deg "*tcm_re has the sign of positive feedback*"]}
+
+    # Static error 1 / (1 + T)
+    set record [loop_record {tdm 999.0 {1e9}}]
+    check "static error of a flat loop" {abs([measure::static_error $record tdm_re tdm_im 1e3] - 1e-3) < 1e-8}
+    set record [loop_record {tdm 100.0 {1e4}}]
+    set expected [expr {1.0 / hypot(1.0 + 100.0 / 1.01, 10.0 / 1.01)}]
+    check "static error of a loop with phase" {abs([measure::static_error $record tdm_re tdm_im 1e3] - $expected) < 1e-9}
+    check_error "static error of inverted sign" {measure::static_error [loop_record {tdm -999.0 {1e9}}] tdm_re tdm_im 1e3} "*positive feedback*"
+    check_error "static error past the first pole" {measure::static_error $record tdm_re tdm_im 1e4} "*not flat*"
+    check_error "static error below the record" {measure::static_error $record tdm_re tdm_im 100} "*outside the record"
+    check_error "static error of a missing column" {measure::static_error $record tcm_re tcm_im 1e3} "*no column tcm_re"
+
+    set beta_names {time tdm_re tdm_im tcm_re tcm_im gain_re gain_im feedback_re feedback_im op_error_mv}
+    proc beta_files {tdm_gain tcm_gain op_error {names ""}} {
+        if {$names eq ""} {
+            set names $::beta_names
+        }
+        set record [loop_record [list tdm $tdm_gain {1e4 2e7} tcm $tcm_gain {1e4 1e7} gain 5000.0 {1e4} \
+            feedback 0.3 {1e12}] 40 100.0]
+        dict set record op_error_mv [lmap f [dict get $record time] {set op_error}]
+        dict set record frequency [dict get $record time]
+        return [list opamp_beta_loop.dat [lreplace $names 0 0 frequency] $record]
+    }
+    set result [run_post opamp_beta_loop [beta_files 1000.0 800.0 1.2]]
+    set expected_error [expr {100.0 / hypot(1.0 + 1000.0 / 1.0001, 10.0 / 1.0001)}]
+    check "opamp_beta_loop post runs" {[lindex $result 0] == 0}
+    check "opamp_beta_loop differential margin" {[near [figure_of $result diff_pm_deg] $expected_pm 0.1]}
+    check "opamp_beta_loop differential crossing" {[near [figure_of $result diff_ugf_mhz] [expr {$expected_ugf / 1e6}] [expr {$expected_ugf * 2e-9}]]}
+    check "opamp_beta_loop cm margin" {[near [figure_of $result cm_pm_deg] $cm_pm 0.1]}
+    check "opamp_beta_loop gain error" {[near [figure_of $result gain_error_pct] $expected_error 1e-5]}
+    check "opamp_beta_loop feedback factor" {[near [figure_of $result feedback_factor] 0.3 1e-6]}
+    check "opamp_beta_loop gain at 100 Hz" {[near [figure_of $result dc_gain_db] [expr {20.0 * log10(5000.0) - 10.0 * log10(1.0001)}] 0.01]}
+    set result [run_post opamp_beta_loop [beta_files 1000.0 800.0 5.2]]
+    check "opamp_beta_loop post fails off its operating point" {[post_failed $result diff_pm_deg "*operating point*"]}
+    set result [run_post opamp_beta_loop [beta_files -1000.0 800.0 1.2]]
+    check "opamp_beta_loop post fails on positive differential feedback" {[post_failed $result gain_error_pct "*tdm_re has the sign of positive feedback*"]}
+    set result [run_post opamp_beta_loop [beta_files 1000.0 800.0 1.2 [lreplace $beta_names 7 8]]]
+    check "opamp_beta_loop post fails without the feedback factor" {[post_failed $result feedback_factor "*no column feedback_re*"]}
+    set result [run_post opamp_beta_loop {}]
+    check "opamp_beta_loop post fails without its record" {[post_failed $result op_error_mv "*missing*"]}
 }
 
 # SETTLED FROM

@@ -1,0 +1,27 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set record [measure::read_record [file join $env(SIGNOFF_DIR) opamp_beta_loop.dat]]
+
+# OPERATING POINT
+# Margins stand only on an operating point within 5 mV of the hold levels.
+set op_error_mv [lindex [measure::column $record op_error_mv] 0]
+measure::figure op_error_mv $op_error_mv
+if {!($op_error_mv < 5.0)} {
+    error "the AC operating point is $op_error_mv mV from the hold levels"
+}
+
+# FEEDBACK FACTOR
+measure::figure feedback_factor [measure::at $record feedback_re 100]
+
+# LOOP GAINS
+lassign [measure::loop_margin $record tdm_re tdm_im] diff_ugf diff_pm
+lassign [measure::loop_margin $record tcm_re tcm_im] cm_ugf cm_pm
+set gain_db [measure::magnitude_db $record gain_re gain_im 100]
+set gain_error [measure::static_error $record tdm_re tdm_im 100]
+
+measure::figure diff_ugf_mhz [expr {$diff_ugf / 1e6}]
+measure::figure diff_pm_deg $diff_pm
+measure::figure dc_gain_db $gain_db
+measure::figure gain_error_pct [expr {100.0 * $gain_error}]
+measure::figure cm_ugf_mhz [expr {$cm_ugf / 1e6}]
+measure::figure cm_pm_deg $cm_pm

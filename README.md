@@ -97,7 +97,7 @@ make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its f
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200` and `make -j8 crossings` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
@@ -107,7 +107,7 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 | `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
-| `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the crossings configuration in `benches/crossings/` |
+| `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
 | `scripts/` | Tcl measurements run after each bench, and the finger merge of the extracted cells |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
