@@ -84,6 +84,26 @@ Opamp and CMFB
   path a) instead of the other path's phase read -0.30 V at tt and
   -0.31 V at ss_cold, and raised the held CM error at tt from 5 to 23 mV
   (``hold_thd`` on schematics). It was not kept, and the row stays open.
+- The idle driver gate, parked at vdd and kicked up to 1.33 to 1.38 V at
+  hold end, forward-biased the drain junction of its switch from x1 (MGAP
+  and its three copies), whose well was tied to x1 near 0.6 V. The junction
+  sat above 0.5 V for about half of every frame at tt and ff_hot and peaked
+  at 0.84 V at tt, 0.97 V at ss_cold and 0.83 V at ff_hot (``hold_thd``
+  with the gate and x1 nodes saved). Each switch's well is now tied to its
+  own driver gate. The diffusion on x1 then stays within 0.27 V above the
+  well at every corner, and the switch has no body effect in hold because
+  the gate follows x1. With the wells off x1 the differential margin rose
+  by about 1 deg (75.4 deg at ss_cold).
+- At ff_hot that junction had carried about 15 uA into x1 (the opamp drew
+  624 uA against 609 uA without it in ``amp_hold``, and the parked gates
+  sat 26 mV below vdd), and the CMFB had been sinking it. Without it the
+  held CM at ff_hot rose from 0.628 to 0.667 V, 41 mV above vdd/2 against
+  30 mV (``hold_thd``). The CMFB sinks in the opamp are now 19.5 um instead
+  of 20 um, 6.5 times the cmfb diode, and the held CM error reads 25.0 mV
+  at ss_cold, 4.7 mV at tt and 27.1 mV at ff_hot. At 19 um it read
+  34.6 mV at ss_cold and 11.8 mV at ff_hot. Both ends have less than 5 mV
+  of margin, and a CMFB target centred over corners (A3) would replace this
+  ratio.
 
 Clocks and sequencer
 --------------------
@@ -152,11 +172,37 @@ Whole sample-and-hold
   sample error. Driving the reset from the complement of the hold phase
   gave -90.0 dB and 3.0 mV in the same bench.
 - The output CM at the start of each hold settles slower than its budget:
-  ``cm_settle_ns`` is 32 ns at tt and 39.5 ns at ss_cold against 15 ns, from
-  the clean-clone ``signoff run`` of ``hold_thd``. The sample error is not
-  hurt yet (2.85 mV at ss_cold), because the output is read 46 ns into the
-  hold. The cause is where the parked driver gate lands, finding A2 of the
-  design review.
+  ``cm_settle_ns`` is 41.2 ns at tt, 44.8 ns at ss_cold and 43.5 ns at
+  ff_hot against 15 ns (``hold_thd`` on the extracted cells). At tt the
+  internal p2 rises 2.5 ns after the raw phase, and the outputs fall from
+  vdd and land within 5 mV of the final CM 4 ns into the hold. The CM then
+  dips about 30 mV by 11 ns while the differential output settles, because
+  the falling output is pulled by its nfet driver and the rising one only
+  by the fixed pfet source. The CM loop (21 MHz crossover, 54 deg) brings
+  it back with an overshoot of about 4 mV near 30 ns, which stays above
+  1 mV until about 41 ns. At ss_cold the internal p2 rises 7.5 ns late and
+  the differential output slews for about 12 ns, so the CM is still 50 mV
+  high 15 ns into the hold. At ff_hot it lands about 110 mV low and needs
+  40 ns to return. The sample error is not hurt yet (4.3 mV worst), because
+  the output is read 46 ns into the hold. Three attempts on the output
+  stage, each in a copy with the layout changed to match and the CMFB sinks
+  still at 20 um:
+
+  - Kick capacitors of 8.5 um instead of 6 um read 42.9 ns at tt, 43.7 ns
+    at ss_cold and 45.0 ns at ff_hot. The larger kick landed the CM 94 mV
+    low at tt. Where the CM lands follows the driver's Vgs, which is high
+    at ss_cold where the CMFB target is low, and the reverse at ff_hot, so
+    no fixed kick lands well at every corner.
+  - Miller capacitors of 26 um (1.37 pF), with the kick scaled to 5.3 um,
+    read 41.4 ns at tt, and the CM margin fell to 44.3 deg at tt.
+  - Source pfets of 320 um instead of 288 um cut the dip from 31 to 25 mV
+    and read 40.9 ns at tt and 44.9 ns at ss_cold, while the opamp drew
+    595 uA at tt and 645 uA at ff_hot (``amp_hold``), over its 600 uA.
+
+  At ss_cold the CM would have to be within 1 mV about 7.5 ns after the
+  internal hold starts, which the slewing class-A stage cannot do. Meeting
+  the row needs a much faster CM loop or an output stage that drives both
+  directions.
 - ``droop_mv`` at first read 1.8 mV for both paths at ff_hot. The held
   value itself moved 0.05 mV in 5 us; the rest was the next stage's own
   clock grounding and releasing its far plate every frame, a kick that the

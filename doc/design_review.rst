@@ -98,9 +98,14 @@ that now covers it.
        about 0.57 V of gate drive at ss_cold.
      - medium
      - The Miller capacitor is no longer switched (see the amplifier change
-       below). The driver-gate switch from the first stage still passes
-       0.57 to 0.65 V with about 0.6 V of drive, so this case stays open.
-     - ``sample_error`` and ``thd_corners`` rows at ss_cold
+       below). The driver-gate switch from the first stage reads 2.5 kohm at
+       ss_cold with x1 at its hold level of 0.65 V, 3.9 kohm at 0.60 V and
+       6.8 kohm at 0.55 V. It lies between x1 and the driver gate, outside
+       the Miller path, so the nulling zero is set by the 1.1 kohm resistor
+       and the driver alone. With x1 it adds a pole near 300 to 500 MHz, and
+       doubling the switch gained 0.9 deg differential and 0.7 deg CM margin
+       at ss_cold, so the switch costs under 2 deg.
+     - ``diff_loop_pm`` and ``cm_loop_pm`` at ss_cold
    * - S3
      - A phase that reaches a latch one pulse late on resume leaves the first
        sample stale, and a zero differential input hides it.
@@ -156,10 +161,12 @@ The review found all four sound in structure and showed the faults below.
        0.62 V, and the kick capacitor pushes it further down. A CM loop with
        a 5 to 8 ns time constant cannot then settle to 1 mV within 15 ns.
      - medium
-     - Open. Precharge the kick capacitor to a replica of the driver gate
-       during the idle phase, or drop it and re-budget CM settling against
-       the sample error.
-     - ``hold_thd`` prints ``cm_settle_ns`` (32 ns at tt)
+     - Open. At tt the CM now lands within a few mV of its final value
+       4 ns into the hold, then dips about 30 mV while the differential
+       output settles and recovers through the CM loop. The attempts with
+       the kick capacitor, the Miller capacitor and the source current are
+       in the design notes.
+     - ``hold_thd`` prints ``cm_settle_ns`` (41 ns at tt)
    * - A3
      - The CMFB target is 0.469 vdd plus 1.67 times the error pair's input
        level at balance (18 to 35 mV), so the CM moves 28 mV over corners,
@@ -241,15 +248,19 @@ runs that now cover them are below. Figures name their run in
      - The hold CM lands far from its target and settles 40 ns into a
        39 ns hold at ss_cold.
      - medium
-     - Open. ``cm_settle_ns`` is still about 30 ns.
+     - Open. ``cm_settle_ns`` is 41 to 45 ns, see A2.
      - project row ``cm_settle`` at every corner
    * - T5
      - The parked driver gate reaches 1.25 to 1.29 V and forward-biases the
        drain-to-well junction of MGAP.
      - medium
-     - Open. A kick capacitor driven by p1b made it worse (F2 below) and was
-       not kept.
-     - listed as ``review_t5_gate_junction``
+     - The well of each driver-gate switch now sits on its own driver gate,
+       which is parked at vdd and follows x1 in hold. The switch's diffusion
+       on x1 then lies at most 0.27 V above its well, against 0.84 V at tt,
+       0.97 V at ss_cold and 0.83 V at ff_hot with the well on x1, and the
+       body effect in hold is unchanged. A kick capacitor driven by p1b
+       had made it worse (F2 below) and was not kept.
+     - ``hold_thd`` with the gate and x1 nodes saved
    * - T6
      - ``opamp_loop`` printed 180 deg plus the phase at the first unity
        crossing, so a latch read 245.5 deg.

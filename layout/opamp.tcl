@@ -17,8 +17,8 @@ set devices {
     MNKN  nfet_01v8_lvt   8     0.5   2   2  {x1n vbnc fn vss}
     MNFP  nfet_01v8       12    1     2   2  {fp vbn vss vss}
     MNFN  nfet_01v8       12    1     2   2  {fn vbn vss vss}
-    MNCP  nfet_01v8       20    0.5   5   5  {fp cmfb vss vss}
-    MNCN  nfet_01v8       20    0.5   5   5  {fn cmfb vss vss}
+    MNCP  nfet_01v8       19.5  0.5   5   5  {fp cmfb vss vss}
+    MNCN  nfet_01v8       19.5  0.5   5   5  {fn cmfb vss vss}
     MP2P  pfet_01v8_lvt   288   1     18  2  {sp vbp vdd vdd}
     MP2N  pfet_01v8_lvt   288   1     18  2  {sn vbp vdd vdd}
     MSTAP pfet_01v8_lvt   20    0.35  2   1  {oap p1 sp vdd}
@@ -37,10 +37,10 @@ set devices {
     MPUBP pfet_01v8_lvt   36    0.35  3   1  {obp p1 vdd vdd}
     MPUAN pfet_01v8_lvt   36    0.35  3   1  {oan p2 vdd vdd}
     MPUBN pfet_01v8_lvt   36    0.35  3   1  {obn p1 vdd vdd}
-    MGAP  pfet_01v8_lvt   20    0.35  4   1  {gap p2b x1p x1p}
-    MGBP  pfet_01v8_lvt   20    0.35  4   1  {gbp p1b x1p x1p}
-    MGAN  pfet_01v8_lvt   20    0.35  4   1  {gan p2b x1n x1n}
-    MGBN  pfet_01v8_lvt   20    0.35  4   1  {gbn p1b x1n x1n}
+    MGAP  pfet_01v8_lvt   20    0.35  4   1  {gap p2b x1p gap}
+    MGBP  pfet_01v8_lvt   20    0.35  4   1  {gbp p1b x1p gbp}
+    MGAN  pfet_01v8_lvt   20    0.35  4   1  {gan p2b x1n gan}
+    MGBN  pfet_01v8_lvt   20    0.35  4   1  {gbn p1b x1n gbn}
     MQAP  pfet_01v8_lvt   2     0.35  1   1  {gap p1b vdd vdd}
     MQBP  pfet_01v8_lvt   2     0.35  1   1  {gbp p2b vdd vdd}
     MQAN  pfet_01v8_lvt   2     0.35  1   1  {gan p1b vdd vdd}
@@ -71,8 +71,10 @@ set rows {
     {vss {MDAP MSDAP MSDAP MDAN MSDAN MSDAN MDBP MSDBP MSDBP MDBN MSDBN MSDBN}}
     {vss {MNKP MNKN MNKN MNKP MNFP MNFN MNFN MNFP
           MNCP MNCN MNCN MNCP MNCP MNCN MNCN MNCP MNCP MNCN}}
-    {x1p {MGAP MGBP}}
-    {x1n {MGAN MGBN}}
+    {gap {MGAP}}
+    {gbp {MGBP}}
+    {gan {MGAN}}
+    {gbn {MGBN}}
     {vdd {MSTAP MSTBP MSTAN MSTBN MPUAP MPUBP MPUAN MPUBN MQAP MQBP MQAN MQBN}}
     {vdd {MP2P MP2N MP2N MP2P}}
     {vdd {MPTP MPTN MPTN MPTP MPKP MPKN MPKN MPKP}}

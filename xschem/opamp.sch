@@ -94,12 +94,12 @@ C {lab_pin.sym} 1580 550 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1580 520 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1540 520 0 0 {name=l64 lab=vbn}
 T {fixed sink, 20 uA, below the 60 uA source so a starved input pair lets x1 rise} 1650 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=MNCP L=0.5 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=MNCP L=0.5 W=19.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 1 {name=l65 lab=fp}
 C {lab_pin.sym} 2100 550 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 2100 520 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 2060 520 0 0 {name=l68 lab=cmfb}
-T {CMFB sink, 100 uA, 6.7 times the cmfb diode} 2170 500 0 0 0.25 0.25 {}
+T {CMFB sink, about 100 uA at 6.5 times the cmfb diode, a ratio that centres the held CM between ss_cold and ff_hot} 2170 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 520 0 0 {name=MPTN L=1 W=96 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 490 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2620 550 0 1 {name=l70 lab=cn}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 1060 810 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1060 780 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1020 780 0 0 {name=l84 lab=vbn}
 T {fixed sink, 20 uA, below the 60 uA source so a starved input pair lets x1 rise} 1130 760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=MNCN L=0.5 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=MNCN L=0.5 W=19.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 1 {name=l85 lab=fn}
 C {lab_pin.sym} 1580 810 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1580 780 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1540 780 0 0 {name=l88 lab=cmfb}
-T {CMFB sink, 100 uA, 6.7 times the cmfb diode} 1650 760 0 0 0.25 0.25 {}
+T {CMFB sink, about 100 uA at 6.5 times the cmfb diode, a ratio that centres the held CM between ss_cold and ff_hot} 1650 760 0 0 0.25 0.25 {}
 T {OUTPUT STAGE NOTE} -40 930 0 0 0.35 0.35 {}
 T {No switch carries a mid-rail level here. The idle driver gate is parked at vdd, and CK adds a fixed charge from the hold phase, so when the hold starts the driver gate falls back to x1 and takes the output CM from vdd to about vdd/2. Mid-rail switches to vcm settled 50 mV short of it within a phase at ss_cold.} -40 1000 0 0 0.25 0.25 {}
 T {OUTPUT STAGES, POSITIVE SIDE} -40 1190 0 0 0.35 0.35 {}
@@ -166,9 +166,9 @@ T {output to vdd from hold end to hold start, so the output network never floats
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1300 0 0 {name=MGAP L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1270 0 1 {name=l109 lab=x1p}
 C {lab_pin.sym} 2620 1330 0 1 {name=l110 lab=gap}
-C {lab_pin.sym} 2620 1300 0 1 {name=l111 lab=x1p}
+C {lab_pin.sym} 2620 1300 0 1 {name=l111 lab=gap}
 C {lab_pin.sym} 2580 1300 0 0 {name=l112 lab=p2b}
-T {joins x1 in hold, own well at x1 so it conducts at ss_cold} 2690 1280 0 0 0.25 0.25 {}
+T {joins x1 in hold. Its well sits on the driver gate, which is parked at vdd and follows x1 in hold, so no junction forward-biases and the switch has no body effect} 2690 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MQAP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 20 1590 0 1 {name=l114 lab=gap}
@@ -215,9 +215,9 @@ T {output to vdd from hold end to hold start, so the output network never floats
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1820 0 0 {name=MGBP L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1790 0 1 {name=l140 lab=x1p}
 C {lab_pin.sym} 1060 1850 0 1 {name=l141 lab=gbp}
-C {lab_pin.sym} 1060 1820 0 1 {name=l142 lab=x1p}
+C {lab_pin.sym} 1060 1820 0 1 {name=l142 lab=gbp}
 C {lab_pin.sym} 1020 1820 0 0 {name=l143 lab=p1b}
-T {joins x1 in hold, own well at x1 so it conducts at ss_cold} 1130 1800 0 0 0.25 0.25 {}
+T {joins x1 in hold. Its well sits on the driver gate, which is parked at vdd and follows x1 in hold, so no junction forward-biases and the switch has no body effect} 1130 1800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1820 0 0 {name=MQBP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1790 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 1580 1850 0 1 {name=l145 lab=gbp}
@@ -271,9 +271,9 @@ T {output to vdd from hold end to hold start, so the output network never floats
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2340 0 0 {name=MGAN L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 2310 0 1 {name=l175 lab=x1n}
 C {lab_pin.sym} 2620 2370 0 1 {name=l176 lab=gan}
-C {lab_pin.sym} 2620 2340 0 1 {name=l177 lab=x1n}
+C {lab_pin.sym} 2620 2340 0 1 {name=l177 lab=gan}
 C {lab_pin.sym} 2580 2340 0 0 {name=l178 lab=p2b}
-T {joins x1 in hold, own well at x1 so it conducts at ss_cold} 2690 2320 0 0 0.25 0.25 {}
+T {joins x1 in hold. Its well sits on the driver gate, which is parked at vdd and follows x1 in hold, so no junction forward-biases and the switch has no body effect} 2690 2320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2600 0 0 {name=MQAN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 20 2630 0 1 {name=l180 lab=gan}
@@ -320,9 +320,9 @@ T {output to vdd from hold end to hold start, so the output network never floats
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2860 0 0 {name=MGBN L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2830 0 1 {name=l206 lab=x1n}
 C {lab_pin.sym} 1060 2890 0 1 {name=l207 lab=gbn}
-C {lab_pin.sym} 1060 2860 0 1 {name=l208 lab=x1n}
+C {lab_pin.sym} 1060 2860 0 1 {name=l208 lab=gbn}
 C {lab_pin.sym} 1020 2860 0 0 {name=l209 lab=p1b}
-T {joins x1 in hold, own well at x1 so it conducts at ss_cold} 1130 2840 0 0 0.25 0.25 {}
+T {joins x1 in hold. Its well sits on the driver gate, which is parked at vdd and follows x1 in hold, so no junction forward-biases and the switch has no body effect} 1130 2840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2860 0 0 {name=MQBN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2830 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 1580 2890 0 1 {name=l211 lab=gbn}
