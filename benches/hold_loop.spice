@@ -64,7 +64,7 @@ rclock_sb t_sbs t_sb 100
 rclock_sbb t_sbbs t_sbb 100
 xtbias t_ibias t_vbp t_vbpc t_vbnc t_vbn t_vcm vdd vss bias
 xtamp t_inap t_inan t_inbp t_inbn t_oap t_oan t_obp t_obn t_cmfb t_p1 t_p1b t_p2 t_p2b t_vbp t_vbpc t_vbnc t_vbn t_vcm vdd vss opamp
-xtcm t_oap t_oan t_obp t_obn t_vcm t_cmfb t_p1 t_p1b t_p2 t_p2b t_vbp t_vbpc t_vbnc t_vbn vdd vss cmfb
+xtcm t_oap t_oan t_obp t_obn t_vcm t_cmfb t_p1 t_p1b t_p2 t_p2b t_sa t_sb t_vbp t_vbpc t_vbnc t_vbn vdd vss cmfb
 xtpath_a t_tap t_tan t_inap t_inan t_oap t_oan vinp vinn t_sa t_sab t_p2 t_p2b vdd vss path
 xtpath_b t_tbp t_tbn t_inbp t_inbn t_obp t_obn vinp vinn t_sb t_sbb t_p1 t_p1b vdd vss path
 
@@ -79,7 +79,7 @@ vasb a_sb 0 0
 vasbb a_sbb 0 {vdd}
 xabias a_ibias a_vbp a_vbpc a_vbnc a_vbn a_vcm vdd vss bias
 xaamp a_inap a_inan a_inbp a_inbn a_oap a_oan a_obp a_obn a_cmfb a_p1 a_p1b a_p2 a_p2b a_vbp a_vbpc a_vbnc a_vbn a_vcm vdd vss opamp
-xacm a_oapx a_oanx a_obpx a_obnx a_vcm a_cmfb a_p1 a_p1b a_p2 a_p2b a_vbp a_vbpc a_vbnc a_vbn vdd vss cmfb
+xacm a_oapx a_oanx a_obpx a_obnx a_vcm a_cmfb a_p1 a_p1b a_p2 a_p2b a_sa a_sb a_vbp a_vbpc a_vbnc a_vbn vdd vss cmfb
 xapath_a a_tap a_tan a_inap a_inan a_oapx a_oanx vinp vinn a_sa a_sab a_p2 a_p2b vdd vss path
 xapath_b a_tbp a_tbn a_inbp a_inbn a_obpx a_obnx vinp vinn a_sb a_sbb a_p1 a_p1b vdd vss path
 

@@ -39,9 +39,11 @@ vfp1 f_p1 0 {vdd*hold_path}
 vfp1b f_p1b 0 {vdd*(1-hold_path)}
 vfp2 f_p2 0 {vdd*(1-hold_path)}
 vfp2b f_p2b 0 {vdd*hold_path}
+vfsa f_sa 0 0
+vfsb f_sb 0 0
 xfbias f_ibias f_vbp f_vbpc f_vbnc f_vbn f_vcm vdd vss bias
 xfamp f_inap f_inan f_inbp f_inbn f_oap f_oan f_obp f_obn f_cmfb f_p1 f_p1b f_p2 f_p2b f_vbp f_vbpc f_vbnc f_vbn f_vcm vdd vss opamp
-xfcm f_oapx f_oanx f_obpx f_obnx f_vcm f_cmfb f_p1 f_p1b f_p2 f_p2b f_vbp f_vbpc f_vbnc f_vbn vdd vss cmfb
+xfcm f_oapx f_oanx f_obpx f_obnx f_vcm f_cmfb f_p1 f_p1b f_p2 f_p2b f_sa f_sb f_vbp f_vbpc f_vbnc f_vbn vdd vss cmfb
 xfstage_a f_tap f_tan f_inap f_inan f_oapx f_oanx f_p2 f_p2b vdd vss stage
 xfstage_b f_tbp f_tbn f_inbp f_inbn f_obpx f_obnx f_p1 f_p1b vdd vss stage
 

@@ -78,12 +78,49 @@ Opamp and CMFB
   ``hold_thd`` at tt from 3.90 to 4.04 mV sample error and from -84.6 to
   -86.2 dB, and at ss_cold from -87.6 to -76.6 dB THD, all well inside
   their rows.
-- The CMFB reference capacitor kicks the sense node about 0.3 V below vss
-  at hold end, before the pull-ups bring the outputs up (``undershoot_v``).
-  Driving the sense reset from the complement of the hold phase (p2b for
-  path a) instead of the other path's phase read -0.30 V at tt and
-  -0.31 V at ss_cold, and raised the held CM error at tt from 5 to 23 mV
-  (``hold_thd`` on schematics). It was not kept, and the row stays open.
+- The CMFB reference capacitor kicked the sense node about 0.3 V below vss
+  at hold end (``undershoot_v``). Driving the sense reset from the
+  complement of the hold phase (p2b for path a) instead of the other path's
+  phase read -0.30 V at tt and -0.31 V at ss_cold, and raised the held CM
+  error at tt from 5 to 23 mV (``hold_thd`` on schematics), so it was not
+  kept. A copy of the ``hold_thd`` deck saved at a 50 ps step showed the
+  cause. The internal p2 falls in about 0.25 ns and takes the reference
+  plate down with it, while the pull-ups that the same edge turns on start
+  to lift the outputs only about 0.3 ns later. The sense node reached
+  -0.31 V with the outputs still at their held level, and a 1 um reset
+  switch cannot carry the displacement current of that edge. The reference
+  capacitor of path a is now driven by p1b (p2b for path b), which falls
+  3 ns after p2, when the outputs are back at vdd, so the sense node returns
+  to its reset level instead of passing below it. The sense reset now runs
+  on the path's sampling clock (sa, sb), which ends 2.5 ns before p1 falls,
+  so the reference is taken with the outputs at rest at vdd rather than
+  during the steering switch's transient (review finding F3). On the
+  extracted cells the sense nodes stay above -0.02 V at tt. At ss_cold the
+  internal p1 falls after the raw phi2 rise, so the next stage's far-plate
+  grounding pulls the floating sense node to -0.12 V before p1b lifts it,
+  and this is the lowest node of the row there. At tt and ff_hot the lowest
+  node is now a next-stage far plate, at -0.13 V and -0.15 V (``hold_thd``).
+- Balancing the CMFB error pair at 0 V (review finding A3) widened the
+  corner spread of the held CM. With the reference capacitor equal to one
+  sense capacitor and either the mirror at 1.3 or the folding sinks at
+  18.6 uA, the pair balanced within 4 mV of 0 V at tt but at -25 to -43 mV
+  at ff_hot, against 27 mV and 18 mV with the first cut's ratio of 1.5, so
+  the held CM moved 65 mV or more over the three corners. Moving the
+  cascode sources down to give the pair more drain headroom at ff_hot did
+  not change this, and a regular-Vt pair left its tail source 0.14 V of
+  headroom at tt (short runs of the ``hold_thd`` deck on schematics). The
+  ratio stays at 1.5, and the reference capacitor is half the sense
+  capacitance and 7 percent, which centres the held CM over the corners.
+- The error pair grew from 8 to 24 um^2 per device (24 um wide, 1 um
+  long), which lowers the pair's own share of the held CM sigma from about
+  9 mV to about 6 mV. The whole spread under mismatch is far larger (review
+  finding G1, listed). Its
+  gate capacitance raises the gain from the pair's balance level to the
+  held CM from 1.67 to about 1.85, so the held CM moved 35 mV over corners
+  (16.5 mV at ss_cold, 4.0 mV at tt and -18.1 mV at ff_hot, ``hold_thd`` on
+  the extracted cells, with the opamp as it was before the switch-well
+  change below). At 48 um^2 (32 um by 1.5 um) it moved 43 mV, and at
+  48 um by 1 um the pair's tail fell to 0.38 V at ff_hot.
 - The idle driver gate, parked at vdd and kicked up to 1.33 to 1.38 V at
   hold end, forward-biased the drain junction of its switch from x1 (MGAP
   and its three copies), whose well was tied to x1 near 0.6 V. The junction
@@ -101,9 +138,12 @@ Opamp and CMFB
   30 mV (``hold_thd``). The CMFB sinks in the opamp are now 19.5 um instead
   of 20 um, 6.5 times the cmfb diode, and the held CM error reads 25.0 mV
   at ss_cold, 4.7 mV at tt and 27.1 mV at ff_hot. At 19 um it read
-  34.6 mV at ss_cold and 11.8 mV at ff_hot. Both ends have less than 5 mV
-  of margin, and a CMFB target centred over corners (A3) would replace this
-  ratio.
+  34.6 mV at ss_cold and 11.8 mV at ff_hot. Both ends had less than 5 mV
+  of margin with the first cut's CMFB. With the CMFB changes above (sense
+  reset on sa and sb, reference capacitor of 8.8 um on the complement of
+  the sampling phase, 24 um^2 error pair) the held CM error reads 5.6 mV at
+  tt, 7.6 mV at ss_cold and 7.8 mV at ff_hot (``hold_thd`` on the extracted
+  cells with both changes).
 
 Clocks and sequencer
 --------------------
@@ -203,6 +243,23 @@ Whole sample-and-hold
   internal hold starts, which the slewing class-A stage cannot do. Meeting
   the row needs a much faster CM loop or an output stage that drives both
   directions.
+- A faster CMFB does not bring ``cm_settle`` near 15 ns. At tt the output
+  CM falls from vdd to within about 30 mV of its final value in 4 ns, then
+  dips about 40 mV below it while the differential output settles, because
+  the class-A stages pull down faster than they pull up, and recovers with
+  a time constant of 6 to 8 ns. We made three attempts on schematics at tt
+  (``hold_thd`` and ``opamp_loop``), against 32.6 ns, 23.2 MHz and 63.5 deg
+  for the design as it stands on schematics:
+
+  - Error pair tail at 25 uA and folding sinks at 22.5 uA, the same balance
+    with 25 % more transconductance: 30.0 ns, 26.2 MHz, 60.8 deg.
+  - Tail at 30 uA and sinks at 25 uA, past the 60 uA budget: 28.6 ns,
+    28.9 MHz, 58.7 deg.
+  - The same with 300 fF sense capacitors: 27.4 ns, 30.4 MHz, 57.4 deg.
+
+  The extracted loop has about 11 deg less CM margin than the schematic one
+  (52.7 deg at tt), so the last attempt would leave about 46 deg for a
+  settling time 16 % shorter. None was kept, and the row is listed.
 - ``droop_mv`` at first read 1.8 mV for both paths at ff_hot. The held
   value itself moved 0.05 mV in 5 us; the rest was the next stage's own
   clock grounding and releasing its far plate every frame, a kick that the
@@ -237,9 +294,10 @@ Whole sample-and-hold
   about 3 ns before the sense reset ends at ss_cold, and a 12 um pull-up had
   brought the outputs back only to 1.05 V by then. The held CM sat at
   0.45 V, 111 mV low (``hold_thd`` at ss_cold). At 24 um it read 0.535 V and
-  at 36 um 0.559 V in 520 ns runs at ss_cold. The pull-ups are 36 um, and
-  the held CM is now within 9 mV of vdd/2 at every corner (``hold_thd`` at
-  tt, ss_cold and ff_hot on the extracted opamp and cmfb).
+  at 36 um 0.559 V in 520 ns runs at ss_cold. The pull-ups are 36 um. The
+  held CM error then read 5.0 mV at tt, 15.8 mV at ss_cold and 5.6 mV at
+  ff_hot (``hold_thd`` on the extracted opamp and cmfb), and with the later
+  CMFB and switch-well changes it reads 5.6 to 7.8 mV.
 - A next-stage clock 8 ns later than the raw phase kept the next stage off
   the parked outputs, but left its far plates floating while the hold
   output fell from vdd, down to -0.43 V at ff_hot, and a 200 ns stretch of

@@ -151,9 +151,9 @@ The review found all four sound in structure and showed the faults below.
      - high
      - The nulling resistor was kept, and the Miller capacitors grew to
        1.76 pF. At this crossing the extracted loops read at worst
-       65.8 deg differential and 46.2 deg CM, over both paths at zero and
+       67.0 deg differential and 48.3 deg CM, over both paths at zero and
        full-scale output (``make crossings``), so both rows hold, the CM
-       one by 1.2 deg.
+       one by 3.3 deg.
      - ``opamp_loop`` at the crossings (``doc/outside_ci.rst``)
    * - A2
      - The output CM at the start of a hold lands where the charge on the
@@ -174,15 +174,25 @@ The review found all four sound in structure and showed the faults below.
        full-scale top side reaches 0.87 V at +3 sigma, past the 0.82 V of
        checked swing.
      - medium
-     - Open. Re-ratio the mirror so that the pair balances near 0 V, centre
-       the target in the output window, and grow the pair to 50 um^2.
-     - ``thd_corners`` and ``sample_error`` at ss_cold
+     - A pair balanced at 0 V spread the held CM over 65 mV of the three
+       corners, so the ratio stays at 1.5 and the reference capacitor
+       centres the target. The pair is 24 um^2, which lowers the sigma to
+       about 6 mV, and a 48 um^2 pair widened the corner spread again. With
+       the opamp's switch-well change the held CM error is 5.6 mV at tt,
+       7.6 mV at ss_cold and 7.8 mV at ff_hot (see the design notes).
+     - ``held_cm``, ``thd_corners`` and ``sample_error`` at every corner
    * - A4
      - At a feedback factor of 1 the margin falls to about 47 to 50 deg, and
        at 0.3 the ff_hot gain of 59 dB leaves about 0.4 % static error, so
        the opamp does not yet carry a later pipeline stage over 0.3 to 1.
      - low
-     - Open, after A1.
+     - A bench closes the extracted hold loop with a capacitor network at
+       beta 0.3 and 0.99. At 0.99 the differential margin is 50.8 deg at
+       worst (tt), so a later stage near beta 1 is stable but less damped
+       than the S/H's own loop, which holds 60 deg. At 0.3 the static error
+       is at most 0.093 %, because the opamp's gain at ff_hot rose from
+       58.7 to 71.6 dB once the driver-gate switch wells stopped leaking
+       into the first stage (T5).
      - ``opamp_beta_loop`` at beta 0.3 and 1 (``make feedback_range``,
        ``doc/outside_ci.rst``)
 
@@ -215,10 +225,11 @@ runs that now cover them are below. Figures name their run in
      - The output pull-ups now stay on from the end of a hold to the start
        of the next one (gated by p2 for path a) and are 36 um, so the
        outputs are back at vdd before the sense reset ends at ss_cold. The
-       held CM is within 9 mV of vdd/2 at tt, ss_cold and ff_hot. The
+       held CM error was then 5.0 to 15.8 mV over tt, ss_cold and ff_hot,
+       and is 5.6 to 7.8 mV with the CMFB changes of F3, F4 and A3. The
        interface timing is in the README: the next stage may ground its
        far plates from the rise of the raw hold phase and samples on its
-       fall. Ending the sense reset on sa/sb (F3) is not done yet.
+       fall. The sense reset now ends on sa/sb (F3).
      - project row ``held_cm`` at every corner
    * - T2
      - Every hold ended with the output network floating and kicked about
@@ -229,9 +240,9 @@ runs that now cover them are below. Figures name their run in
        for path a), so at hold end the nfet driver lets go before its pfet
        source, and the pull-up takes the output up at once. The outputs
        stay above 0.15 V, the top plates above -0.09 V and the far plates
-       above -0.16 V at every corner. The CMFB sense nodes are still kicked
-       to -0.29 to -0.34 V by the reference capacitor at hold end (F4), so
-       the row is open.
+       above -0.16 V at every corner. With the reference capacitor on the
+       complement of the sampling phase (F4) the row reads -0.13 V at tt,
+       -0.12 V at ss_cold and -0.15 V at ff_hot.
      - project row ``undershoot_v`` at every corner
    * - T3
      - The compensation fails both stability rows at the passives crossing,
@@ -239,8 +250,8 @@ runs that now cover them are below. Figures name their run in
      - high
      - The AC bench takes its hold levels from a transient at its own
        corner. The Miller capacitors are 1.76 pF, and the extracted loops
-       read 73.9 to 75.5 deg differential and 52.6 to 59.0 deg CM at the
-       three corners, and 74.1 to 75.8 deg and 52.7 to 59.5 deg with a
+       read 74.3 to 75.5 deg differential and 52.4 to 58.1 deg CM at the
+       three corners, and 74.5 to 75.4 deg and 52.8 to 57.7 deg with a
        0.5 V held output. The crossings are in ``doc/outside_ci.rst``.
      - ``diff_loop_pm``, ``cm_loop_pm`` and their full-scale rows; the
        crossings
@@ -352,15 +363,19 @@ test mode, power-up and the CMFB reference.
        transient. Held CM at ss_cold came out 31 mV high with the delayed
        clock.
      - high
-     - Open. End the sense reset on sa/sb, which fall at least 2.5 ns before
-       p1.
+     - The sense reset runs on sa/sb, which fall at least 2.5 ns before
+       p1, so it ends with the outputs at rest at vdd. With the A3 change
+       and the opamp's switch-well change the held CM error reads 5.6 mV
+       at tt, 7.6 mV at ss_cold and 7.8 mV at ff_hot.
      - ``held_cm``
    * - F4
      - The CMFB reference capacitor, driven by p2, kicks the sense node to
        -0.41 V at hold end.
      - medium
-     - Open. Drive it from a delayed complement of p1 so it moves only
-       while the reset is on.
+     - The reference capacitor of path a is driven by p1b (path b by p2b).
+       It falls 3 ns after p2, once the pull-ups have the outputs back at
+       vdd, and rises after the sense reset has ended. The sense nodes stay
+       above -0.02 V at hold end at every corner.
      - ``undershoot_v``
    * - F5
      - The wire-load estimates were deleted from the opamp and cmfb
@@ -439,3 +454,65 @@ listed (see the design notes).
      - low
      - None needed at 1 pF.
      - ``hold_thd``
+
+CMFB clocking and switch-well change
+------------------------------------
+
+The repairs of F3, F4 and T5 gave the cmfb two new ports (``reset_a`` and
+``reset_b``, driven by sa and sb), moved its reference capacitors to p1b and
+p2b, and tied the wells of the opamp's driver-gate switches to their own
+driver gates. The change was reviewed by reading, with short runs of a copy,
+before it was kept. The review worked edge order at the three corners, test
+mode, power-up, the switch wells' load on the driver gate and the held CM
+under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The held CM under mismatch has a sigma of about 51 mV at tt, not the
+       6 mV that the error pair alone gives. A copy of ``path_offset`` with
+       the held CM read gave -78 to +67 mV over 8 samples, 6 of them past
+       30 mV, and ``cmfb_gain`` over 20 samples gave a folding-current
+       sigma of 17 uA on 97 uA against a gain of 3.3 uA per 10 mV. The CMFB
+       output is a small difference of bias currents, and growing MN, MLR
+       and MM did not change it. The full-scale top side at ss_cold already
+       sits at 0.83 V nominal.
+     - high
+     - Open. The devices that set the spread are being found by an offset
+       budget. No row judges the held CM under mismatch yet.
+     - listed as ``review_g1_cm_mismatch``
+   * - G2
+     - At power-up the held CM of both paths sits near vss for about five
+       frames (0.03 to 0.38 V at ss_cold) and the sense nodes near -0.3 to
+       -0.4 V, before the loop recovers in frame 6. This was there before
+       the change. New with it, the first hold after the phases start has
+       no sa reset before it, so at hold end p1b takes the sense node to
+       -0.40 V for 4.5 ns (``testmode_offset`` at tt).
+     - medium
+     - Open. Hold the sense resets on until the first sa or sb after the
+       reset is released, and find why the CM loop starts near vss.
+       ``settle_us`` (0.60 us at ss_cold) judges only the differential, and
+       ``undershoot_v`` starts at 0.5 us.
+     - listed as ``review_g2_startup_cm``
+   * - G3
+     - The new cmfb ports were missing from the feedback-range bench, so
+       ``make feedback_range`` could not run.
+     - low
+     - The bench's cmfb has sa and sb at 0 V, as in the AC copy of
+       ``opamp_loop``, and the target ran on the change.
+     - ``make feedback_range``
+   * - G4
+     - The documents gave the held CM as 16.5 and -18.1 mV in one place and
+       5.6 to 7.8 mV in another, and the cmfb schematic claimed 6 mV of CM
+       sigma.
+     - low
+     - The figures now come from the runs with both changes, and the sigma
+       claim names the error pair's own share.
+     - design notes, this table

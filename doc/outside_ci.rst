@@ -44,7 +44,11 @@ resistors and capacitors, and ff at 1.26 V and 70 C with high ones (passives
 crossed against transistors). Each bench printed its figures at every
 corner, and none failed to run. ``opamp_loop`` ran both paths at zero and
 at a 0.5 V held output, and judged the stability rows at each corner. The
-table gives the worst of its four runs.
+table gives the worst of its four runs. The four benches of the opamp and
+cmfb (``opamp_loop``, ``opamp_open_loop``, ``cmfb_gain``, ``amp_hold``) were
+run again after the driver-gate switch wells and the CMFB clocking changed,
+on the extracted cells of that change. The other benches are from the run at
+commit 8510514, and none of their blocks has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -57,46 +61,52 @@ table gives the worst of its four runs.
      - ff, high R and C
    * - ``opamp_loop``
      - differential phase margin (deg)
-     - 74.2
-     - 74.2
-     - 65.8
-     - 82.3
+     - 75.3
+     - 73.9
+     - 67.0
+     - 82.2
    * - ``opamp_loop``
      - CM phase margin (deg)
-     - 56.0
-     - 58.8
-     - 46.2
-     - 66.9
+     - 57.6
+     - 53.3
+     - 48.3
+     - 61.1
    * - ``opamp_loop``
      - DC gain (dB)
-     - 82.1
-     - 58.8
-     - 82.1
-     - 58.6
+     - 76.4
+     - 63.7
+     - 76.3
+     - 68.5
    * - ``opamp_open_loop``
      - DC gain (dB)
-     - 82.0
-     - 58.9
-     - 82.0
-     - 59.0
+     - 82.1
+     - 68.6
+     - 82.1
+     - 71.7
    * - ``cmfb_gain``
      - folding current step (uA)
-     - 3.58
-     - 2.14
-     - 3.50
-     - 2.24
+     - 3.32
+     - 2.50
+     - 3.21
+     - 2.69
    * - ``amp_hold``
      - hold error (mV)
-     - 2.96
-     - 2.04
-     - 3.43
-     - 2.11
+     - 2.87
+     - 2.56
+     - 3.37
+     - 1.71
    * - ``amp_hold``
      - CM settling (ns)
-     - 42.3
-     - 43.5
+     - 42.6
      - 39.8
-     - 41.7
+     - 41.9
+     - 34.4
+   * - ``amp_hold``
+     - opamp supply (uA)
+     - 508
+     - 591
+     - 506
+     - 612
    * - ``amp_bias``
      - bias settling (us)
      - 0.37
@@ -172,11 +182,13 @@ table gives the worst of its four runs.
 
 Every figure that a locked row also judges in the S/H holds at the
 crossings. The closest is the CM phase margin at ss with low passives,
-46.2 deg against 45 deg, with a 0.5 V held output, the case that review
-item A1 worked through by hand. The opamp's
-gain at the fast corners is 58.6 to 59.0 dB, as at ff_hot in CI, where no
-row asks for more. The CM settling of ``amp_hold`` stays near 40 ns at
-every crossing, as in the S/H (``cm_settle``, listed).
+48.3 deg against 45 deg, with a 0.5 V held output, the case that review
+item A1 worked through by hand. The opamp's gain at the fast corners is
+68.6 to 71.7 dB, up from about 59 dB before the switch wells moved off x1,
+because their junctions no longer leak into the first stage. The opamp
+draws 612 uA at ff with high passives, over its 600 uA budget, and no row
+judges that figure. The CM settling of ``amp_hold`` stays between 34 and
+43 ns at every crossing, as in the S/H (``cm_settle``, listed).
 
 Feedback range
 --------------
@@ -204,8 +216,9 @@ inductors rather than the 100 Mohm resistors of ``opamp_loop``, because a
 resistor would shunt the network up to about 500 Hz.
 
 Every run printed its figures and none failed. The figures below are from
-one run of the target on the opamp and cmfb as extracted at commit
-``8510514`` (``build/runs/feedback_range.log``).
+one run of the target on the opamp and cmfb as extracted, after the
+driver-gate switch wells and the CMFB clocking changed
+(``build/runs/feedback_range.log``).
 
 .. list-table::
    :header-rows: 1
@@ -221,103 +234,106 @@ one run of the target on the opamp and cmfb as extracted at commit
    * - tt
      - 0.3
      - a
-     - 0.301
-     - 79.2
-     - 52.9
-     - 18.6
-     - 0.062
+     - 0.294
+     - 79.3
+     - 54.0
+     - 18.8
+     - 0.026
    * - tt
      - 0.3
      - b
-     - 0.302
-     - 79.1
-     - 52.7
-     - 18.7
-     - 0.062
+     - 0.295
+     - 79.3
+     - 54.0
+     - 18.9
+     - 0.026
    * - tt
      - 1
      - a
-     - 0.990
-     - 50.4
-     - 52.4
-     - 57.0
-     - 0.019
+     - 0.989
+     - 50.8
+     - 53.3
+     - 57.7
+     - 0.008
    * - tt
      - 1
      - b
      - 0.990
-     - 50.4
-     - 52.3
-     - 57.0
-     - 0.019
+     - 51.1
+     - 53.5
+     - 57.8
+     - 0.008
    * - ss_cold
      - 0.3
      - a
      - 0.313
-     - 79.7
-     - 56.5
+     - 80.3
+     - 58.1
      - 17.8
-     - 0.025
+     - 0.024
    * - ss_cold
      - 0.3
      - b
      - 0.314
-     - 79.6
-     - 56.3
+     - 80.3
+     - 58.1
      - 17.9
      - 0.024
    * - ss_cold
      - 1
      - a
      - 0.991
-     - 53.0
-     - 56.2
-     - 53.5
-     - 0.0077
+     - 54.5
+     - 57.7
+     - 53.9
+     - 0.008
    * - ss_cold
      - 1
      - b
      - 0.991
-     - 53.0
-     - 56.2
-     - 53.5
-     - 0.0078
+     - 54.8
+     - 57.9
+     - 54.0
+     - 0.008
    * - ff_hot
      - 0.3
      - a
-     - 0.285
-     - 80.2
-     - 59.5
-     - 15.0
-     - 0.41
+     - 0.281
+     - 79.8
+     - 52.5
+     - 15.4
+     - 0.093
    * - ff_hot
      - 0.3
      - b
-     - 0.286
-     - 80.1
-     - 59.4
-     - 15.1
-     - 0.40
+     - 0.282
+     - 79.8
+     - 52.5
+     - 15.5
+     - 0.093
    * - ff_hot
      - 1
      - a
-     - 0.989
-     - 53.1
-     - 58.7
-     - 47.5
-     - 0.12
+     - 0.988
+     - 51.6
+     - 52.1
+     - 48.7
+     - 0.027
    * - ff_hot
      - 1
      - b
-     - 0.989
-     - 53.0
-     - 58.8
-     - 47.6
-     - 0.12
+     - 0.988
+     - 51.8
+     - 52.2
+     - 48.9
+     - 0.026
 
-At beta 0.99 the differential margin is 50.4 deg at tt and 53.0 to 53.1 deg
-at the other two corners, against the 60 deg that the S/H's own loop must hold, and
-the unity-gain frequency reaches 57 MHz. At beta 0.3 the margin is about
-80 deg, but the opamp's gain of 58.7 dB at ff_hot leaves a static error of
-0.41 % (at a measured beta of 0.285). Both paths agree to 0.2 deg and 1 %.
-The CM margin follows the CMFB loop and hardly depends on beta.
+At beta 0.99 the differential margin is 50.8 to 51.1 deg at tt, 54.6 to
+54.8 deg at ss_cold and 51.6 to 51.8 deg at ff_hot, so the loop is stable
+there but less damped than the S/H's own loop, which must hold 60 deg. The
+unity-gain frequency reaches 58 MHz. At beta 0.3 the margin is about 80 deg
+and the static error at most 0.093 % (ff_hot, where the opamp's gain is
+71.6 dB). Both paths agree to 0.3 deg. The CM margin follows the CMFB loop
+and hardly depends on beta. Before the switch wells moved off x1 the gain at
+ff_hot was 58.7 dB and the error at beta 0.3 was 0.41 %, the case that the
+design review found.

@@ -4,8 +4,8 @@
 #        name  model          W     L     units fingers
 set table {
     MET   pfet_01v8_lvt   32    1     1  4
-    MES   pfet_01v8_lvt   16    0.5   2  1
-    MER   pfet_01v8_lvt   16    0.5   2  1
+    MES   pfet_01v8_lvt   24    1     2  1
+    MER   pfet_01v8_lvt   24    1     2  1
     MLS   pfet_01v8_lvt   8     1     2  1
     MLR   pfet_01v8_lvt   8     1     2  1
     MM    pfet_01v8_lvt   12    1     1  3
@@ -25,8 +25,8 @@ set table {
     CSAN  cap_mim_m3_1    8.5   8.5   1  1
     CSBP  cap_mim_m3_1    8.5   8.5   1  1
     CSBN  cap_mim_m3_1    8.5   8.5   1  1
-    CRA   cap_mim_m3_1    8.76  8.76  1  1
-    CRB   cap_mim_m3_1    8.76  8.76  1  1
+    CRA   cap_mim_m3_1    8.8   8.8   1  1
+    CRB   cap_mim_m3_1    8.8   8.8   1  1
 }
 
 foreach {name model width length units fingers} $table {
@@ -303,26 +303,11 @@ hwire m1 $yjoin [expr {[strip MRSA 1] - 0.115}] [expr {[strip MCSA 0] + 0.115}] 
 hwire m1 $yjoin [expr {[strip MCSA 1] - 0.115}] [expr {[strip MCSB 0] + 0.115}] 0.23
 hwire m1 $yjoin [expr {[strip MCSB 1] - 0.115}] [expr {[strip MRSB 0] + 0.115}] 0.23
 
-# phase gates from below: p1 on the lower bar, p2 on the upper one
+# switch gates from below, each to its own pad on metal2
 foreach {inst bar} [list MRSA $ybar1 MCSA $ybar2 MCSB $ybar1 MRSB $ybar2] {
     set x [finger $inst 0]
     vwire m1 $x $bar [pad $inst bottom] 0.29
     via1 $x $bar
-}
-hwire m2 $ybar1 [finger MRSA 0] [finger MCSB 0]
-hwire m2 $ybar2 [finger MCSA 0] [finger MRSB 0]
-
-# p2 from CRA and p1 from CRB on metal4 up the centre lane
-foreach {cap side inst bar} [list CRA a MCSA $ybar2 CRB b MCSB $ybar1] {
-    set x [finger $inst 0]
-    set face [capface $cap $side]
-    set inner [expr {$side eq "a" ? $face - 0.6 : $face + 0.6}]
-    rect m4 $inner [expr {$capy($cap) - 0.5}] [expr {$x + ($side eq "a" ? 0.2 : -0.2)}] \
-        [expr {$capy($cap) + 0.5}]
-    vwire m4 $x [expr {$capy($cap) - 0.5}] [expr {$bar + 0.2}]
-    via2 $x $bar
-    via3 $x $bar
-    rect m3 [expr {$x - 0.3}] [expr {$bar - 0.3}] [expr {$x + 0.3}] [expr {$bar + 0.3}]
 }
 
 # sense nodes down to the bottom plates. The metal3 keeps clear of the
@@ -346,6 +331,26 @@ device MRG2 MRG2 -1.8 $resety
 device MRG1 MRG1 -0.6 $resety
 padfill MRG2
 padfill MRG1
+
+# REFERENCE CAPACITOR DRIVES
+# CRA takes p1b from the lower gate pad of MRG1 and CRB p2b from the upper one
+# of MRG2, both on metal4 up the centre lane. The via stacks stand clear of the
+# gate net on metal3 at x = 0.
+foreach {cap side inst padside xstack} {CRA a MRG1 bottom -1.2 CRB b MRG2 top -2.4} {
+    set x [expr {$side eq "a" ? -$xconnect : $xconnect}]
+    set face [capface $cap $side]
+    set inner [expr {$side eq "a" ? $face - 0.6 : $face + 0.6}]
+    rect m4 $inner [expr {$capy($cap) - 0.5}] [expr {$x + ($side eq "a" ? 0.2 : -0.2)}] \
+        [expr {$capy($cap) + 0.5}]
+    set ystack [expr {[pad $inst $padside] + ($padside eq "top" ? 0.08 : -0.08)}]
+    vwire m4 $x [expr {$capy($cap) - 0.5}] [expr {$ystack + 0.2}]
+    hwire m4 $ystack $xstack $x 0.4
+    via3 $xstack $ystack
+    via2 $xstack $ystack
+    via1 $xstack $ystack
+    rect m3 [expr {$xstack - 0.3}] [expr {$ystack - 0.3}] [expr {$xstack + 0.3}] [expr {$ystack + 0.3}]
+    hwire m1 $ystack $xstack [finger $inst 0] 0.26
+}
 hwire m1 $resety [expr {[strip MRG2 1] - 0.115}] [expr {[strip MRG1 0] + 0.115}] 0.23
 hwire m1 $resety [expr {[strip MRG1 1] - 0.115}] 0.0 0.26
 via1 0.0 $resety
@@ -532,7 +537,7 @@ hwire m2 $ptrack(fr) [strip MER_1 1] $column(fr)
 hwire m2 $ltrack(ds) $column(ds) [strip MLS_2 0]
 hwire m2 $ltrack(dr) [strip MLR_1 0] $column(dr)
 hwire m2 $ltrack(cmfb) [strip MM 1] [strip MM $size(MM,nf)]
-hwire m2 $ymmgate $column(dr) [finger MM [expr {$size(MM,nf) - 1}]]
+hwire m2 $ymmgate [expr {min($column(dr), [finger MM 0])}] [finger MM [expr {$size(MM,nf) - 1}]]
 hwire m2 $ttrack(tail) $column(tail) [strip MET [expr {$size(MET,nf) - 1}]]
 
 foreach {net ys} [list \
@@ -557,8 +562,10 @@ foreach {name side} {CSAP a CSAN a CSBP b CSBN b} {
     set port [string map {CSA oa CSB ob P p N n} $name]
     pin $port m4 $x $capy($name)
 }
-pin p2 m4 [finger MCSA 0] [expr {$ybar2 - 1.0}]
-pin p1 m4 [finger MCSB 0] [expr {$ybar1 - 1.0}]
+pin p2 m2 [finger MCSA 0] $ybar2
+pin p1 m2 [finger MCSB 0] $ybar1
+pin reset_a m2 [finger MRSA 0] $ybar1
+pin reset_b m2 [finger MRSB 0] $ybar2
 pin p1b m1 [finger MRG1 0] [pad MRG1 top]
 pin p2b m1 [finger MRG2 0] [pad MRG2 top]
 pin vbn m1 0.0 $vbny

@@ -30,7 +30,7 @@ xhold_b tbp tbn gbp gbn p1 p1b vdd vss hold_switches
 
 * AMPLIFIER
 xopamp gap gan gbp gbn oap oan obp obn cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vcm vdd vss opamp
-xcmfb oap oan obp obn vcm cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vdd vss cmfb
+xcmfb oap oan obp obn vcm cmfb p1 p1b p2 p2b sa sb vbp vbpc vbnc vbn vdd vss cmfb
 xbias ibias vbp vbpc vbnc vbn vcm vdd vss bias
 
 * WIRE LOAD ESTIMATES

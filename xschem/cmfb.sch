@@ -14,6 +14,8 @@ C {ipin.sym} -400 -360 0 0 {name=p7 lab=p1}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=p1b}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=p2}
 C {ipin.sym} -400 -240 0 0 {name=p10 lab=p2b}
+C {ipin.sym} -560 -360 0 0 {name=p17 lab=reset_a}
+C {ipin.sym} -560 -320 0 0 {name=p18 lab=reset_b}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=vbp}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=vbpc}
 C {ipin.sym} -400 -120 0 0 {name=p13 lab=vbnc}
@@ -29,16 +31,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CSAN model=cap_mim_m3_1 W=8.5 
 C {lab_pin.sym} 520 -30 0 1 {name=l19 lab=oan}
 C {lab_pin.sym} 520 30 0 1 {name=l20 lab=sa}
 T {matched to the other side} 610 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CRA model=cap_mim_m3_1 W=8.76 L=8.76 MF=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 1 {name=l21 lab=p2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CRA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 1 {name=l21 lab=p1b}
 C {lab_pin.sym} 1040 30 0 1 {name=l22 lab=sa}
-T {half the sense capacitance and 6 percent, driven by the hold phase, sets the CM target to vdd/2} 1130 -20 0 0 0.25 0.25 {}
+T {half the sense capacitance and 7 percent, for a held CM near vdd/2 with the pair balanced at 16 to 40 mV. On p1b it falls only once the pull-ups have the outputs back at vdd.} 1130 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MRSA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l23 lab=sa}
 C {lab_pin.sym} 1580 30 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=p1}
-T {sense node to vss while the outputs sit at vdd} 1650 -20 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=reset_a}
+T {sense node to vss on sa, which ends 2.5 ns before p1 falls and the output is joined to its driver} 1650 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 0 0 0 {name=MCSA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l27 lab=gate}
 C {lab_pin.sym} 2100 30 0 1 {name=l28 lab=sa}
@@ -54,16 +56,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 260 0 0 {name=CSBN model=cap_mim_m3_1 W=8.
 C {lab_pin.sym} 520 230 0 1 {name=l33 lab=obn}
 C {lab_pin.sym} 520 290 0 1 {name=l34 lab=sb}
 T {matched to the other side} 610 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 260 0 0 {name=CRB model=cap_mim_m3_1 W=8.76 L=8.76 MF=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1040 230 0 1 {name=l35 lab=p1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 260 0 0 {name=CRB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1040 230 0 1 {name=l35 lab=p2b}
 C {lab_pin.sym} 1040 290 0 1 {name=l36 lab=sb}
-T {half the sense capacitance and 6 percent, driven by the hold phase, sets the CM target to vdd/2} 1130 240 0 0 0.25 0.25 {}
+T {as CRA, on p2b} 1130 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MRSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 1 {name=l37 lab=sb}
 C {lab_pin.sym} 1580 290 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1580 260 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1540 260 0 0 {name=l40 lab=p2}
-T {sense node to vss while the outputs sit at vdd} 1650 240 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1540 260 0 0 {name=l40 lab=reset_b}
+T {as MRSA, on sb} 1650 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 260 0 0 {name=MCSB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=gate}
 C {lab_pin.sym} 2100 290 0 1 {name=l42 lab=sb}
@@ -91,13 +93,13 @@ C {lab_pin.sym} 540 810 0 1 {name=l54 lab=tail}
 C {lab_pin.sym} 540 780 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 500 780 0 0 {name=l56 lab=vbp}
 T {2 pfet units, 20 uA} 610 760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MES L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MES L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 1060 810 0 1 {name=l58 lab=fs}
 C {lab_pin.sym} 1060 780 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 1020 780 0 0 {name=l60 lab=gate}
-T {pfet lvt pair in weak inversion like the input stage} 1130 760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 780 0 0 {name=MER L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {24 um^2 each for about 6 mV sigma of held CM. More area loads the sense node and widens the CM spread over corners.} 1130 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 780 0 0 {name=MER L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 1580 810 0 1 {name=l62 lab=fr}
 C {lab_pin.sym} 1580 780 0 1 {name=l63 lab=tail}

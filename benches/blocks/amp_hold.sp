@@ -16,6 +16,8 @@ vp1 p1s 0 pulse(0 {vdd} 1n {tedge} {tedge} 47n 100n)
 vp1b p1bs 0 pulse({vdd} 0 1n {tedge} {tedge} 47n 100n)
 vp2 p2s 0 pulse(0 {vdd} 51n {tedge} {tedge} 47n 100n)
 vp2b p2bs 0 pulse({vdd} 0 51n {tedge} {tedge} 47n 100n)
+vsa sas 0 pulse(0 {vdd} 6n {tedge} {tedge} 39n 100n)
+vsb sbs 0 pulse(0 {vdd} 56n {tedge} {tedge} 39n 100n)
 * Sampling switches get a gate of vin + vdd, as from a bootstrap switch, so their charge injection is common mode.
 vsap sap_s 0 pulse(0 {vdd+vdd/2+vdiff/2} 6n {tedge} {tedge} 39n 100n)
 vsan san_s 0 pulse(0 {vdd+vdd/2-vdiff/2} 6n {tedge} {tedge} 39n 100n)
@@ -25,6 +27,8 @@ rp1 p1s p1 100
 rp1b p1bs p1b 100
 rp2 p2s p2 100
 rp2b p2bs p2b 100
+rsa sas sa 100
+rsb sbs sb 100
 rsap sap_s sap 100
 rsan san_s san 100
 rsbp sbp_s sbp 100
@@ -39,7 +43,7 @@ rinn vinns vinn 100
 * DEVICE UNDER TEST
 xbias ibias vbp vbpc vbnc vbn vcm vdd_bias vss bias
 xamp inap inan inbp inbn oap oan obp obn cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vcm vdd_op vss opamp
-xcm oap oan obp obn vcm cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vdd_cm vss cmfb
+xcm oap oan obp obn vcm cmfb p1 p1b p2 p2b sa sb vbp vbpc vbnc vbn vdd_cm vss cmfb
 
 * SAMPLING NETWORK AND NEXT STAGE, one side
 .subckt side top bot vin clk hold vss

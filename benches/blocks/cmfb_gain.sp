@@ -19,10 +19,14 @@ vp1 p1s 0 pulse(0 {vdd} 1n {tedge} {tedge} 47n 100n)
 vp1b p1bs 0 pulse({vdd} 0 1n {tedge} {tedge} 47n 100n)
 vp2 p2s 0 pulse(0 {vdd} 51n {tedge} {tedge} 47n 100n)
 vp2b p2bs 0 pulse({vdd} 0 51n {tedge} {tedge} 47n 100n)
+vsa sas 0 pulse(0 {vdd} 6n {tedge} {tedge} 39n 100n)
+vsb sbs 0 pulse(0 {vdd} 56n {tedge} {tedge} 39n 100n)
 rp1 p1s p1 100
 rp1b p1bs p1b 100
 rp2 p2s p2 100
 rp2b p2bs p2b 100
+rsa sas sa 100
+rsb sbs sb 100
 
 * OUTPUT PAIRS
 * Each output sits at vdd while its path samples and falls to its held level when the
@@ -40,7 +44,7 @@ robp bps obp {rout}
 robn bns obn {rout}
 
 * DEVICE UNDER TEST
-xcm oap oan obp obn vcm cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vdd_cm vss cmfb
+xcm oap oan obp obn vcm cmfb p1 p1b p2 p2b sa sb vbp vbpc vbnc vbn vdd_cm vss cmfb
 
 * FOLDING SINKS OF THE OPAMP, drains held at their operating level
 vfoldp foldp 0 {vfold}
