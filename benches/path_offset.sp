@@ -25,12 +25,14 @@ run
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
 let ob = v(obp) - v(obn)
+let cma = (v(oap) + v(oan)) / 2
+let cmb = (v(obp) + v(obn)) / 2
 let phi1 = v(phi1)
 let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata path_offset.dat vin oa ob phi1 phi2
+wrdata path_offset.dat vin oa ob cma cmb phi1 phi2
 quit
 .endc
 .end

@@ -121,6 +121,22 @@ Opamp and CMFB
   the extracted cells, with the opamp as it was before the switch-well
   change below). At 48 um^2 (32 um by 1.5 um) it moved 43 mV, and at
   48 um by 1 um the pair's tail fell to 0.38 V at ff_hot.
+- The held CM under mismatch had a sigma of about 51 mV at tt (eight
+  samples of a copy of ``path_offset`` that reads the held CM, extracted
+  opamp and cmfb), against about 6 mV from the error pair alone. The CMFB
+  output is the folding sink MKR's 20 uA less the pair's branch current,
+  mirrored 9.75 times into the opamp's sinks, against a CM gain of only
+  0.33 uA per mV, so every current error on that path is magnified. An
+  offset budget (a 1 mV gate step on each device of cmfb, bias and the
+  opamp's folding path, times the kit's sigma of Vt) gave 49 mV in total,
+  38 mV of it from the bias block's pfet M4, which mirrors vbp into the
+  vbn diode M5 (19 mV), then MLR, MM, MN, MET and MKR of the cmfb at 8 to
+  13 mV each. M4, M5 and its cascode M10 are now three times wider at the
+  same current density, and the same eight samples read a sigma of 40.6 mV
+  (-76 to +39 mV). The bias block then draws 39.2 uA at ff_hot against its
+  40 uA, so it cannot grow further. The rest is spread over the five cmfb
+  devices, and the held CM under mismatch stays above the 30 mV of
+  ``held_cm`` (review finding G1, row ``held_cm_mismatch`` listed).
 - The idle driver gate, parked at vdd and kicked up to 1.33 to 1.38 V at
   hold end, forward-biased the drain junction of its switch from x1 (MGAP
   and its three copies), whose well was tied to x1 near 0.6 V. The junction

@@ -485,9 +485,12 @@ under mismatch.
        and MM did not change it. The full-scale top side at ss_cold already
        sits at 0.83 V nominal.
      - high
-     - Open. The devices that set the spread are being found by an offset
-       budget. No row judges the held CM under mismatch yet.
-     - listed as ``review_g1_cm_mismatch``
+     - Open. An offset budget put 38 mV on the bias block's M4 and 19 mV
+       on M5. Both are now three times wider, and the sigma fell to
+       40.6 mV at tt. The rest is spread over MLR, MM, MN, MET and MKR of
+       the cmfb at 8 to 13 mV each (see the design notes).
+     - project row ``held_cm_mismatch`` (``path_offset``, 30 samples at
+       ss_cold), listed
    * - G2
      - At power-up the held CM of both paths sits near vss for about five
        frames (0.03 to 0.38 V at ss_cold) and the sense nodes near -0.3 to

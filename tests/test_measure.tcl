@@ -582,9 +582,12 @@ section "post scripts on synthetic records" {
     set result [run_post hold_thd [concat [list hold_thd.dat [lsearch -all -inline -not $thd_names phi2] $thd_record] $stress_files] $netlist]
     check "hold_thd post fails without phi2" {[post_failed $result aperture_ns "*no column phi2*"] && [dict size [lindex $result 1]] == 0}
 
-    set offset_names {time vin oa ob phi1 phi2}
-    set result [run_post path_offset [list path_offset.dat $offset_names [held_record input 0.2 offset_a 2e-3 offset_b -1e-3 end 1200.0]]]
+    set offset_names {time vin oa ob cma cmb phi1 phi2}
+    set result [run_post path_offset [list path_offset.dat $offset_names [held_record input 0.2 offset_a 2e-3 offset_b -1e-3 end 1200.0 cm_a 0.585 cm_b 0.61]]]
     check "path_offset post" {[lindex $result 0] == 0 && [near [figure_of $result offset_mv] 3.0 1e-6]}
+    check "path_offset post held cm" {[near [figure_of $result held_cm_mv] 15.0 1e-6]}
+    set result [run_post path_offset [list path_offset.dat {time vin oa ob phi1 phi2} [held_record input 0.2 end 1200.0]]]
+    check "path_offset post fails without cm" {[post_failed $result held_cm_mv "*no column cma*"]}
     set result [run_post path_offset [list path_offset.dat $offset_names [held_record input 0.2 offset_b -0.2 end 1200.0]]]
     check "path_offset post fails on a dead path" {[post_failed $result offset_mv "*path b holds*"]}
 

@@ -32,19 +32,19 @@ C {lab_pin.sym} 1060 0 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vbp}
 T {half pfet unit, 5 uA, lvt for 1.14 V headroom} 1130 -20 0 0 0.25 0.25 {}
 T {NFET SINK BIAS} -40 150 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M4 L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 290 0 1 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 260 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l24 lab=vbp}
-T {5 uA, half unit} 90 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M5 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA, three fingers of M3, area for the held-CM spread} 90 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M5 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l25 lab=nc}
 C {lab_pin.sym} 540 290 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 540 260 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 500 260 0 0 {name=l28 lab=vbn}
-T {half unit, same density as the sinks} 610 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 260 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {15 uA, same density as the sinks} 610 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 260 0 0 {name=M10 L=0.5 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 1060 290 0 1 {name=l30 lab=nc}
 C {lab_pin.sym} 1060 260 0 1 {name=l31 lab=vss}

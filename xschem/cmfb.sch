@@ -98,7 +98,7 @@ C {lab_pin.sym} 1060 750 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 1060 810 0 1 {name=l58 lab=fs}
 C {lab_pin.sym} 1060 780 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 1020 780 0 0 {name=l60 lab=gate}
-T {24 um^2 each for about 6 mV sigma of held CM. More area loads the sense node and widens the CM spread over corners.} 1130 760 0 0 0.25 0.25 {}
+T {24 um^2 each, so the pair's own share of the held-CM sigma is about 6 mV. More area loads the sense node and widens the CM spread over corners.} 1130 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 780 0 0 {name=MER L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 1580 810 0 1 {name=l62 lab=fr}
