@@ -222,6 +222,11 @@ Whole sample-and-hold
   the same 30 seeds, because the unmerged netlist draws one mismatch value
   per finger and the merged one one per device. The spread is the same,
   but every sample's draw differs, so that run does not clear the design.
+  The same holds the other way now. Once the bias mirror of vbn had three
+  fingers (see the held CM under mismatch below), CI's 30 samples drew
+  other values and read -2.62 to 6.77 mV, so the row passes, while the
+  spread has not changed. The 200-sample yield above is from the design
+  before that change and was not run again.
 - The first top level reset the idle input gates on the path's sampling
   phase, as the plan drew it. With the tail on in the non-overlap gaps the
   gates floated there, and ``hold_thd`` at tt read -64.2 dB THD and 2.5 mV
@@ -370,6 +375,17 @@ Measurements
   is plain in the held samples, so the same patch is planted a second time
   against ``sample_error_typical`` (``miller_tenth_hold``), where
   ``hold_thd`` at tt read 182 mV against 10 mV.
+- After the CMFB clocking and the switch wells changed, the planted Miller
+  capacitor at half its size is no longer caught. It reads 46.8 to 47.0 deg
+  at tt and ss_cold, which fails ``diff_loop_pm``, but at ff_hot its CM loop
+  still rings by about 30 mV when ``opamp_loop`` reads the hold levels
+  (0.614 to 0.678 V on one output between 375 and 397 ns), so the AC point
+  lies 6.6 to 7.2 mV from them and the bench gives no margin there. The
+  same happens at a third at tt and ff_hot. Reading the hold levels as an
+  average would hide a loop that does not settle, so the bench was left as
+  it is and both faults are listed misses. Note that the good design's AC
+  point lies about 3 mV from its hold levels at ff_hot, against the bench's
+  5 mV, from junction leakage through the 100 Mohm DC paths.
 - A droop window that opens at the phase's rise crossing read the phase
   a rounding error below the threshold there (about 6e-14 V in the test
   record), and stopped ``hold_droop`` at ff_hot for path b in a

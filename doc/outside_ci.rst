@@ -30,8 +30,11 @@ runs the first 30 of the same seeds.
      - 9.18 mV (sample 26)
 
 Sample 26 lies 4.2 sigma from the mean and is one of CI's 30, so the
-``path_offset`` row is listed. The design notes give the cause and the three
-attempts.
+``path_offset`` row was listed. The design notes give the cause and the three
+attempts. This run was made before the opamp's switch wells, the CMFB
+clocking and the bias mirror of vbn changed. The added fingers of that
+mirror change every sample's draw, and CI's 30 samples now read -2.62 to
+6.77 mV. The 200 samples were not run again.
 
 Crossings
 ---------

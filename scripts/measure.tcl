@@ -590,6 +590,18 @@ proc measure::settled_from {samples target tolerance} {
     return $first
 }
 
+# AC OPERATING POINT
+# Prints the AC run's distance from the transient hold levels, and fails unless
+# it lies below limit_mv, since margins read off another point mean nothing.
+proc measure::hold_operating_point {record limit_mv} {
+    set error_mv [lindex [column $record op_error_mv] 0]
+    figure op_error_mv $error_mv
+    if {!($error_mv < $limit_mv)} {
+        error "the AC operating point is $error_mv mV from the hold levels"
+    }
+    return $error_mv
+}
+
 # LOOP GAIN
 # Unity-gain frequency (Hz) and phase margin (deg) of a loop gain T given as
 # real and imaginary columns over frequency. T is the return ratio, positive

@@ -3,12 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set record [measure::read_record [file join $env(SIGNOFF_DIR) opamp_beta_loop.dat]]
 
 # OPERATING POINT
-# Margins stand only on an operating point within 5 mV of the hold levels.
-set op_error_mv [lindex [measure::column $record op_error_mv] 0]
-measure::figure op_error_mv $op_error_mv
-if {!($op_error_mv < 5.0)} {
-    error "the AC operating point is $op_error_mv mV from the hold levels"
-}
+measure::hold_operating_point $record 5.0
 
 # FEEDBACK FACTOR
 measure::figure feedback_factor [measure::at $record feedback_re 100]

@@ -730,6 +730,14 @@ section "loop gain" {
     set record [loop_record {gain 2000.0 {1e9}}]
     check "gain at 1 kHz" {abs([measure::magnitude_db $record gain_re gain_im 1e3] - 20.0 * log10(2000.0)) < 1e-6}
 
+    # AC operating point against the hold levels
+    set record [dict create time {1e3 1e4} op_error_mv {1.5 1.5}]
+    check "operating point near the hold levels" {[near [measure::hold_operating_point $record 5.0] 1.5 1e-12]}
+    check_error "operating point at the limit" {measure::hold_operating_point [dict create time {1e3} op_error_mv {5.0}] 5.0} "*5.0 mV from the hold levels"
+    check_error "operating point far from the hold levels" {measure::hold_operating_point [dict create time {1e3} op_error_mv {10.0}] 5.0} "*10.0 mV from*"
+    check_error "operating point not a number" {measure::hold_operating_point [dict create time {1e3} op_error_mv {nan}] 5.0} "*Not a Number*"
+    check_error "operating point column missing" {measure::hold_operating_point [dict create time {1e3}] 5.0} "*no column op_error_mv"
+
     set loop_names {time tdm_re tdm_im tcm_re tcm_im gain_re gain_im op_error_mv}
     proc opamp_files {tdm_gain tcm_gain op_error} {
         set record [loop_record [list tdm $tdm_gain {1e4 2e7} tcm $tcm_gain {1e4 1e7} gain 5000.0 {1e4}]]
