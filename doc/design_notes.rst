@@ -224,9 +224,9 @@ Whole sample-and-hold
   but every sample's draw differs, so that run does not clear the design.
   The same holds the other way now. Once the bias mirror of vbn had three
   fingers (see the held CM under mismatch below), CI's 30 samples drew
-  other values and read -2.62 to 6.77 mV, so the row passes, while the
-  spread has not changed. The 200-sample yield above is from the design
-  before that change and was not run again.
+  other values and read -2.62 to 6.77 mV, so the row passes. The
+  200-sample yield above is from the design before that change and was not
+  run again, so the yield of the present design is not known.
 - The first top level reset the idle input gates on the path's sampling
   phase, as the plan drew it. With the tail on in the non-overlap gaps the
   gates floated there, and ``hold_thd`` at tt read -64.2 dB THD and 2.5 mV
