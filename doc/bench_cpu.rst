@@ -1,11 +1,13 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 2b2e441 on a clean clone took 8 minutes
-4 seconds on this machine's 8 cores and 57.7 CPU-minutes (3,419 s user and
-44 s system, from ``time``). ngspice took 52.1 of them. The rest is xschem,
+The whole ``.ci/run`` of commit 875c58d on a clean clone took 14 minutes
+10 seconds on this machine's 8 cores and 76.2 CPU-minutes (4,517 s user and
+57 s system, from ``time``). ngspice took 69.5 of them. The rest is xschem,
 Magic, signoff's extraction, DRC and LVS, and the measurement tests. On 2
-cores the same run needs about 30 minutes.
+cores the same run needs about 40 minutes. The wall time is longer than the
+CPU time over 8 cores suggests, because the faults start only after the
+rows, and the two ``testmode_droop`` runs are the last of the rows to end.
 
 The CPU time of each ngspice run was sampled from ``ps`` every 5 s during
 that run, so each figure is low by up to 5 s and runs shorter than that
@@ -24,61 +26,64 @@ the opamp and cmfb as extracted with their fingers merged.
    * - ``testmode_offset``
      - 2.4 us
      - 23 (20 samples at tt, three corners)
-     - 20.3
-     - 61 s
-   * - ``path_offset``
-     - 0.8 us
-     - 30 samples at ss_cold
-     - 11.4
-     - 28 s
+     - 22.2
+     - 67 s
    * - ``hold_thd``
      - 3.8 us
      - 5 (three corners, two skews at tt)
-     - 10.7
-     - 135 s
-   * - ``power_up``
-     - 2.5 us
-     - 3
-     - 4.0
-     - 84 s
-   * - ``opamp_loop``
-     - 0.45 us and AC
-     - 12 (two paths, zero and full-scale output, three corners)
-     - 2.0
-     - 14 s
+     - 13.5
+     - 167 s
+   * - ``path_offset``
+     - 0.8 us
+     - 30 samples at ss_cold
+     - 13.3
+     - 37 s
    * - ``testmode_droop``
      - 6 us
      - 2 at ff_hot
-     - 1.9
-     - 59 s
+     - 7.5
+     - 396 s
+   * - ``power_up``
+     - 2.5 us
+     - 3
+     - 4.3
+     - 93 s
+   * - ``opamp_loop``
+     - 0.45 us and AC
+     - 12 (two paths, zero and full-scale output, three corners)
+     - 2.1
+     - 14 s
    * - ``noise``
      - 0.45 us and .noise
      - 1
-     - 0.1
-     - 8 s
-   * - faults ``miller_tenth`` and ``miller_third``
+     - 0.2
+     - 10 s
+   * - fault ``miller_tenth_hold``
+     - as ``hold_thd``
+     - 1 at tt
+     - 3.1
+     - 188 s
+   * - faults ``miller_tenth``, ``miller_third`` and ``miller_half``
      - as ``opamp_loop``
-     - 12
-     - 1.7
-     - 9 s
+     - 18
+     - 3.3
+     - 16 s
    * - Total
      -
-     - 88
-     - 52.1
+     - 95
+     - 69.5
      -
 
-The fault ``miller_half`` came after this run and adds six ``opamp_loop``
-runs, about 0.8 CPU-minutes. The clean-clone run of 257f56d, with it, took
-8 minutes 25 seconds and 59.0 CPU-minutes (3,496 s user and 45 s system). ``hold_thd`` took 120 to 135 s a run, the
-``testmode_offset`` samples 48 to 61 s and the ``path_offset`` samples 19 to
-28 s, so no run stood out from its bench.
+``testmode_droop`` took up to 396 s a run here against 59 s in the run of
+2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from
+the ``path_offset`` runs and adds none.
 
 How the runs got cheap
 ----------------------
 
 The first transistor cut's clean-clone run took 127 minutes and 765
 CPU-minutes. The clean-clone run of bd45054 took 39 minutes and about 278
-CPU-minutes, and this one 8 minutes and 58. The steps, each measured:
+CPU-minutes, and that of 2b2e441 8 minutes and 58. The steps, each measured:
 
 - ``xtrtol`` 7, a 1 ns maximum step and the phase driver's kit inverters
   drawn as single fingered devices took ``hold_thd`` at tt from 18.0 to

@@ -157,9 +157,10 @@ Opamp and CMFB
   34.6 mV at ss_cold and 11.8 mV at ff_hot. Both ends had less than 5 mV
   of margin with the first cut's CMFB. With the CMFB changes above (sense
   reset on sa and sb, reference capacitor of 8.8 um on the complement of
-  the sampling phase, 24 um^2 error pair) the held CM error reads 5.6 mV at
+  the sampling phase, 24 um^2 error pair) the held CM error read 5.6 mV at
   tt, 7.6 mV at ss_cold and 7.8 mV at ff_hot (``hold_thd`` on the extracted
-  cells with both changes).
+  cells with both changes), and 6.1, 1.6 and 10.5 mV after the bias mirror
+  of vbn was widened (clean-clone run of 875c58d).
 
 Clocks and sequencer
 --------------------
@@ -233,8 +234,8 @@ Whole sample-and-hold
   sample error. Driving the reset from the complement of the hold phase
   gave -90.0 dB and 3.0 mV in the same bench.
 - The output CM at the start of each hold settles slower than its budget:
-  ``cm_settle_ns`` is 41.2 ns at tt, 44.8 ns at ss_cold and 43.5 ns at
-  ff_hot against 15 ns (``hold_thd`` on the extracted cells). At tt the
+  ``cm_settle_ns`` is 40.2 ns at tt, 41.2 ns at ss_cold and 44.0 ns at
+  ff_hot against 15 ns (``hold_thd`` in the clean-clone run of 875c58d). At tt the
   internal p2 rises 2.5 ns after the raw phase, and the outputs fall from
   vdd and land within 5 mV of the final CM 4 ns into the hold. The CM then
   dips about 30 mV by 11 ns while the differential output settles, because
@@ -318,7 +319,8 @@ Whole sample-and-hold
   at 36 um 0.559 V in 520 ns runs at ss_cold. The pull-ups are 36 um. The
   held CM error then read 5.0 mV at tt, 15.8 mV at ss_cold and 5.6 mV at
   ff_hot (``hold_thd`` on the extracted opamp and cmfb), and with the later
-  CMFB and switch-well changes it reads 5.6 to 7.8 mV.
+  CMFB, switch-well and bias changes it reads 1.6 to 10.5 mV (clean-clone
+  run of 875c58d).
 - A next-stage clock 8 ns later than the raw phase kept the next stage off
   the parked outputs, but left its far plates floating while the hold
   output fell from vdd, down to -0.43 V at ff_hot, and a 200 ns stretch of

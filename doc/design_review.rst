@@ -166,7 +166,7 @@ The review found all four sound in structure and showed the faults below.
        output settles and recovers through the CM loop. The attempts with
        the kick capacitor, the Miller capacitor and the source current are
        in the design notes.
-     - ``hold_thd`` prints ``cm_settle_ns`` (41 ns at tt)
+     - ``hold_thd`` prints ``cm_settle_ns`` (40 ns at tt)
    * - A3
      - The CMFB target is 0.469 vdd plus 1.67 times the error pair's input
        level at balance (18 to 35 mV), so the CM moves 28 mV over corners,
@@ -178,8 +178,9 @@ The review found all four sound in structure and showed the faults below.
        corners, so the ratio stays at 1.5 and the reference capacitor
        centres the target. The pair is 24 um^2, which lowers the sigma to
        about 6 mV, and a 48 um^2 pair widened the corner spread again. With
-       the opamp's switch-well change the held CM error is 5.6 mV at tt,
-       7.6 mV at ss_cold and 7.8 mV at ff_hot (see the design notes).
+       the opamp's switch-well change and the wider bias mirror of vbn
+       (G1) the held CM error is 6.1 mV at tt, 1.6 mV at ss_cold and
+       10.5 mV at ff_hot (see the design notes).
      - ``held_cm``, ``thd_corners`` and ``sample_error`` at every corner
    * - A4
      - At a feedback factor of 1 the margin falls to about 47 to 50 deg, and
@@ -226,7 +227,7 @@ runs that now cover them are below. Figures name their run in
        of the next one (gated by p2 for path a) and are 36 um, so the
        outputs are back at vdd before the sense reset ends at ss_cold. The
        held CM error was then 5.0 to 15.8 mV over tt, ss_cold and ff_hot,
-       and is 5.6 to 7.8 mV with the CMFB changes of F3, F4 and A3. The
+       and is 1.6 to 10.5 mV with the CMFB changes of F3, F4 and A3. The
        interface timing is in the README: the next stage may ground its
        far plates from the rise of the raw hold phase and samples on its
        fall. The sense reset now ends on sa/sb (F3).
@@ -259,7 +260,7 @@ runs that now cover them are below. Figures name their run in
      - The hold CM lands far from its target and settles 40 ns into a
        39 ns hold at ss_cold.
      - medium
-     - Open. ``cm_settle_ns`` is 41 to 45 ns, see A2.
+     - Open. ``cm_settle_ns`` is 40 to 44 ns, see A2.
      - project row ``cm_settle`` at every corner
    * - T5
      - The parked driver gate reaches 1.25 to 1.29 V and forward-biases the
@@ -366,7 +367,8 @@ test mode, power-up and the CMFB reference.
      - The sense reset runs on sa/sb, which fall at least 2.5 ns before
        p1, so it ends with the outputs at rest at vdd. With the A3 change
        and the opamp's switch-well change the held CM error reads 5.6 mV
-       at tt, 7.6 mV at ss_cold and 7.8 mV at ff_hot.
+       at tt, 7.6 mV at ss_cold and 7.8 mV at ff_hot, and 6.1, 1.6 and
+       10.5 mV after the bias change of G1.
      - ``held_cm``
    * - F4
      - The CMFB reference capacitor, driven by p2, kicks the sense node to

@@ -53,22 +53,22 @@ The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns a
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 257f56d), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 875c58d), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `sample_error_typical` | at most 10 mV at tt | 4.11 mV | `hold_thd` tt |
-| `sample_error` | at most 15 mV | 4.11 mV at tt, 3.33 mV at ss_cold, 3.43 mV at ff_hot | `hold_thd` at each corner |
-| `thd_typical` | at most -62 dB at tt | -86.4 dB | `hold_thd` tt |
-| `thd_corners` | at most -56 dB | -76.8 dB at ss_cold, -79.7 dB at ff_hot | `hold_thd` at each corner |
-| `skew_spur` | at most -60 dBc | -96.8 dBc with `skew_ns` -1, -104.0 dBc with +1 | `hold_thd` tt |
-| `path_offset` | within 8 mV in every sample | 9.18 mV at sample 26, the rest of the 30 within -2.82 to 5.89 mV (open) | `path_offset` ss_cold |
-| `hold_droop` | at most 1 mV | 0.044 mV (path a), 0.040 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
-| `testmode_match` | within 1.5 mV in every sample | 0.24 to 0.49 mV, 20 samples | `testmode_offset` tt |
-| `power` | at most 3.2 mW at tt | 0.86 mW | `hold_thd` tt |
-| `diff_loop_pm` | at least 60 deg | 73.9 deg at tt, 74.2 at ss_cold, 75.5 at ff_hot | `opamp_loop`, both paths |
-| `cm_loop_pm` | at least 45 deg | 52.6 deg at tt, 56.4 at ss_cold, 59.0 at ff_hot | `opamp_loop`, both paths |
-| `power_up` | at most 2 us | 0.50 us at tt, 0.60 us at ss_cold, 0.40 us at ff_hot | `power_up` at each corner |
+| `sample_error_typical` | at most 10 mV at tt | 4.02 mV | `hold_thd` tt |
+| `sample_error` | at most 15 mV | 4.02 mV at tt, 3.39 mV at ss_cold, 4.22 mV at ff_hot | `hold_thd` at each corner |
+| `thd_typical` | at most -62 dB at tt | -88.1 dB | `hold_thd` tt |
+| `thd_corners` | at most -56 dB | -79.7 dB at ss_cold, -90.8 dB at ff_hot | `hold_thd` at each corner |
+| `skew_spur` | at most -60 dBc | -88.7 dBc with `skew_ns` -1, -94.6 dBc with +1 | `hold_thd` tt |
+| `path_offset` | within 8 mV in every sample | -2.62 to 6.77 mV, 30 samples | `path_offset` ss_cold |
+| `hold_droop` | at most 1 mV | 0.037 mV (path a), 0.033 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
+| `testmode_match` | within 1.5 mV in every sample | 0.29 to 0.57 mV, 20 samples | `testmode_offset` tt |
+| `power` | at most 3.2 mW at tt | 0.87 mW | `hold_thd` tt |
+| `diff_loop_pm` | at least 60 deg | 74.3 deg at tt, 75.5 at ss_cold, 75.1 at ff_hot | `opamp_loop`, both paths |
+| `cm_loop_pm` | at least 45 deg | 53.8 deg at tt, 58.4 at ss_cold, 53.5 at ff_hot | `opamp_loop`, both paths |
+| `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, 0.35 us at ff_hot | `power_up` at each corner |
 | `model_agreement` | within 3 dB | not built | |
 | `sequencer_*` rows | | not built | |
 | `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
@@ -78,15 +78,16 @@ The project's own rows, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `resume_first_sample` | at most 15 mV | 0.34 mV at tt, 0.43 at ss_cold, 0.46 at ff_hot | `testmode_offset` at each corner |
-| `held_cm` | at most 30 mV | 5.0 mV at tt, 15.8 at ss_cold, 5.6 at ff_hot | `hold_thd` at each corner |
-| `undershoot_v` | at least -0.2 V | -0.315 V at tt, -0.334 at ss_cold, -0.289 at ff_hot (open) | `hold_thd` at each corner |
-| `cm_settle` | at most 15 ns | 41.5 ns at tt, 44.9 at ss_cold, 42.4 at ff_hot (open) | `hold_thd` at each corner |
+| `resume_first_sample` | at most 15 mV | 0.18 mV at tt, 0.39 at ss_cold, 0.26 at ff_hot | `testmode_offset` at each corner |
+| `held_cm` | at most 30 mV | 6.1 mV at tt, 1.6 at ss_cold, 10.5 at ff_hot | `hold_thd` at each corner |
+| `held_cm_mismatch` | at most 30 mV in every sample | 0.5 to 86.2 mV, 10 of 30 samples outside (open) | `path_offset` ss_cold |
+| `undershoot_v` | at least -0.2 V | -0.133 V at tt, -0.126 at ss_cold, -0.152 at ff_hot | `hold_thd` at each corner |
+| `cm_settle` | at most 15 ns | 40.2 ns at tt, 41.2 at ss_cold, 44.0 at ff_hot (open) | `hold_thd` at each corner |
 | `stress` | at most 1.95 V | 1.56 V at tt, 1.54 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
-| `diff_loop_pm_full_scale` | at least 60 deg | 74.1 deg at tt, 74.2 at ss_cold, 75.7 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `cm_loop_pm_full_scale` | at least 45 deg | 52.7 deg at tt, 56.0 at ss_cold, 59.5 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.3 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `cm_loop_pm_full_scale` | at least 45 deg | 54.1 deg at tt, 58.6 at ss_cold, 53.9 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 
-Other figures of the same runs: aperture 0.55 ns at tt, 1.99 ns at ss_cold and 0.18 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 43,380 um^2 and the cmfb 2,105 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run and the crossings are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
