@@ -50,7 +50,8 @@ at a 0.5 V held output, and judged the stability rows at each corner. The
 table gives the worst of its four runs. The four benches of the opamp and
 cmfb (``opamp_loop``, ``opamp_open_loop``, ``cmfb_gain``, ``amp_hold``) were
 run again after the driver-gate switch wells and the CMFB clocking changed,
-on the extracted cells of that change. The other benches are from the run at
+on the extracted cells of that change (commit 7573030), before the bias
+mirror of vbn was widened, and not since. The other benches are from the run at
 commit 8510514, and none of their blocks has changed since.
 
 .. list-table::
@@ -220,7 +221,8 @@ resistor would shunt the network up to about 500 Hz.
 
 Every run printed its figures and none failed. The figures below are from
 one run of the target on the opamp and cmfb as extracted, after the
-driver-gate switch wells and the CMFB clocking changed
+driver-gate switch wells and the CMFB clocking changed (commit 7573030),
+before the bias mirror of vbn was widened, and not since
 (``build/runs/feedback_range.log``).
 
 .. list-table::
