@@ -591,11 +591,23 @@ proc measure::settled_from {samples target tolerance} {
 }
 
 # AC OPERATING POINT
-# Prints the AC run's distance from the transient hold levels, and fails unless
-# it lies below limit_mv, since margins read off another point mean nothing.
-proc measure::hold_operating_point {record limit_mv} {
+# Prints the AC run's distance (mV) from the transient hold levels. It fails
+# on a missing, non-numeric or negative distance.
+proc measure::operating_point_error {record} {
     set error_mv [lindex [column $record op_error_mv] 0]
+    format %g $error_mv
+    if {!($error_mv >= 0)} {
+        error "the operating point error $error_mv is negative"
+    }
     figure op_error_mv $error_mv
+    return $error_mv
+}
+
+# As operating_point_error, and fails unless the distance lies below limit_mv,
+# for a bench with no row on it, since margins read off another point mean
+# nothing.
+proc measure::hold_operating_point {record limit_mv} {
+    set error_mv [operating_point_error $record]
     if {!($error_mv < $limit_mv)} {
         error "the AC operating point is $error_mv mV from the hold levels"
     }

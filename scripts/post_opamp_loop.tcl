@@ -3,7 +3,11 @@ source [file join [file dirname [info script]] measure.tcl]
 set record [measure::read_record [file join $env(SIGNOFF_DIR) opamp_loop.dat]]
 
 # OPERATING POINT
-measure::hold_operating_point $record 5.0
+# Its distance from the hold levels is a figure with a row of its own
+# (loop_op_point), so an AC point off the hold levels fails CI, while a hold
+# loop that has not settled by the read still shows its margin at the
+# equilibrium that its held charge sets.
+measure::operating_point_error $record
 
 # LOOP GAINS
 lassign [measure::loop_margin $record tdm_re tdm_im] diff_ugf diff_pm

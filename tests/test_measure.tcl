@@ -737,6 +737,11 @@ section "loop gain" {
     check_error "operating point far from the hold levels" {measure::hold_operating_point [dict create time {1e3} op_error_mv {10.0}] 5.0} "*10.0 mV from*"
     check_error "operating point not a number" {measure::hold_operating_point [dict create time {1e3} op_error_mv {nan}] 5.0} "*Not a Number*"
     check_error "operating point column missing" {measure::hold_operating_point [dict create time {1e3}] 5.0} "*no column op_error_mv"
+    check "operating point error read" {[near [measure::operating_point_error [dict create time {1e3} op_error_mv {10.0}]] 10.0 1e-12]}
+    check_error "operating point error negative" {measure::operating_point_error [dict create time {1e3} op_error_mv {-1.0}]} "*negative"
+    check_error "operating point error not a number" {measure::operating_point_error [dict create time {1e3} op_error_mv {nan}]} "*Not a Number*"
+    check_error "operating point error garbled" {measure::operating_point_error [dict create time {1e3} op_error_mv {1.0x}]} "*"
+    check_error "operating point error column missing" {measure::operating_point_error [dict create time {1e3}]} "*no column op_error_mv"
 
     set loop_names {time tdm_re tdm_im tcm_re tcm_im gain_re gain_im op_error_mv}
     proc opamp_files {tdm_gain tcm_gain op_error} {
@@ -753,8 +758,12 @@ section "loop gain" {
     check "opamp_loop cm margin" {[near [figure_of $result cm_pm_deg] $cm_pm 0.1]}
     check "opamp_loop cm crossing" {[near [figure_of $result cm_ugf_mhz] [expr {$cm_ugf / 1e6}] [expr {$cm_ugf * 2e-9}]]}
     check "opamp_loop gain" {[near [figure_of $result dc_gain_db] [expr {20.0 * log10(5000.0) - 10.0 * log10(1.01)}] 0.01]}
+    check "opamp_loop operating point error" {[near [figure_of $result op_error_mv] 1.2 1e-9]}
     set result [run_post opamp_loop [opamp_files 1000.0 800.0 5.2]]
-    check "opamp_loop post fails off its operating point" {[post_failed $result diff_pm_deg "*operating point*"]}
+    check "opamp_loop prints an operating point error past 5 mV" {[near [figure_of $result op_error_mv] 5.2 1e-9]}
+    check "opamp_loop margin at the equilibrium past 5 mV" {[near [figure_of $result diff_pm_deg] $expected_pm 0.1]}
+    set result [run_post opamp_loop [opamp_files 1000.0 800.0 -5.2]]
+    check "opamp_loop post fails on a negative operating point error" {[post_failed $result diff_pm_deg "*negative*"]}
     set result [run_post opamp_loop [opamp_files -1000.0 800.0 1.2]]
     check "opamp_loop post fails on positive differential feedback" {[post_failed $result diff_pm_deg "*tdm_re has the sign of positive feedback*"]}
     set result [run_post opamp_loop [opamp_files 1000.0 -800.0 1.2]]
