@@ -136,7 +136,13 @@ Opamp and CMFB
   (-76 to +39 mV). The bias block then draws 39.2 uA at ff_hot against its
   40 uA, so it cannot grow further. The rest is spread over the five cmfb
   devices, and the held CM under mismatch stays above the 30 mV of
-  ``held_cm`` (review finding G1, row ``held_cm_mismatch`` listed).
+  ``held_cm`` (review finding G1, row ``held_cm_mismatch`` listed). Three
+  attempts are recorded against it: the error pair grown from 8 to
+  24 um^2, the cmfb's MN, MLR and MM grown (no change in the spread), and
+  the bias mirror M4, M5 and M10 widened threefold (51 to 40.6 mV sigma).
+  The 200-sample run at ss_cold has 141 samples within 30 mV and a worst of
+  91.2 mV (``doc/outside_ci.rst``). A larger cut needs a CMFB whose output
+  is not a small difference of mirrored bias currents.
 - The idle driver gate, parked at vdd and kicked up to 1.33 to 1.38 V at
   hold end, forward-biased the drain junction of its switch from x1 (MGAP
   and its three copies), whose well was tied to x1 near 0.6 V. The junction
@@ -388,6 +394,19 @@ Measurements
   it is and both faults are listed misses. Note that the good design's AC
   point lies about 3 mV from its hold levels at ff_hot, against the bench's
   5 mV, from junction leakage through the 100 Mohm DC paths.
+- ``opamp_loop`` now prints its margins at the equilibrium that the held
+  charge sets, and its distance from the transient's hold levels is a
+  figure of its own, held to 5 mV by the project rows ``loop_op_point`` and
+  ``loop_op_point_full_scale``. An AC point off the hold levels still fails
+  CI, but through those rows, so a loop that rings or latches when the
+  levels are read shows its margin instead of none. With the Miller
+  capacitors at half, ``opamp_loop`` at ff_hot reads 52.9 deg differential
+  and 26.1 deg CM with the AC point 6.6 mV off (path a), and at a tenth
+  -18.2 deg at tt and -9.2 deg at ff_hot with the AC point 260 to 270 mV
+  off, where the loop has latched (``signoff sim`` of ``opamp_loop`` on a
+  patched copy). The good design's AC point now lies 0.7 to 1.6 mV from its
+  hold levels at every corner, down from about 3 mV at ff_hot before the
+  switch wells moved off x1.
 - A droop window that opens at the phase's rise crossing read the phase
   a rounding error below the threshold there (about 6e-14 V in the test
   record), and stopped ``hold_droop`` at ff_hot for path b in a

@@ -55,9 +55,11 @@ that now covers it.
      - The top plates, gates and CMFB sense nodes of the AC loop bench are
        capacitive only, so its operating point comes from leakage.
      - medium
-     - Bench-only DC paths set to the transient's hold levels, an injection
-       probe, and no figure when the operating point disagrees.
-     - ``diff_loop_pm`` and ``cm_loop_pm`` rows
+     - Bench-only DC paths set to the transient's hold levels and an
+       injection probe. The AC point's distance from the hold levels is a
+       figure held to 5 mV by rows of its own.
+     - ``diff_loop_pm``, ``cm_loop_pm``, ``loop_op_point`` and
+       ``loop_op_point_full_scale`` rows
    * - R6
      - The boosted gate reaches vin + 0.9 vdd, about 2.0 V, against a bulk at
        vss.

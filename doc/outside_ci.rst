@@ -19,22 +19,28 @@ runs the first 30 of the same seeds.
    * - Figure
      - Value
    * - Samples within 8 mV
-     - 199 of 200
+     - 200 of 200
    * - Mean
-     - 0.61 mV
+     - 0.42 mV
    * - Sigma
-     - 2.07 mV
+     - 2.27 mV
    * - Range
-     - -4.24 to 9.18 mV
+     - -5.07 to 6.77 mV
    * - Worst sample
-     - 9.18 mV (sample 26)
+     - 6.77 mV (sample 16)
 
-Sample 26 lies 4.2 sigma from the mean and is one of CI's 30, so the
-``path_offset`` row was listed. The design notes give the cause and the three
-attempts. This run was made before the opamp's switch wells, the CMFB
-clocking and the bias mirror of vbn changed. The added fingers of that
-mirror change every sample's draw, and CI's 30 samples now read -2.62 to
-6.77 mV. The 200 samples were not run again.
+The run was made on commit eac4096, whose circuits are those of the last
+clean-clone run, with the opamp and cmfb extracted, by the target's own
+``signoff sim`` command with ``-j 3`` added. The same run reads the
+held CM of every sample (row ``held_cm_mismatch``, limit 30 mV): 141 of 200
+samples lie within it, the mean distance from vdd/2 is 23.1 mV, and the
+worst is 91.2 mV (sample 177).
+
+An earlier run, before the opamp's switch wells, the CMFB clocking and the
+bias mirror of vbn changed, had 199 of 200 samples within 8 mV (worst
+9.18 mV, sample 26, 4.2 sigma from the mean), which is why the
+``path_offset`` row was once listed. The design notes give the cause and
+the three attempts.
 
 Crossings
 ---------

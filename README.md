@@ -86,8 +86,10 @@ The project's own rows, from the same run:
 | `stress` | at most 1.95 V | 1.56 V at tt, 1.54 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
 | `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.3 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 | `cm_loop_pm_full_scale` | at least 45 deg | 54.1 deg at tt, 58.6 at ss_cold, 53.9 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `loop_op_point` | at most 5 mV | 1.48 mV at tt, 1.30 at ss_cold, 0.77 at ff_hot | `opamp_loop`, both paths, run on commit eac4096 |
+| `loop_op_point_full_scale` | at most 5 mV | 1.56 mV at tt, 1.57 at ss_cold, 0.85 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths, run on commit eac4096 |
 
-Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run (200 of 200 within 8 mV), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
