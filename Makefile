@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings feedback_range gds
+  path_offset_200 crossings feedback_range gds netlist_check
 
 all: netlists rtl layout
 
@@ -22,6 +22,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
+
+# Every leaf's netlist against the one its schematic gave at REFERENCE, device
+# by device, for a redrawn schematic that must keep every net, model and
+# parameter (make netlist_check REFERENCE=eac4096).
+REFERENCE ?= HEAD
+
+netlist_check: netlists
+	rm -rf build/reference
+	@mkdir -p build/reference/xschem $(HOME)/.xschem
+	for leaf in $(LEAVES); do \
+	  git show $(REFERENCE):xschem/$$leaf.sch >build/reference/xschem/$$leaf.sch || exit 1; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/reference \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' build/reference/xschem/$$leaf.sch || exit 1; \
+	  test -s build/reference/$$leaf.spice || exit 1; \
+	done
+	status=0; for leaf in $(LEAVES); do \
+	  tclsh scripts/compare_netlists.tcl build/reference/$$leaf.spice build/xschem/$$leaf.spice || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -121,3 +139,4 @@ build/layout/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fing
 # The layout pictures in doc/ are written by this target and committed.
 plots: layout
 	klayout -zz -r layout/plot.py
+

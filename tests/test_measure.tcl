@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
+source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
 
 set passed 0
 set failed 0
@@ -888,6 +889,75 @@ X1}} $fingers]]] {*pfet*}]]
     check_error "parameter that is not merged" {merge::netlist [string map {{w=1 l=0.15} {w=1 l=0.15 nrd=0.3}} $fingers]} "*nrd is not merged*"
     check_error "device with no length" {merge::netlist [string map {{w=1 l=0.15} w=1} $fingers]} "*no l*"
 }
+
+# NETLIST COMPARISON
+proc differ {old new pattern} {
+    set messages [compare::differences $old $new]
+    return [expr {[llength $messages] == 1 && [string match $pattern [lindex $messages 0]]}]
+}
+
+section "netlist comparison" {
+    set pair [read_text [file join $here cases pair_netlist.spice]]
+    regexp {XM1 [^\n]*\n\+[^\n]*\n} $pair first
+    set reordered [string map [list $first "" .ends "$first.ends"] $pair]
+    check "devices in another order match" {[llength [compare::differences $pair $reordered]] == 0}
+    check "continuations and expressions are read" {
+        [dict get [compare::read $pair] pair devices XM1 params as] eq {'int((nf+2)/2) * W/nf * 0.29'}
+    }
+    check "pin directions across a continuation are read" {
+        [lindex [dict get [compare::read $pair] pair pininfo] end] eq "vss:B"
+    }
+    check "swapped drain and source" {
+        [differ $pair [string map {{XM1 outn inp tail} {XM1 tail inp outn}} $pair] {pair XM1 nets*}]
+    }
+    check "renamed internal net" {
+        [llength [compare::differences $pair [string map {tail net1} $pair]]] == 3
+    }
+    check "halved width" {[differ $pair [string map {W=192 W=96} $pair] {pair XM3 W is 96, was 192}]}
+    check "other model" {
+        [differ $pair [string map {{vdd vdd sky130_fd_pr__pfet_01v8_lvt} {vdd vdd sky130_fd_pr__pfet_01v8}} $pair] {pair XM3 nets*}]
+    }
+    check "other expression" {
+        [llength [compare::differences $pair [string map {{W/nf * 0.29'} {W/nf * 0.58'}} $pair]]] == 4
+    }
+    check "other subcircuit default" {
+        [differ ".subckt cell a b gain=1\nXM1 a b model\n.ends\n" ".subckt cell a b gain=2\nXM1 a b model\n.ends\n" {cell defaults*}]
+    }
+    check "swapped ports" {[differ $pair [string map {{pair inp inn} {pair inn inp}} $pair] {pair ports*}]}
+    check "other pin direction" {[differ $pair [string map {outn:O outn:I} $pair] {pair pininfo*}]}
+    set fewer [string map {"XM3 tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=12 mult=1 m=1\n" ""} $pair]
+    check "missing device" {[differ $pair $fewer {pair XM3 is missing}]}
+    check "new device" {[differ $fewer $pair {pair XM3 is new}]}
+    set dropped [string map {{W=6 L=6 MF=1} {W=6 L=6}} $pair]
+    check "dropped parameter" {[differ $pair $dropped {pair XC1 has no MF}]}
+    check "added parameter" {[differ $dropped $pair {pair XC1 has a new MF}]}
+    check "comments and the schematic path are ignored" {
+        [llength [compare::differences $pair [string map {/somewhere /elsewhere} $pair]]] == 0
+    }
+    check_error "unbalanced quote" {compare::read [regsub {0.29' mult} $pair {0.29 mult}]} "*unbalanced quote*"
+    check_error "word after the parameters" {compare::read [string map {{W=192 nf=12} {W=192 12}} $pair]} "*unparsed parameter*"
+    check_error "device twice" {compare::read [string map {XM2 XM1} $pair]} "*XM1 twice*"
+    check_error "missing .ends" {compare::read [string map {.ends *} $pair]} "*no .ends*"
+    check_error "no devices" {compare::read ".subckt pair a b\n.ends\n"} "*no devices*"
+    check_error "device outside a subcircuit" {compare::read "XM1 a b c d nfet\n"} "*outside a subcircuit*"
+    check_error "leading continuation" {compare::read "+ a=1\n$pair"} "*continuation*"
+    set script [file join $here .. scripts compare_netlists.tcl]
+    set case [file join $here cases pair_netlist.spice]
+    check "the command passes a match" {[catch {exec [info nameofexecutable] $script $case $case}] == 0}
+    set changed [file join [file dirname $here] build tests pair_changed.spice]
+    file mkdir [file dirname $changed]
+    set f [open $changed w]
+    puts -nonewline $f [string map {W=192 W=96} $pair]
+    close $f
+    check "the command fails a difference" {
+        [catch {exec [info nameofexecutable] $script $case $changed}] == 1 && [lindex $::errorCode 2] == 1
+    }
+    check "the command fails a missing file" {
+        [catch {exec [info nameofexecutable] $script $case [file join $here cases none.spice]}] == 1
+        && [lindex $::errorCode 2] == 2
+    }
+}
+
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -98,7 +98,7 @@ make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its f
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. `make netlist_check REFERENCE=eac4096` netlists every leaf as it stood at that commit and compares it device by device with the current netlist. The opamp and cmfb schematics were redrawn with wires after eac4096 and pass this check against it. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
@@ -109,7 +109,7 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
 | `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
-| `scripts/` | Tcl measurements run after each bench, and the finger merge of the extracted cells |
-| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | Tcl measurements run after each bench, the finger merge of the extracted cells and the netlist comparison |
+| `tests/` | Tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
 | `doc/` | Design review, design notes, runs outside CI and bench CPU times |
