@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings feedback_range gds netlist_check
+  path_offset_200 crossings feedback_range gds netlist_check schematic_plots
 
 all: netlists rtl layout
 
@@ -137,6 +137,20 @@ build/layout/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fing
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # The layout pictures in doc/ are written by this target and committed.
-plots: layout
+plots: layout schematic_plots
 	klayout -zz -r layout/plot.py
 
+# The schematic pictures in doc/ are written by these rules and committed.
+SCHEMATIC_PLOTS := opamp cmfb
+
+schematic_plots: $(SCHEMATIC_PLOTS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: xschem/%.sch scripts/schematic_picture.tcl
+	@mkdir -p build/pictures $(HOME)/.xschem
+	rm -f build/pictures/$*.svg
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set picture_svg $(CURDIR)/build/pictures/$*.svg' \
+	  --script scripts/schematic_picture.tcl $<
+	@test -s build/pictures/$*.svg
+	magick -font DejaVu-Sans build/pictures/$*.svg -strip -define png:exclude-chunks=date,time \
+	  -colors 16 PNG8:$@

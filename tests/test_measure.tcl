@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
 source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
+source [file join [file dirname [info script]] .. scripts schematic_picture.tcl]
 
 set passed 0
 set failed 0
@@ -956,6 +957,23 @@ section "netlist comparison" {
         [catch {exec [info nameofexecutable] $script $case [file join $here cases none.spice]}] == 1
         && [lindex $::errorCode 2] == 2
     }
+}
+
+# SCHEMATIC PICTURE
+section "schematic picture" {
+    set styled [read_text [file join $here cases styled.svg]]
+    set flat [picture::flatten $styled]
+    check "no class is left" {![string match {*class=*} $flat]}
+    check "the style sheet is gone" {![string match {*<style*} $flat]}
+    check "a path takes its layer's colour" {
+        [string match {*<path style="fill: #229900; stroke: #229900; stroke-width: 0.5;" d="M1 1L10 1"/>*} $flat]
+    }
+    check "an element's own style follows its layer's" {
+        [string match {*<circle style="fill: #229900; stroke: #229900; stroke-width: 0.5; fill:none;" cx=*} $flat]
+    }
+    check "text keeps its own colour" {[string match {*<text fill="#0055ee"*>vdd</text>*} $flat]}
+    check_error "unknown class" {picture::flatten [string map {{class="l4"} {class="l9"}} $styled]} "*l9*"
+    check_error "no style sheet" {picture::flatten [regsub {<style.*</style>} $styled {}]} "*no style sheet*"
 }
 
 
