@@ -976,6 +976,55 @@ section "schematic picture" {
     check_error "no style sheet" {picture::flatten [regsub {<style.*</style>} $styled {}]} "*no style sheet*"
 }
 
+# INTEGRATION SYMBOL
+# Pins of an xschem symbol as name, direction and position, in netlist order
+proc symbol_pins {text} {
+    set pins {}
+    foreach {all x1 y1 x2 y2 name dir} [regexp -all -inline -line \
+            {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}$} $text] {
+        lappend pins [list $name $dir [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    return $pins
+}
+
+section "integration symbol" {
+    set pins [symbol_pins [read_text [file join $here .. xschem awash.sym]]]
+    set circuits [compare::read [join [lmap name {awash.spice awash_sh.spice awash_sequencer_cosim.spice} {
+        read_text [file join $here .. spice $name]
+    }] \n]]
+    check "symbol pins are the cell's ports in order" {
+        [lmap pin $pins {lindex $pin 0}] eq [dict get $circuits awash ports]
+    }
+    check "inputs on the left, outputs on the right" {
+        [llength [lmap pin $pins {
+            lassign $pin name dir x y
+            if {($dir eq "in" && $x < 0) || ($dir eq "out" && $x > 0)} continue
+            if {$dir eq "inout" && $x == 0} continue
+            set pin
+        }]] == 0
+    }
+    check "vdd on top, vss at the bottom" {
+        [lindex [lsearch -inline -index 0 $pins vdd] 3] < 0 && [lindex [lsearch -inline -index 0 $pins vss] 3] > 0
+    }
+    check "each instance has its cell's port count" {
+        [llength [lmap device {xsequencer xsh} {
+            set terminals [dict get $circuits awash devices $device terminals]
+            set cell [lindex $terminals end]
+            if {[llength $terminals] - 1 == [llength [dict get $circuits $cell ports]]} continue
+            set device
+        }]] == 0
+    }
+    set used [lsort -unique [concat {*}[lmap device {xsequencer xsh} {
+        lrange [dict get $circuits awash devices $device terminals] 0 end-1
+    }]]]
+    check "every port reaches an instance" {
+        [llength [lmap port [dict get $circuits awash ports] {
+            if {$port in $used} continue
+            set port
+        }]] == 0
+    }
+    check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [read_text [file join $here .. xschem awash.sym]]]}
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -39,6 +39,19 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 | `vcm` | out | vdd/2 reference |
 | `vdd`, `vss` | supply | 1.14 to 1.26 V |
 
+## Integration
+
+A chip places `xschem/awash.sym`, which netlists as the cell `awash` of `spice/awash.spice`. That cell joins the S/H to its test-mode sequencer as the bench harness does, with the sequencer clocked by phi_s, so the phase enables are internal. Its pins are the S/H's ports above without the enables, plus these:
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `test_en` | in | Test mode request, taken at a phi_s falling edge inside the chosen path's sampling phase |
+| `path_sel` | in | Path held in test mode (0 holds path a, 1 holds path b) |
+| `rst_n` | in | Sequencer reset, active low |
+| `test_ready` | out | Rises once the held output has settled in test mode |
+
+In simulation the sequencer is the d_cosim wrapper of the RTL, which needs `build/rtl/awash_sequencer.vvp` (`make rtl`).
+
 ## Interface timing
 
 The next stage (the ADC's first stage) takes its clocks from the raw path phases, as the bench fixture does:
@@ -104,9 +117,9 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 
 | Folder | Content |
 |---|---|
-| `xschem/` | The seven leaves |
+| `xschem/` | The seven leaves and the symbol of the whole IP |
 | `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
-| `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
+| `spice/` | Top level, the cell behind the symbol, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
 | `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
 | `scripts/` | Tcl measurements run after each bench, the finger merge of the extracted cells, the netlist comparison and the schematic pictures |
