@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
+source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
+source [file join [file dirname [info script]] .. scripts schematic_picture.tcl]
 
 set passed 0
 set failed 0
@@ -887,6 +889,141 @@ X1}} $fingers]]] {*pfet*}]]
     check_error "missing .ends" {merge::netlist [string map {.ends *} $fingers]} "*no .ends*"
     check_error "parameter that is not merged" {merge::netlist [string map {{w=1 l=0.15} {w=1 l=0.15 nrd=0.3}} $fingers]} "*nrd is not merged*"
     check_error "device with no length" {merge::netlist [string map {{w=1 l=0.15} w=1} $fingers]} "*no l*"
+}
+
+# NETLIST COMPARISON
+proc differ {old new pattern} {
+    set messages [compare::differences $old $new]
+    return [expr {[llength $messages] == 1 && [string match $pattern [lindex $messages 0]]}]
+}
+
+section "netlist comparison" {
+    set pair [read_text [file join $here cases pair_netlist.spice]]
+    regexp {XM1 [^\n]*\n\+[^\n]*\n} $pair first
+    set reordered [string map [list $first "" .ends "$first.ends"] $pair]
+    check "devices in another order match" {[llength [compare::differences $pair $reordered]] == 0}
+    check "continuations and expressions are read" {
+        [dict get [compare::read $pair] pair devices XM1 params as] eq {'int((nf+2)/2) * W/nf * 0.29'}
+    }
+    check "pin directions across a continuation are read" {
+        [lindex [dict get [compare::read $pair] pair pininfo] end] eq "vss:B"
+    }
+    check "swapped drain and source" {
+        [differ $pair [string map {{XM1 outn inp tail} {XM1 tail inp outn}} $pair] {pair XM1 nets*}]
+    }
+    check "renamed internal net" {
+        [llength [compare::differences $pair [string map {tail net1} $pair]]] == 3
+    }
+    check "halved width" {[differ $pair [string map {W=192 W=96} $pair] {pair XM3 W is 96, was 192}]}
+    check "other model" {
+        [differ $pair [string map {{vdd vdd sky130_fd_pr__pfet_01v8_lvt} {vdd vdd sky130_fd_pr__pfet_01v8}} $pair] {pair XM3 nets*}]
+    }
+    check "other expression" {
+        [llength [compare::differences $pair [string map {{W/nf * 0.29'} {W/nf * 0.58'}} $pair]]] == 4
+    }
+    check "other subcircuit default" {
+        [differ ".subckt cell a b gain=1\nXM1 a b model\n.ends\n" ".subckt cell a b gain=2\nXM1 a b model\n.ends\n" {cell defaults*}]
+    }
+    check "swapped ports" {[differ $pair [string map {{pair inp inn} {pair inn inp}} $pair] {pair ports*}]}
+    check "other pin direction" {[differ $pair [string map {outn:O outn:I} $pair] {pair pininfo*}]}
+    set fewer [string map {"XM3 tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=12 mult=1 m=1\n" ""} $pair]
+    check "missing device" {[differ $pair $fewer {pair XM3 is missing}]}
+    check "new device" {[differ $fewer $pair {pair XM3 is new}]}
+    set dropped [string map {{W=6 L=6 MF=1} {W=6 L=6}} $pair]
+    check "dropped parameter" {[differ $pair $dropped {pair XC1 has no MF}]}
+    check "added parameter" {[differ $dropped $pair {pair XC1 has a new MF}]}
+    check "comments and the schematic path are ignored" {
+        [llength [compare::differences $pair [string map {/somewhere /elsewhere} $pair]]] == 0
+    }
+    check_error "unbalanced quote" {compare::read [regsub {0.29' mult} $pair {0.29 mult}]} "*unbalanced quote*"
+    check_error "word after the parameters" {compare::read [string map {{W=192 nf=12} {W=192 12}} $pair]} "*unparsed parameter*"
+    check_error "device twice" {compare::read [string map {XM2 XM1} $pair]} "*XM1 twice*"
+    check_error "missing .ends" {compare::read [string map {.ends *} $pair]} "*no .ends*"
+    check_error "no devices" {compare::read ".subckt pair a b\n.ends\n"} "*no devices*"
+    check_error "device outside a subcircuit" {compare::read "XM1 a b c d nfet\n"} "*outside a subcircuit*"
+    check_error "leading continuation" {compare::read "+ a=1\n$pair"} "*continuation*"
+    set script [file join $here .. scripts compare_netlists.tcl]
+    set case [file join $here cases pair_netlist.spice]
+    check "the command passes a match" {[catch {exec [info nameofexecutable] $script $case $case}] == 0}
+    set changed [file join [file dirname $here] build tests pair_changed.spice]
+    file mkdir [file dirname $changed]
+    set f [open $changed w]
+    puts -nonewline $f [string map {W=192 W=96} $pair]
+    close $f
+    check "the command fails a difference" {
+        [catch {exec [info nameofexecutable] $script $case $changed}] == 1 && [lindex $::errorCode 2] == 1
+    }
+    check "the command fails a missing file" {
+        [catch {exec [info nameofexecutable] $script $case [file join $here cases none.spice]}] == 1
+        && [lindex $::errorCode 2] == 2
+    }
+}
+
+# SCHEMATIC PICTURE
+section "schematic picture" {
+    set styled [read_text [file join $here cases styled.svg]]
+    set flat [picture::flatten $styled]
+    check "no class is left" {![string match {*class=*} $flat]}
+    check "the style sheet is gone" {![string match {*<style*} $flat]}
+    check "a path takes its layer's colour" {
+        [string match {*<path style="fill: #229900; stroke: #229900; stroke-width: 0.5;" d="M1 1L10 1"/>*} $flat]
+    }
+    check "an element's own style follows its layer's" {
+        [string match {*<circle style="fill: #229900; stroke: #229900; stroke-width: 0.5; fill:none;" cx=*} $flat]
+    }
+    check "text keeps its own colour" {[string match {*<text fill="#0055ee"*>vdd</text>*} $flat]}
+    check_error "unknown class" {picture::flatten [string map {{class="l4"} {class="l9"}} $styled]} "*l9*"
+    check_error "no style sheet" {picture::flatten [regsub {<style.*</style>} $styled {}]} "*no style sheet*"
+}
+
+# INTEGRATION SYMBOL
+# Pins of an xschem symbol as name, direction and position, in netlist order
+proc symbol_pins {text} {
+    set pins {}
+    foreach {all x1 y1 x2 y2 name dir} [regexp -all -inline -line \
+            {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}$} $text] {
+        lappend pins [list $name $dir [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    return $pins
+}
+
+section "integration symbol" {
+    set pins [symbol_pins [read_text [file join $here .. xschem awash.sym]]]
+    set circuits [compare::read [join [lmap name {awash.spice awash_sh.spice awash_sequencer_cosim.spice} {
+        read_text [file join $here .. spice $name]
+    }] \n]]
+    check "symbol pins are the cell's ports in order" {
+        [lmap pin $pins {lindex $pin 0}] eq [dict get $circuits awash ports]
+    }
+    check "inputs on the left, outputs on the right" {
+        [llength [lmap pin $pins {
+            lassign $pin name dir x y
+            if {($dir eq "in" && $x < 0) || ($dir eq "out" && $x > 0)} continue
+            if {$dir eq "inout" && $x == 0} continue
+            set pin
+        }]] == 0
+    }
+    check "vdd on top, vss at the bottom" {
+        [lindex [lsearch -inline -index 0 $pins vdd] 3] < 0 && [lindex [lsearch -inline -index 0 $pins vss] 3] > 0
+    }
+    check "each instance has its cell's port count" {
+        [llength [lmap device {xsequencer xsh} {
+            set terminals [dict get $circuits awash devices $device terminals]
+            set cell [lindex $terminals end]
+            if {[llength $terminals] - 1 == [llength [dict get $circuits $cell ports]]} continue
+            set device
+        }]] == 0
+    }
+    set used [lsort -unique [concat {*}[lmap device {xsequencer xsh} {
+        lrange [dict get $circuits awash devices $device terminals] 0 end-1
+    }]]]
+    check "every port reaches an instance" {
+        [llength [lmap port [dict get $circuits awash ports] {
+            if {$port in $used} continue
+            set port
+        }]] == 0
+    }
+    check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [read_text [file join $here .. xschem awash.sym]]]}
 }
 
 puts "$passed passed, $failed failed"
