@@ -9,10 +9,10 @@ LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
+.PHONY: all netlists rtl model layout plots sim test tests signoff pending clean \
   path_offset_200 crossings feedback_range gds
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -32,6 +32,18 @@ rtl: build/rtl/awash_sequencer.vvp
 build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# MODEL
+# The real-number model with its tt defaults and the sequencer, under the
+# record testbench. The model bench compiles its own image with the parameters
+# that it fits at the run's corner.
+MODEL_SOURCES := model/awash_sh_model.sv model/awash_sh_model_tb.sv rtl/awash_sequencer.sv
+
+model: build/model/awash_sh_model_tb.vvp
+
+build/model/awash_sh_model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
 # SIGN-OFF
 sim: all

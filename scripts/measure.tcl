@@ -714,6 +714,357 @@ proc measure::stress {record devices} {
     return $worst
 }
 
+# LEAST SQUARES
+# Coefficients of the basis functions that best fit values, from the normal
+# equations; rows holds each point's basis values.
+proc measure::least_squares {rows values} {
+    if {[llength $rows] != [llength $values]} {
+        error "[llength $rows] rows against [llength $values] values"
+    }
+    set size [llength [lindex $rows 0]]
+    if {$size == 0 || [llength $rows] < $size} {
+        error "[llength $rows] points cannot fit $size coefficients"
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set matrix($i,$j) 0.0
+        }
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $size} {
+            error "a row has [llength $row] basis values, not $size"
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set a [lindex $row $i]
+            for {set j 0} {$j < $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) + $a * [lindex $row $j]}]
+            }
+            set matrix($i,$size) [expr {$matrix($i,$size) + $a * $value}]
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            if {abs($matrix($i,$column)) > abs($matrix($pivot,$column))} {
+                set pivot $i
+            }
+        }
+        if {abs($matrix($pivot,$column)) < 1e-300} {
+            error "the basis functions are not independent over these points"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $matrix($column,$j)
+            set matrix($column,$j) $matrix($pivot,$j)
+            set matrix($pivot,$j) $swap
+        }
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$matrix($i,$column) / $matrix($column,$column)}]
+            for {set j $column} {$j <= $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($column,$j)}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum $matrix($i,$size)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $matrix($i,$j) * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / $matrix($i,$i)}]
+    }
+    return $result
+}
+
+# Coefficients c0, c1 ... of the polynomial of a degree through xs and ys
+proc measure::polyfit {xs ys degree} {
+    set rows {}
+    foreach x $xs {
+        set row {}
+        for {set power 0} {$power <= $degree} {incr power} {
+            lappend row [expr {double($x) ** $power}]
+        }
+        lappend rows $row
+    }
+    return [least_squares $rows $ys]
+}
+
+# Offset, gain and cubic coefficient of y = offset + gain (x + cubic x^3)
+proc measure::cubic_transfer {xs ys} {
+    set rows [lmap x $xs {list 1.0 $x [expr {$x ** 3}]}]
+    lassign [least_squares $rows $ys] offset gain third
+    if {$gain == 0.0} {
+        error "the transfer has no gain"
+    }
+    return [dict create offset $offset gain $gain cubic [expr {$third / $gain}]]
+}
+
+# Floor, amplitude and time constant of v = floor + amplitude exp(-t / tau),
+# by a search over tau with the other two fitted at each step. The time
+# constant is sought between the shortest step and twice the span.
+proc measure::exponential_fit {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 4} {
+        error "an exponential needs at least four points"
+    }
+    set sorted [lsort -real $times]
+    set shortest Inf
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b > $a} {
+            set shortest [expr {min($shortest, $b - $a)}]
+        }
+    }
+    set span [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+    if {!($span > 0.0)} {
+        error "an exponential needs points at more than one time"
+    }
+    set first [lindex $sorted 0]
+    set low [expr {log($shortest)}]
+    set high [expr {log(2.0 * $span)}]
+
+    set best_error Inf
+    set best_log $low
+    for {set step 0} {$step <= 200} {incr step} {
+        set log_tau [expr {$low + ($high - $low) * $step / 200.0}]
+        set error [lindex [exponential_at $times $values $first [expr {exp($log_tau)}]] 2]
+        if {$error < $best_error} {
+            set best_error $error
+            set best_log $log_tau
+        }
+    }
+    set span_log [expr {($high - $low) / 200.0}]
+    set a [expr {$best_log - $span_log}]
+    set b [expr {$best_log + $span_log}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[lindex [exponential_at $times $values $first [expr {exp($c)}]] 2] < \
+            [lindex [exponential_at $times $values $first [expr {exp($d)}]] 2]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set tau [expr {exp(($a + $b) / 2.0)}]
+    lassign [exponential_at $times $values $first $tau] floor amplitude
+    # The amplitude is referred to t = 0, not to the first point.
+    return [dict create floor $floor amplitude [expr {$amplitude * exp($first / $tau)}] tau $tau]
+}
+
+# Floor, amplitude at the first time, and squared error for one tau
+proc measure::exponential_at {times values first tau} {
+    set rows [lmap t $times {list 1.0 [expr {exp(-($t - $first) / $tau)}]}]
+    lassign [least_squares $rows $values] floor amplitude
+    set error 0.0
+    foreach row $rows value $values {
+        set error [expr {$error + ($floor + $amplitude * [lindex $row 1] - $value) ** 2}]
+    }
+    return [list $floor $amplitude $error]
+}
+
+# DELAYS AND SETTLING
+# Time from the first crossing of one column after a time to the next
+# crossing of another (s)
+proc measure::delay {record from from_direction to to_direction level after} {
+    set start [first_after [crossings $record $from $level $from_direction] $after]
+    if {$start eq ""} {
+        error "$from has no $from_direction through $level after [expr {$after * 1e9}] ns"
+    }
+    set end [first_after [crossings $record $to $level $to_direction] $start]
+    if {$end eq ""} {
+        error "$to has no $to_direction through $level after [expr {$start * 1e9}] ns"
+    }
+    return [expr {$end - $start}]
+}
+
+proc measure::first_after {times after} {
+    foreach t $times {
+        if {$t > $after} {
+            return $t
+        }
+    }
+    return ""
+}
+
+# Time constant of the last stretch of an exponential approach to final
+# between begin and end, from the last crossings of the distance from final
+# down through high and low (s)
+proc measure::settling_tau {record name begin end final high low} {
+    if {!($high > $low && $low > 0.0)} {
+        error "settling levels must satisfy high > low > 0"
+    }
+    at $record $name $begin
+    at $record $name $end
+    set times {}
+    set distances {}
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t >= $begin && $t <= $end} {
+            lappend times $t
+            lappend distances [expr {abs($value - $final)}]
+        }
+    }
+    set crossing_high [last_fall $times $distances $high]
+    set crossing_low [last_fall $times $distances $low]
+    if {$crossing_high eq ""} {
+        error "$name never comes within $high of $final"
+    }
+    if {$crossing_low eq "" || $crossing_low <= $crossing_high} {
+        error "$name does not settle within $low of $final"
+    }
+    if {[lindex $distances end] >= $low} {
+        error "$name does not settle within $low of $final"
+    }
+    return [expr {($crossing_low - $crossing_high) / log($high / $low)}]
+}
+
+# Last instant at which a sampled series falls through level
+proc measure::last_fall {times values level} {
+    set result ""
+    set previous_t ""
+    foreach t $times value $values {
+        if {$previous_t ne "" && $previous_value >= $level && $value < $level} {
+            set result [expr {$previous_t + ($previous_value - $level) * ($t - $previous_t) / ($previous_value - $value)}]
+        }
+        set previous_t $t
+        set previous_value $value
+    }
+    return $result
+}
+
+# Mean slope while the distance from final falls from 80 % to 20 % of the
+# step from start to final, from its last fall through 80 % (V/s)
+proc measure::slew_rate {record name begin end start final} {
+    set step [expr {abs($final - $start)}]
+    if {$step == 0.0} {
+        error "no step to slew"
+    }
+    at $record $name $begin
+    at $record $name $end
+    set times {}
+    set distances {}
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t >= $begin && $t <= $end} {
+            lappend times $t
+            lappend distances [expr {abs($value - $final) / $step}]
+        }
+    }
+    set upper [last_fall $times $distances 0.8]
+    if {$upper eq ""} {
+        error "$name never falls through 80 % of its step"
+    }
+    set lower ""
+    foreach t [lrange $times 1 end] previous_t [lrange $times 0 end-1] \
+        distance [lrange $distances 1 end] previous [lrange $distances 0 end-1] {
+        if {$t > $upper && $previous >= 0.2 && $distance < 0.2} {
+            set lower [expr {$previous_t + ($previous - 0.2) * ($t - $previous_t) / ($previous - $distance)}]
+            break
+        }
+    }
+    if {$lower eq ""} {
+        error "$name never comes within 20 % of its step"
+    }
+    return [expr {0.6 * $step / ($lower - $upper)}]
+}
+
+# Time average of a column from one time to another, by the trapezoid rule
+proc measure::average {record name from to} {
+    if {!($to > $from)} {
+        error "an average needs a window that ends after it starts"
+    }
+    set sum 0.0
+    set previous_t $from
+    set previous_value [at $record $name $from]
+    at $record $name $to
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t >= $to} {
+            break
+        }
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_value $value
+    }
+    set last [at $record $name $to]
+    set sum [expr {$sum + 0.5 * ($last + $previous_value) * ($to - $previous_t)}]
+    return [expr {$sum / ($to - $from)}]
+}
+
+# LONG SPECTRUM
+# One-sided power of each bin from 0 to N/2 of a power-of-two record, by a
+# radix-2 FFT. A tone of amplitude A reads A^2 / 2 in its bin, and the
+# Nyquist and DC bins read the square of their level.
+proc measure::power_spectrum {samples} {
+    set count [llength $samples]
+    if {$count < 8 || ($count & ($count - 1)) != 0} {
+        error "a spectrum of $count samples needs a power of two of at least 8"
+    }
+    set bits [expr {round(log($count) / log(2))}]
+    set real [lrepeat $count 0.0]
+    set imaginary [lrepeat $count 0.0]
+    for {set n 0} {$n < $count} {incr n} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            if {$n & (1 << $bit)} {
+                set reversed [expr {$reversed | (1 << ($bits - 1 - $bit))}]
+            }
+        }
+        lset real $reversed [expr {double([lindex $samples $n])}]
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            set angle [expr {-2.0 * $pi * $k / $size}]
+            set wr [expr {cos($angle)}]
+            set wi [expr {sin($angle)}]
+            for {set start $k} {$start < $count} {incr start $size} {
+                set other [expr {$start + $half}]
+                set br [lindex $real $other]
+                set bi [lindex $imaginary $other]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $real $start]
+                set ai [lindex $imaginary $start]
+                lset real $start [expr {$ar + $tr}]
+                lset imaginary $start [expr {$ai + $ti}]
+                lset real $other [expr {$ar - $tr}]
+                lset imaginary $other [expr {$ai - $ti}]
+            }
+        }
+    }
+    set result {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set power [expr {([lindex $real $bin] ** 2 + [lindex $imaginary $bin] ** 2) / double($count) ** 2}]
+        if {$bin != 0 && $bin != $count / 2} {
+            set power [expr {2.0 * $power}]
+        }
+        lappend result $power
+    }
+    return $result
+}
+
+# Fundamental over the largest other bin, DC left out (dB)
+proc measure::sfdr_db {samples signal_bin} {
+    set powers [power_spectrum $samples]
+    if {$signal_bin <= 0 || $signal_bin >= [llength $powers]} {
+        error "signal bin $signal_bin lies outside the spectrum"
+    }
+    set fundamental [lindex $powers $signal_bin]
+    if {$fundamental <= 0.0} {
+        error "no signal at bin $signal_bin"
+    }
+    set spur 0.0
+    for {set bin 1} {$bin < [llength $powers]} {incr bin} {
+        if {$bin != $signal_bin} {
+            set spur [expr {max($spur, [lindex $powers $bin])}]
+        }
+    }
+    return [expr {10.0 * log10($fundamental / max($spur, 1e-300))}]
+}
+
 # FIGURES
 proc measure::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"

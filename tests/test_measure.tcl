@@ -827,6 +827,200 @@ section "device stress" {
     check_error "netlist without devices" {measure::device_terminals [file join $here cases garbled.dat]} "*no MOSFET*"
 }
 
+# LEAST SQUARES
+section "least squares" {
+    set xs {-0.5 -0.25 0.0 0.25 0.5}
+    set ys [lmap x $xs {expr {2e-3 - 0.3 * $x + 1.5 * $x * $x}}]
+    lassign [measure::polyfit $xs $ys 2] c0 c1 c2
+    check "quadratic coefficients in rising order" {[near $c0 2e-3 1e-12] && [near $c1 -0.3 1e-12] && [near $c2 1.5 1e-12]}
+    set ys [lmap x $xs {expr {7e-4 + 1.007 * ($x - 6e-4 * $x ** 3)}}]
+    set transfer [measure::cubic_transfer $xs $ys]
+    check "transfer offset" {[near [dict get $transfer offset] 7e-4 1e-12]}
+    check "transfer gain" {[near [dict get $transfer gain] 1.007 1e-12]}
+    check "transfer cubic is relative to the gain" {[near [dict get $transfer cubic] -6e-4 1e-10]}
+    set ys [lmap x $xs {expr {1.007 * ($x + 6e-4 * $x ** 3)}}]
+    check "transfer cubic of the other sign" {[near [dict get [measure::cubic_transfer $xs $ys] cubic] 6e-4 1e-10]}
+    check_error "fewer points than coefficients" {measure::polyfit {0 1} {0 1} 2} "*cannot fit*"
+    check_error "values and rows of other lengths" {measure::least_squares {{1 0} {1 1}} {0 1 2}} "*rows against*"
+    check_error "dependent basis" {measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}} "*not independent*"
+    check_error "flat transfer" {measure::cubic_transfer $xs {0 0 0 0 0}} "*no gain*"
+}
+
+# EXPONENTIAL FIT
+section "exponential fit" {
+    set times {}
+    for {set t 36} {$t <= 100} {incr t 2} {
+        lappend times $t
+    }
+    set values [lmap t $times {expr {-3.2e-4 - 0.18 * exp(-$t / 7.0)}}]
+    set fit [measure::exponential_fit $times $values]
+    check "floor of a decaying tail" {[near [dict get $fit floor] -3.2e-4 1e-8]}
+    check "time constant of a decaying tail" {[near [dict get $fit tau] 7.0 0.01]}
+    check "amplitude referred to t = 0" {[near [dict get $fit amplitude] -0.18 0.002]}
+    set values [lmap t $times {expr {1.0 + 0.5 * exp(-$t / 20.0)}}]
+    set fit [measure::exponential_fit $times $values]
+    check "slower tail of the other sign" {[near [dict get $fit tau] 20.0 0.05] && [near [dict get $fit floor] 1.0 1e-4]}
+    check_error "too few points" {measure::exponential_fit {1 2 3} {1 2 3}} "*four points*"
+    check_error "one time only" {measure::exponential_fit {1 1 1 1} {1 2 3 4}} "*more than one time*"
+}
+
+# DELAYS AND SETTLING
+# Two ramps of 0.1 ns edges on a 0.01 ns grid: a rises at 10 ns and falls at
+# 30 ns, b rises 2 ns and falls 5 ns after a.
+proc edge_pair {} {
+    set record [dict create time {} a {} b {}]
+    for {set step 0} {$step <= 5000} {incr step} {
+        set t [expr {$step * 0.01}]
+        dict lappend record time [expr {$t * 1e-9}]
+        dict lappend record a [pulse_level $t 10.0 30.0]
+        dict lappend record b [pulse_level $t 12.0 35.0]
+    }
+    return $record
+}
+
+section "delays" {
+    set pair [edge_pair]
+    check "delay of a rise" {[near [measure::delay $pair a rise b rise 0.6 0.0] 2e-9 1e-12]}
+    check "delay of a fall" {[near [measure::delay $pair a fall b fall 0.6 0.0] 5e-9 1e-12]}
+    check "rise to fall" {[near [measure::delay $pair a rise b fall 0.6 0.0] 25e-9 1e-12]}
+    check_error "no edge after the time" {measure::delay $pair a rise b rise 0.6 20e-9} "*no rise*"
+    check_error "no edge of the other column" {measure::delay $pair b fall a fall 0.6 0.0} "*a has no fall*"
+}
+
+# An exponential approach from 0 to final with tau (ns) on a 0.05 ns grid
+# after a start at 5 ns, slewing at slew (V/ns) while it would be steeper
+proc approach {final tau {slew 1e30}} {
+    set record [dict create time {} v {}]
+    for {set step 0} {$step <= 2000} {incr step} {
+        set t [expr {$step * 0.05}]
+        set since [expr {max(0.0, $t - 5.0)}]
+        set linear [expr {abs($final) * (1.0 - exp(-$since / $tau))}]
+        set value [expr {($final < 0 ? -1.0 : 1.0) * min($slew * $since, $linear)}]
+        dict lappend record time [expr {$t * 1e-9}]
+        dict lappend record v $value
+    }
+    return $record
+}
+
+section "settling" {
+    set record [approach 0.5 3.9]
+    check "time constant of an approach" {[near [measure::settling_tau $record v 5e-9 100e-9 0.5 0.05 0.005] 3.9e-9 2e-12]}
+    set record [approach -0.25 8.0]
+    check "time constant of a falling approach" {[near [measure::settling_tau $record v 5e-9 100e-9 -0.25 0.025 0.0025] 8e-9 5e-12]}
+    check_error "no settling within the window" {measure::settling_tau $record v 5e-9 40e-9 -0.25 0.025 0.0025} "*does not settle*"
+    check_error "too short a window" {measure::settling_tau $record v 5e-9 20e-9 -0.25 0.025 0.0025} "*never comes within*"
+    check_error "levels in the wrong order" {measure::settling_tau $record v 5e-9 100e-9 -0.25 0.001 0.01} "*high > low*"
+
+    set record [approach 0.5 3.9 0.04]
+    check "slew rate of a slewed step" {[near [measure::slew_rate $record v 5e-9 60e-9 0.0 0.5] 4e7 1e5]}
+    set record [approach -0.5 3.9 0.02]
+    check "slew rate of a falling step" {[near [measure::slew_rate $record v 5e-9 60e-9 0.0 -0.5] 2e7 1e5]}
+    check_error "a step that is not reached" {measure::slew_rate $record v 5e-9 20e-9 0.0 -0.5} "*never comes within*"
+    check_error "no step" {measure::slew_rate $record v 5e-9 60e-9 0.5 0.5} "*no step*"
+    check_error "a window that starts near the end" {measure::slew_rate $record v 60e-9 90e-9 0.0 -0.5} "*never falls through 80 %*"
+
+    set ramp [dict create time {0 1e-9 2e-9 4e-9} v {0.0 1.0 2.0 2.0}]
+    check "average of a ramp and a flat" {[near [measure::average $ramp v 0 4e-9] 1.5 1e-12]}
+    check "average inside one step" {[near [measure::average $ramp v 0.5e-9 1.5e-9] 1.0 1e-12]}
+    check_error "average of an empty window" {measure::average $ramp v 2e-9 2e-9} "*ends after*"
+    check_error "average outside the record" {measure::average $ramp v 0 5e-9} "*outside the record*"
+}
+
+# LONG SPECTRUM
+proc long_record {count bin spurs} {
+    global pi
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [expr {0.5 * sin(2 * $pi * $bin * $n / $count + 0.3)}]
+        foreach {spur_bin amplitude} $spurs {
+            set value [expr {$value + $amplitude * cos(2 * $pi * $spur_bin * $n / $count)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+section "long spectrum" {
+    set samples [long_record 256 61 {10 1e-3}]
+    set powers [measure::power_spectrum $samples]
+    check "tone power is half the square of its amplitude" {[near [lindex $powers 61] 0.125 1e-12]}
+    check "spur power" {[near [lindex $powers 10] 0.5e-6 1e-15]}
+    check "FFT agrees with one bin's DFT" {[near [lindex $powers 61] [expr {2.0 * [measure::bin_power $samples 61] / 256.0 ** 2}] 1e-12]}
+    check "sfdr against a spur" {[near [measure::sfdr_db $samples 61] [expr {10 * log10(0.125 / 0.5e-6)}] 1e-6]}
+    set samples [long_record 256 61 {128 1e-3}]
+    check "a Nyquist spur counts its whole power" {[near [measure::sfdr_db $samples 61] [expr {10 * log10(0.125 / 1e-6)}] 1e-6]}
+    set samples [long_record 256 61 {0 0.1 20 1e-3 100 2e-3}]
+    check "sfdr leaves DC out, larger spur last" {[near [measure::sfdr_db $samples 61] [expr {10 * log10(0.125 / 2e-6)}] 1e-6]}
+    set samples [long_record 256 61 {20 2e-3 100 1e-3}]
+    check "sfdr, larger spur first" {[near [measure::sfdr_db $samples 61] [expr {10 * log10(0.125 / 2e-6)}] 1e-6]}
+    check_error "length not a power of two" {measure::power_spectrum [lrepeat 100 0.0]} "*power of two*"
+    check_error "signal bin outside" {measure::sfdr_db $samples 200} "*outside the spectrum*"
+    check_error "no signal" {measure::sfdr_db [lrepeat 64 0.0] 5} "*no signal*"
+}
+
+# REAL-NUMBER MODEL
+# The model with parameters of known effect, run by Icarus in build/tests
+set model_defaults {GATE_RISE_NS 0.4 GATE_FALL_NS 0.2 DRIVER_RISE_NS 1.5 DRIVER_FALL_NS 1.0
+    APERTURE_NS 0.5 APERTURE_SLOPE_NS_PER_V 0.0 APERTURE_CURVE_NS_PER_V2 0.0 RON_OHM 100.0
+    RON_SLOPE_PER_V 0.0 RON_CURVE_PER_V2 0.0 TRACK_OHM 0.0 CS_FF 1000.0 CTOP_FF 0.0
+    STATIC_CUBIC_PER_V2 0.0 TAIL_CUBIC_PER_V2 0.0 TAIL_TAU_NS 5.0 SLEW_V_PER_NS 0.05
+    SETTLE_TAU_NS 3.0 OFFSET_A_V 0.0 OFFSET_B_V 0.0 CM_OFFSET_V 0.0 CM_TAU_NS 1.0
+    DROOP_PER_US 0.0 VCM_RATIO 0.5}
+
+proc run_model {name parameters {settings {}}} {
+    global here model_defaults
+    set folder [file join [file dirname $here] build tests model_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder fit.svh] w]
+    dict for {parameter value} [dict merge $model_defaults $parameters] {
+        puts $handle "defparam dut.$parameter = $value;"
+    }
+    close $handle
+    set root [file dirname $here]
+    set options [list -g2012 "-DAWASH_FIT=\"[file join $folder fit.svh]\""]
+    dict for {setting value} $settings {
+        lappend options -Pawash_sh_model_tb.$setting=$value
+    }
+    exec iverilog {*}$options -o [file join $folder model.vvp] [file join $root model awash_sh_model.sv] \
+        [file join $root model awash_sh_model_tb.sv] [file join $root rtl awash_sequencer.sv] 2>@1
+    exec vvp -n [file join $folder model.vvp] +record=[file join $folder model.dat] >/dev/null 2>@1
+    return [measure::read_record [file join $folder model.dat]]
+}
+
+section "model" {
+    set record [run_model cubic {STATIC_CUBIC_PER_V2 -1e-3 OFFSET_A_V 2e-3 OFFSET_B_V -1e-3}]
+    set reads [measure::read_instants $record [measure::instants 500.0 64] 0.6]
+    set held [measure::held_samples $record $reads]
+    set expected [expr {20.0 * log10(1e-3 * 0.25 / 4.0 / (1.0 - 0.75 * 1e-3 * 0.25))}]
+    check "model THD of a known cubic" {[near [measure::thd_db $held 7] $expected 0.05]}
+    set inputs [measure::input_samples $record $reads [expr {[measure::fit_aperture $record $reads] * 1e-9}]]
+    set corrected [lmap value $held {path t begin read} $reads {expr {$value - ($path eq "a" ? 2e-3 : -1e-3)}}]
+    check "model cubic keeps its sign" {[near [dict get [measure::cubic_transfer $inputs $corrected] cubic] -1e-3 2e-5]}
+    check "model path offset a less b" {[near [measure::path_offset $record $reads] 3e-3 2e-5]}
+    # Sampling at phi_s + GATE_FALL_NS + APERTURE_NS, less the 0.1 ns lag of 100 ohm and 1 pF
+    check "model aperture" {[near [measure::fit_aperture $record $reads] 0.6 0.01]}
+    check "model held CM" {[near [measure::at $record cma 597e-9] 0.6 1e-6]}
+    check "idle outputs at vdd" {[near [measure::at $record cmb 597e-9] 1.2 1e-9] && [near [measure::at $record ob 597e-9] 0.0 1e-9]}
+
+    set record [run_model gain {CTOP_FF 10.0}]
+    set reads [measure::read_instants $record [measure::instants 500.0 64] 0.6]
+    set held [measure::held_samples $record $reads]
+    set inputs [measure::input_samples $record $reads [expr {[measure::fit_aperture $record $reads] * 1e-9}]]
+    check "model gain from the top plate" {[near [dict get [measure::cubic_transfer $inputs $held] gain] 1.01 1e-4]}
+
+    # Path a frozen from the phi_s edge at 1145 ns to the one at 7145 ns, 0.5 V DC input
+    set settings {AMPLITUDE_V 0.0 DC_V 0.5 TEST_ON_NS 1000.0 TEST_OFF_NS 7000.0 END_NS 8000.0}
+    set record [run_model testmode {DROOP_PER_US 1e-3 OFFSET_B_V 1e-3} $settings]
+    check "test_ready rises six edges after entry" {[near [measure::first_rise $record ready 0.6] 1445e-9 1e-9]}
+    set droop [expr {[measure::at $record oa 6900e-9] - [measure::at $record oa 1300e-9]}]
+    check "frozen path droops as set" {[near $droop [expr {1e-3 * 0.5 * 5.6}] 2e-5]}
+    check "frozen path holds its sample" {[near [measure::at $record oa 1300e-9] [expr {0.5 + 1e-3 * 0.5 * 0.155}] 2e-5]}
+    check "idle path stays at vdd" {[near [measure::at $record cmb 4000e-9] 1.2 1e-9]}
+    check "first sample after resume" {[near [measure::at $record ob 7247e-9] 0.501 1e-4]}
+    check "path a samples again" {[near [measure::at $record oa 7297e-9] 0.5 1e-4]}
+}
+
 # BROKEN RECORDS
 section "broken records" {
     check_error "missing record" {measure::read_record [file join $here cases absent.dat]} "*missing*"
