@@ -74,6 +74,11 @@ the opamp and cmfb as extracted with their fingers merged.
      - 69.5
      -
 
+The ``model`` bench came after that run. It took 2.96 CPU-minutes at tt on
+commit 9fb930c, 133 s of them its own transistor record of ``hold_thd``, and
+its planted fault ``boost_cap`` takes one more such run (``doc/model.rst``).
+Neither is in the table.
+
 ``testmode_droop`` took up to 396 s a run here against 59 s in the run of
 2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from
 the ``path_offset`` runs and adds none.

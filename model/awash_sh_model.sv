@@ -1,43 +1,53 @@
 // Real-number model of the AWASH double-sampled sample-and-hold.
 `timescale 1ns / 1ps
 
-// Defaults are the fit of the model bench at tt (signoff sim signoff/awash.toml model
-// --corner tt on commit DEFAULTS_COMMIT); the bench overrides them with its own fit at each run.
-// u is an input side's distance from vdd/2 (V), x the sampled differential (V) and t the time
-// since the internal hold phase rose (ns).
+// Defaults are the fit at tt of "signoff sim signoff/awash.toml model --corner tt" on commit
+// 9fb930c, with the opamp and cmfb extracted. The model bench overrides every fitted one with
+// its own fit at each run. u is an input side's distance from vdd/2 (V), x the sampled
+// differential (V) and t the time since the internal hold phase rose (ns).
 module awash_sh_model #(
     // PHASE GATES AND DRIVER
-    parameter real GATE_RISE_NS = 0.6569,       // raw phase rise to gated phase rise
-    parameter real GATE_FALL_NS = 0.3926,       // raw phase fall to gated phase fall
-    parameter real DRIVER_RISE_NS = 1.653,     // gated phase rise to internal phase rise
-    parameter real DRIVER_FALL_NS = 1.092,     // gated phase fall to internal phase fall
+    parameter real GATE_RISE_NS = 0.6569,    // raw to gated phase, rising (read on phi1, phi2)
+    parameter real GATE_FALL_NS = 0.3926,    // raw to gated phase, falling (read on phi_s)
+    parameter real DRIVER_RISE_NS = 1.653,   // gated phase to p1 or p2, rising
+    parameter real DRIVER_FALL_NS = 1.092,   // gated phase to p1 or p2, falling
 
     // SAMPLING
-    parameter real APERTURE_NS = 0.715,        // aperture(u) = APERTURE_NS + APERTURE_SLOPE_NS_PER_V u + APERTURE_CURVE_NS_PER_V2 u^2
+    // aperture(u) = APERTURE_NS + APERTURE_SLOPE_NS_PER_V u + APERTURE_CURVE_NS_PER_V2 u^2
+    parameter real APERTURE_NS = 0.715,
     parameter real APERTURE_SLOPE_NS_PER_V = -0.01113,
     parameter real APERTURE_CURVE_NS_PER_V2 = 0.002739,
-    parameter real RON_OHM = 205.9,            // ron(u) = RON_OHM / (1 + RON_SLOPE_PER_V u + RON_CURVE_PER_V2 u^2)
+    // ron(u) = RON_OHM / (1 + RON_SLOPE_PER_V u + RON_CURVE_PER_V2 u^2)
+    parameter real RON_OHM = 205.9,
     parameter real RON_SLOPE_PER_V = -0.1385,
     parameter real RON_CURVE_PER_V2 = -0.01893,
-    parameter real TRACK_OHM = 228.9,          // tau(u) = (TRACK_OHM + ron(u)) (CS_FF + CTOP_FF)
+    // tau(u) = (TRACK_OHM + ron(u)) (CS_FF + CTOP_FF)
+    parameter real TRACK_OHM = 228.9,
     parameter real CS_FF = 999.9,
-    parameter real CTOP_FF = 7.186,            // gain = 1 + CTOP_FF / CS_FF
+    // gain = 1 + CTOP_FF / CS_FF
+    parameter real CTOP_FF = 7.186,
 
     // HOLD
-    parameter real STATIC_CUBIC_PER_V2 = -0.0003162,  // final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + offset
-    parameter real TAIL_CUBIC_PER_V2 = -0.1784,    // tail(x, t) = gain TAIL_CUBIC_PER_V2 x^3 exp(-t / TAIL_TAU_NS)
-    parameter real TAIL_TAU_NS = 7.009,
-    parameter real SLEW_V_PER_NS = 0.03638,        // settle(t) = sign(final) min(SLEW_V_PER_NS t, |final| (1 - exp(-t / SETTLE_TAU_NS)))
+    // final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + OFFSET_A_V or OFFSET_B_V
+    parameter real STATIC_CUBIC_PER_V2 = -3.162e-4,
+    parameter real OFFSET_A_V = 7.686e-4,
+    parameter real OFFSET_B_V = 1.668e-4,
+    // settle(t) = sign(final) min(SLEW_V_PER_NS t, |final| (1 - exp(-t / SETTLE_TAU_NS)))
+    parameter real SLEW_V_PER_NS = 0.03638,
     parameter real SETTLE_TAU_NS = 3.821,
-    parameter real OFFSET_A_V = 0.0007686,           // differential output offset of path a
-    parameter real OFFSET_B_V = 0.0001668,
-    parameter real CM_OFFSET_V = -0.004416,          // cm(t) = vdd/2 + CM_OFFSET_V + (vdd/2 - CM_OFFSET_V) exp(-t / CM_TAU_NS)
+    // tail(x, t) = gain TAIL_CUBIC_PER_V2 x^3 exp(-t / TAIL_TAU_NS)
+    parameter real TAIL_CUBIC_PER_V2 = -0.1784,
+    parameter real TAIL_TAU_NS = 7.009,
+    // d(oXp - oXn)/dt = DROOP_PER_US x, from the sampling instant on
+    parameter real DROOP_PER_US = 3.583e-6,
+    // cm(t) = vdd/2 + CM_OFFSET_V + (vdd/2 - CM_OFFSET_V) exp(-t / CM_TAU_NS)
+    parameter real CM_OFFSET_V = -4.416e-3,
     parameter real CM_TAU_NS = 0.1535,
-    parameter real DROOP_PER_US = 3.583e-06,         // d vd / dt = DROOP_PER_US x, from the sampling instant on
-    parameter real VCM_RATIO = 0.5,            // vcm = vss + VCM_RATIO (vdd - vss)
+    // vcm = vss + VCM_RATIO (vdd - vss)
+    parameter real VCM_RATIO = 0.5,
 
-    parameter real IBIAS_A = 10e-6,            // below half of this the amplifier is off
-    parameter real STEP_NS = 0.5               // output update interval in hold
+    parameter real IBIAS_A = 10e-6,          // below half of this the amplifier is off
+    parameter real STEP_NS = 0.5             // output update interval in hold
 ) (
     input  real  vinp,
     input  real  vinn,

@@ -24,6 +24,7 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 | `phase_driver` | xschem | Bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
 | `awash_sequencer` | SystemVerilog | Test-mode state machine, run in ngspice through d_cosim |
 | `awash_sh` | SPICE | Top level that joins the leaves and the four sampling capacitors |
+| `awash_sh_model` | SystemVerilog | Real-number model of the whole S/H for a chip's simulations, with the sequencer inside and parameters fitted from block runs |
 
 ## Ports
 
@@ -69,10 +70,10 @@ Every figure below comes from one `signoff run` of `signoff/awash.toml` on a cle
 | `diff_loop_pm` | at least 60 deg | 74.3 deg at tt, 75.5 at ss_cold, 75.1 at ff_hot | `opamp_loop`, both paths |
 | `cm_loop_pm` | at least 45 deg | 53.8 deg at tt, 58.4 at ss_cold, 53.5 at ff_hot | `opamp_loop`, both paths |
 | `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, 0.35 us at ff_hot | `power_up` at each corner |
-| `model_agreement` | within 3 dB | not built | |
+| `model_agreement` | within 3 dB | 0.69 dB (model -87.38 dB, transistors -88.07 dB) | `model` tt, commit 9fb930c |
 | `sequencer_*` rows | | not built | |
 | `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
-| `sfdr_model` (stretch) | at least 66 dB | not built | |
+| `sfdr_model` (stretch) | at least 66 dB | 61.5 dB, set by the tone at fs/2 from the paths' 0.60 mV offset difference | `model` tt, commit 9fb930c |
 
 The project's own rows, from the same run:
 
@@ -86,6 +87,9 @@ The project's own rows, from the same run:
 | `stress` | at most 1.95 V | 1.56 V at tt, 1.54 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
 | `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.3 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 | `cm_loop_pm_full_scale` | at least 45 deg | 54.1 deg at tt, 58.6 at ss_cold, 53.9 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `model_thd` | at most -62 dB at tt | -87.38 dB | `model` tt, commit 9fb930c |
+
+The model rows came after that run. Their figures are from `signoff sim signoff/awash.toml model --corner tt` on commit 9fb930c, which took 2.96 CPU-minutes with the transistor record of `hold_thd` that the bench runs itself. The model, its fit and what sets the THD at tt are in `doc/model.rst`.
 
 Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
@@ -95,10 +99,11 @@ The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim
 
 ```
 make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
+make model  # the real-number model with its tt defaults under its record testbench
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner, and `signoff sim signoff/awash.toml model --corner tt` fits and runs the model. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
@@ -108,8 +113,9 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 | `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
-| `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
-| `scripts/` | Tcl measurements run after each bench, and the finger merge of the extracted cells |
+| `model/` | Real-number model of the S/H and its record testbench |
+| `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, the model bench's block decks in `benches/model/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
+| `scripts/` | Tcl measurements run after each bench, the model bench, and the finger merge of the extracted cells |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
-| `doc/` | Design review, design notes, runs outside CI and bench CPU times |
+| `doc/` | Design review, design notes, the real-number model, runs outside CI and bench CPU times |
