@@ -272,6 +272,36 @@ at tt on commit 9fb930c) read -88.18 dB THD and 4.017 mV sample error,
 against -88.07 dB and 4.021 mV, so the transistor figure is converged to
 0.1 dB. That run took 4.6 CPU-minutes.
 
+The agreement row stands at tt alone. The same bench was run once at the
+other two corners of CI, outside it, on a clean clone of commit a04cebd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model THD (dB)
+     - Transistor THD (dB)
+     - ``thd_delta_db``
+     - CPU-minutes
+   * - ss_cold
+     - -79.31
+     - -79.72
+     - 0.41
+     - 2.86
+   * - ff_hot
+     - -94.33
+     - -90.81
+     - -3.52
+     - 3.12
+
+At ss_cold the internal hold starts 7 ns after the raw phase, and the model
+follows the larger tail that is left at the read. At ff_hot the cubic term
+of ``hold_steps`` rings with the CM loop, from -1.8e-4 per V^2 at 44 ns into
+the hold to -3.9e-4 at 70 ns, so one exponential does not fit it (the fit
+gave a 2.4 ns tail), and the hold loop's steps leave less compression than
+the transistor record shows there. The model reads 3.5 dB too little
+distortion at ff_hot.
+
 The SFDR near Nyquist is set by the tone at fs/2 (-61.5 dBc), which the
 0.60 mV difference between the paths' offsets makes. The largest other
 spur of that record is the third harmonic, folded to bin 1901, at
