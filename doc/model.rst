@@ -207,14 +207,15 @@ at zero input.
 What sets the THD at tt
 -----------------------
 
-Short runs at tt were made before the parameters were chosen, on the
-schematics with the opamp and cmfb extracted where they take part:
+Short runs at tt were made on commit eac4096, before the parameters were
+chosen, on the schematics with the opamp and cmfb extracted where they take
+part:
 
 - ``bootstrap_switch_tran`` (the switch alone, 100 ohm source) read
   -95.9 dB on its sampled charge.
 - ``amp_hold`` at nine differential DC levels from -0.5 to 0.5 V (the hold
-  loop with bench-driven nfet sampling switches) gave a cubic term of -2.6e-4 per V^2,
-  -95.4 dB for a full-scale sine.
+  loop with bench-driven nfet sampling switches) gave a cubic term of
+  -2.6e-4 per V^2, -95.4 dB for a full-scale sine.
 - The record of ``hold_thd`` at tt (-88.07 dB) has its third harmonic at
   -88.2 dB and 179 deg from the fundamental, a compression at the read. A
   tracking error would lie at 90 deg. The held samples against the input
@@ -226,9 +227,9 @@ schematics with the opamp and cmfb extracted where they take part:
   ``hold_steps`` of the run named above, with its 147 ns hold, it levels off
   near -3.2e-4 about 60 ns into the hold.
 
-The THD at tt is therefore set by the end of the hold loop's settling. After
-the differential has settled linearly (about 3.8 ns), a cubic term decays
-with about 7 ns, close to the recovery of the output CM, so large outputs
+The THD at tt is therefore set by the end of the hold loop's settling. Once
+the differential has settled linearly (with a time constant of 3.8 ns), a
+cubic term still decays with about 7 ns, close to the recovery of the output CM, so large outputs
 are still compressed when the next stage samples. The internal hold phase
 rises 2.3 ns after the raw one, which leaves 43.7 ns to the read. The model
 carries this as the settling tail, with its time counted from its own
