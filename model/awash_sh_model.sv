@@ -123,8 +123,6 @@ module awash_sh_model #(
   real plate_input[4];  // input at plate_time
   logic tracking[4];
   real input_value[2];  // last input event of each side
-  real input_time[2];
-  real input_slope[2];
 
   function automatic real ron(real u);
     real ratio;
@@ -138,10 +136,10 @@ module awash_sh_model #(
     return APERTURE_NS + APERTURE_SLOPE_NS_PER_V * u + APERTURE_CURVE_NS_PER_V2 * u * u;
   endfunction
 
-  // Input extrapolated along its last slope, so that an instant between two input events reads
-  // the ramp that the update below assumes.
+  // The plates see the input as linear between two input events, but constant after the last
+  // one. Extrapolating the last slope would turn a single DC step into a ramp without end.
   function automatic real input_at(int side, real t);
-    return input_value[side] + input_slope[side] * (t - input_time[side]);
+    return input_value[side];
   endfunction
 
   // First-order response of a plate at top to an input ramp from v0 to v1 over dt (ns)
@@ -165,9 +163,7 @@ module awash_sh_model #(
   task automatic input_event(int side, real v);
     real t;
     t = $realtime;
-    if (t > input_time[side]) input_slope[side] = (v - input_value[side]) / (t - input_time[side]);
     input_value[side] = v;
-    input_time[side] = t;
     for (int plate = side; plate < 4; plate += 2) begin
       if (tracking[plate]) top[plate] = track(top[plate], plate_input[plate], v, t - plate_time[plate]);
       plate_time[plate] = t;
@@ -184,8 +180,6 @@ module awash_sh_model #(
     end
     for (int side = 0; side < 2; side++) begin
       input_value[side] = 0.0;
-      input_time[side] = 0.0;
-      input_slope[side] = 0.0;
     end
   end
 

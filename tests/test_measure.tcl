@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
 source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
 source [file join [file dirname [info script]] .. scripts schematic_picture.tcl]
+source [file join [file dirname [info script]] .. scripts logic_bench.tcl]
 
 set passed 0
 set failed 0
@@ -991,7 +992,9 @@ proc run_model {name parameters {settings {}}} {
 }
 
 section "model" {
-    set record [run_model cubic {STATIC_CUBIC_PER_V2 -1e-3 OFFSET_A_V 2e-3 OFFSET_B_V -1e-3}]
+    # The model holds its input after the last input event, so a fine input step keeps that lag
+    # out of the aperture.
+    set record [run_model cubic {STATIC_CUBIC_PER_V2 -1e-3 OFFSET_A_V 2e-3 OFFSET_B_V -1e-3} {INPUT_STEP_NS 0.01}]
     set reads [measure::read_instants $record [measure::instants 500.0 64] 0.6]
     set held [measure::held_samples $record $reads]
     set expected [expr {20.0 * log10(1e-3 * 0.25 / 4.0 / (1.0 - 0.75 * 1e-3 * 0.25))}]
@@ -1218,6 +1221,24 @@ section "integration symbol" {
         }]] == 0
     }
     check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [read_text [file join $here .. xschem awash.sym]]]}
+}
+
+# LOGIC TESTBENCH COUNTS
+section "logic testbench counts" {
+    set names {checks failures reset_unknowns}
+    set text "FAIL at 5.0 ns: phi1 runt\nchecks = 4033\nfailures = 20\nreset_unknowns = 3\nsequencer_tb.sv:281: \$finish called at 96997000 (1ps)"
+    set counts [logic::counts $text $names]
+    check "failures read" {[dict get $counts failures] == 20}
+    check "checks read" {[dict get $counts checks] == 4033}
+    check "unknowns read" {[dict get $counts reset_unknowns] == 3}
+    check_runs "finished testbench" {logic::finished $text $counts}
+    check_error "count missing" {logic::counts "checks = 3\nfailures = 0" $names} "*printed no reset_unknowns"
+    check_error "count printed twice" {logic::counts "checks = 3\nfailures = 0\nfailures = 1\nreset_unknowns = 0" $names} "*printed twice"
+    check_error "count garbled" {logic::counts "checks = 3\nfailures = 0x\nreset_unknowns = 0" $names} "*not a count"
+    check_error "count negative" {logic::counts "checks = 3\nfailures = -1\nreset_unknowns = 0" $names} "*not a count"
+    check_error "count not an integer" {logic::counts "checks = 3\nfailures = 0.5\nreset_unknowns = 0" $names} "*not a count"
+    check_error "testbench cut short" {logic::finished "checks = 3" [dict create checks 3]} "*did not reach its end"
+    check_error "testbench with no check" {logic::finished "\$finish called" [dict create checks 0]} "*made no check"
 }
 
 puts "$passed passed, $failed failed"
