@@ -168,6 +168,34 @@ Opamp and CMFB
   cells with both changes), and 6.1, 1.6 and 10.5 mV after the bias mirror
   of vbn was widened (clean-clone run of 875c58d).
 
+Bias start-up
+-------------
+
+- At power-up the held CM of both paths sat near vss for about five frames
+  (review finding G2). vbp falls to its level in 300 to 450 ns, because
+  the 5 uA of M3 discharges the gates of every pfet source on it, and the
+  cascode bias vbnc, fed by M8 from the same vbp into 1 pF, lagged further.
+  Until vbnc rose, M10 was off and M4 pulled vbn to vdd (1.13 V at ss_cold
+  for 200 ns), which turned every sink fully on (``power_up`` with the bias
+  nodes saved). Three attempts:
+
+  - An nfet_01v8 diode from vbn to vbnc, 1 um by 0.5 um. Body effect held
+    it near threshold and vbn still reached 1.13 V.
+  - The same in nfet_01v8_lvt, 4 um. vbn still reached 1.12 V, and the CM
+    recovered one frame earlier.
+  - A pfet_01v8_lvt diode from vbn to vbnc in its own well on vbn, 4 um by
+    0.5 um, and C3 cut from 1 pF to 0.25 pF. vbnc now follows within about
+    100 ns and one hold per path collapses (0.09 V at 397 ns at ss_cold,
+    0.08 V at 297 ns at tt, 0.06 V at 197 ns at ff_hot) before the CM
+    holds. ``settle_us`` fell from 0.45 to 0.30 us at tt and from 0.35 to
+    0.20 us at ff_hot, and stayed 0.55 us at ss_cold. In steady state vbn
+    lies 0.20 V below vbnc at ss_cold and 0.23 V at ff_hot, so the clamp is
+    off. ``hold_thd`` at tt and ss_cold moved by at most 0.5 dB of THD and
+    0.01 mV of sample error.
+
+  The remaining collapse follows vbp, which only a start-up circuit on the
+  reference would speed, and G2 stays listed.
+
 Clocks and sequencer
 --------------------
 

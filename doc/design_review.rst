@@ -503,8 +503,11 @@ under mismatch.
        no sa reset before it, so at hold end p1b takes the sense node to
        -0.40 V for 4.5 ns (``testmode_offset`` at tt).
      - medium
-     - Open. Hold the sense resets on until the first sa or sb after the
-       reset is released, and find why the CM loop starts near vss.
+     - Open. The CM collapsed because vbn rose to vdd while the cascode
+       bias vbnc lagged. A pfet clamp from vbn to vbnc and a smaller vbnc
+       capacitor cut the collapse from about five frames to one hold per
+       path (design notes, Bias start-up). The sense resets before the
+       first hold and the slow vbp remain.
        ``settle_us`` (0.60 us at ss_cold) judges only the differential, and
        ``undershoot_v`` starts at 0.5 us.
      - listed as ``review_g2_startup_cm``

@@ -50,6 +50,12 @@ C {lab_pin.sym} 1060 290 0 1 {name=l30 lab=nc}
 C {lab_pin.sym} 1060 260 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 260 0 0 {name=l32 lab=vbnc}
 T {holds M5 at the Vds of the folding sinks} 1130 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 260 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 230 0 1 {name=l80 lab=vbn}
+C {lab_pin.sym} 1580 290 0 1 {name=l81 lab=vbnc}
+C {lab_pin.sym} 1580 260 0 1 {name=l82 lab=vbn}
+C {lab_pin.sym} 1540 260 0 0 {name=l83 lab=vbnc}
+T {start-up clamp, own well on vbn. While vbnc lags at power-up, M10 is off and vbn would rise to vdd and turn every sink fully on. This diode holds vbn a threshold above vbnc and charges C3 with the M4 current. Off once biased, with vbn below vbnc.} 1650 240 0 0 0.25 0.25 {}
 T {CASCODE BIAS} -40 410 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M6 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=vbpc}
@@ -95,10 +101,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C2 model=cap_mim_m3_1 W=22.21
 C {lab_pin.sym} 0 1010 0 1 {name=l57 lab=vbpc}
 C {lab_pin.sym} 0 1070 0 1 {name=l58 lab=vdd}
 T {1 pF, holds vbpc against drain kicks at phase edges} 90 1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1040 0 0 {name=C3 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1040 0 0 {name=C3 model=cap_mim_m3_1 W=11.1 L=11.1 MF=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 520 1010 0 1 {name=l59 lab=vbnc}
 C {lab_pin.sym} 520 1070 0 1 {name=l60 lab=vss}
-T {1 pF, holds vbnc against drain kicks at phase edges} 610 1020 0 0 0.25 0.25 {}
+T {0.25 pF, holds vbnc against drain kicks at phase edges, small enough to follow the clamp at power-up} 610 1020 0 0 0.25 0.25 {}
 T {WIRE LOAD ESTIMATES} -40 1190 0 0 0.35 0.35 {}
 C {capa.sym} 0 1300 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1270 0 1 {name=l61 lab=vbp}
