@@ -66,7 +66,11 @@ the sequencer and the paths.
 Path a tracks while ``phi_s & phi1`` is high and holds in p2, path b the
 reverse. Each top plate follows its input through a first-order network, and
 stops at the fall of the gated phi_s plus an aperture delay that depends on
-its own input level. The sampled differential x is the difference of the two
+its own input level. The input is taken as linear between two of its events
+and constant after the last one, so a DC input set once stays DC. A plate
+that stops between two events therefore sees the input up to one event
+interval late (0.1 ns in the record testbench), which shifts every sample
+alike. The sampled differential x is the difference of the two
 plates. In hold the differential output settles towards its final value, and
 ``oXp - oXn`` equals x (the pair is crossed) plus the errors below, around an
 output CM near vdd/2. A path that does not hold has both outputs at vdd. A
