@@ -29,7 +29,7 @@ vrst_n rst_n 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 20n 0 20.15n {vdd})
 
 .control
 save v(inp_source) v(inn_source) v(oap) v(oan) v(obp) v(obn) v(xsh.p1) v(xsh.p2) v(test_ready)
-save v(phi1) v(phi2)
+save v(phi1) v(phi2) v(test_en)
 run
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
@@ -37,12 +37,13 @@ let ob = v(obp) - v(obn)
 let p1 = v(xsh.p1)
 let p2 = v(xsh.p2)
 let ready = v(test_ready)
+let enable = v(test_en)
 let phi1 = v(phi1)
 let phi2 = v(phi2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata testmode_offset.dat vin oa ob p1 p2 ready phi1 phi2
+wrdata testmode_offset.dat vin oa ob p1 p2 ready phi1 phi2 enable
 quit
 .endc
 .end

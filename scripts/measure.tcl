@@ -305,6 +305,26 @@ proc measure::spur_dbc {samples spur_bin signal_bin} {
     return [expr {10.0 * log10(max($spur, 1e-30) / $fundamental)}]
 }
 
+# Amplitude of every bin from DC to fs/2 against a full-scale sine of peak
+# amplitude full_scale (dBFS). DC and fs/2 have no image, so their power is
+# not doubled.
+proc measure::spectrum_dbfs {samples full_scale} {
+    set count [llength $samples]
+    if {$count < 8 || $count % 2} {
+        error "a spectrum needs an even number of samples, at least 8, not $count"
+    }
+    if {![string is double -strict $full_scale] || !($full_scale > 0)} {
+        error "full scale '$full_scale' is not positive"
+    }
+    set result {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set images [expr {$bin == 0 || $bin == $count / 2 ? 1.0 : 4.0}]
+        set amplitude_squared [expr {$images * [bin_power $samples $bin] / double($count * $count)}]
+        lappend result [expr {10.0 * log10(max($amplitude_squared, 1e-30) / ($full_scale * $full_scale))}]
+    }
+    return $result
+}
+
 # APERTURE
 # Delay from the phi_s falling edge to the instant whose input best matches the
 # held samples, by golden-section search on the summed squared error.
@@ -615,11 +635,10 @@ proc measure::hold_operating_point {record limit_mv} {
 }
 
 # LOOP GAIN
-# Unity-gain frequency (Hz) and phase margin (deg) of a loop gain T given as
-# real and imaginary columns over frequency. T is the return ratio, positive
-# at low frequency for negative feedback. The crossing is interpolated in log
-# frequency and the phase is unwrapped from the first point.
-proc measure::loop_margin {record real_name imaginary_name} {
+# Frequency, magnitude (dB) and phase (deg) of a loop gain T given as real and
+# imaginary columns over frequency, as one flat list. The phase is unwrapped
+# from the first point.
+proc measure::loop_curve {record real_name imaginary_name} {
     set frequency [dict get $record time]
     set real [column $record $real_name]
     set imaginary [column $record $imaginary_name]
@@ -629,13 +648,10 @@ proc measure::loop_margin {record real_name imaginary_name} {
     if {[lindex $frequency 0] <= 0} {
         error "frequency must be positive"
     }
-    if {[lindex $real 0] <= 0} {
-        error "$real_name has the sign of positive feedback at [lindex $frequency 0] Hz"
-    }
 
     set pi [expr {acos(-1)}]
     set previous_phase 0.0
-    set previous_db ""
+    set result {}
     foreach f $frequency re $real im $imaginary {
         set db [expr {10.0 * log10($re * $re + $im * $im)}]
         set phase [expr {atan2($im, $re) * 180.0 / $pi}]
@@ -645,6 +661,24 @@ proc measure::loop_margin {record real_name imaginary_name} {
         while {$phase - $previous_phase < -180.0} {
             set phase [expr {$phase + 360.0}]
         }
+        lappend result $f $db $phase
+        set previous_phase $phase
+    }
+    return $result
+}
+
+# Unity-gain frequency (Hz) and phase margin (deg) of a loop gain. T is the
+# return ratio, positive at low frequency for negative feedback. The crossing
+# is interpolated in log frequency.
+proc measure::loop_margin {record real_name imaginary_name} {
+    set curve [loop_curve $record $real_name $imaginary_name]
+    set first [lindex [column $record $real_name] 0]
+    if {$first <= 0} {
+        error "$real_name has the sign of positive feedback at [lindex $curve 0] Hz"
+    }
+
+    set previous_db ""
+    foreach {f db phase} $curve {
         if {$previous_db ne "" && $previous_db >= 0.0 && $db < 0.0} {
             set fraction [expr {$previous_db / ($previous_db - $db)}]
             set log_f [expr {log10($previous_f) + $fraction * (log10($f) - log10($previous_f))}]

@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
 source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
 source [file join [file dirname [info script]] .. scripts schematic_picture.tcl]
+source [file join [file dirname [info script]] .. scripts datasheet_plots.tcl]
 
 set passed 0
 set failed 0
@@ -1024,6 +1025,174 @@ section "integration symbol" {
         }]] == 0
     }
     check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [read_text [file join $here .. xschem awash.sym]]]}
+}
+
+# SPECTRUM LEVELS
+section "spectrum levels" {
+    set samples {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend samples [expr {0.5 * sin(2 * $pi * 7 * $n / 64.0 + 0.2) + 0.05
+            + 5e-3 * sin(2 * $pi * 14 * $n / 64.0) + ($n % 2 ? -0.01 : 0.01)}]
+    }
+    set levels [measure::spectrum_dbfs $samples 0.5]
+    check "one level per bin from DC to fs/2" {[llength $levels] == 33}
+    check "full-scale sine at 0 dBFS" {[near [lindex $levels 7] 0.0 0.01]}
+    check "second harmonic at -40 dBFS" {[near [lindex $levels 14] -40.0 0.01]}
+    check "DC has no image" {[near [lindex $levels 0] -20.0 0.01]}
+    check "fs/2 has no image" {[near [lindex $levels 32] [expr {20 * log10(0.02)}] 0.01]}
+    check "an empty bin lies far below" {[lindex $levels 3] < -200}
+    check "full scale of twice the peak" {[near [lindex [measure::spectrum_dbfs $samples 1.0] 7] -6.02 0.01]}
+    check_error "odd number of samples" {measure::spectrum_dbfs [lrange $samples 0 62] 0.5} "*even number*"
+    check_error "too few samples" {measure::spectrum_dbfs {0 1 0 1} 0.5} "*at least 8*"
+    check_error "zero full scale" {measure::spectrum_dbfs $samples 0} "*not positive"
+    check_error "garbled full scale" {measure::spectrum_dbfs $samples 0.5x} "*not positive"
+    check_error "garbled sample" {measure::spectrum_dbfs [lreplace $samples 5 5 0.1x] 0.5} "*non-numeric*"
+}
+
+# LOOP CURVE
+section "loop curve" {
+    set record [loop_record {tdm 1000.0 {1e4}}]
+    set curve [measure::loop_curve $record tdm_re tdm_im]
+    check "one point per frequency" {[llength $curve] == 3 * [llength [dict get $record time]]}
+    lassign [lrange $curve 120 122] f db phase
+    check "single pole at its corner" {[near $f 1e4 1e-6] && [near $db [expr {60.0 - 10 * log10(2.0)}] 1e-6] && [near $phase -45.0 1e-6]}
+    set curve [measure::loop_curve [loop_record {tdm 100.0 {1e6 1e6 1e6}}] tdm_re tdm_im]
+    check "three poles unwrapped past -180 deg" {[near [lindex $curve end] [expr {-3.0 * atan(1000.0) * 180.0 / $pi}] 1e-6]}
+    set curve [measure::loop_curve [loop_record {tdm -1000.0 {1e4}}] tdm_re tdm_im]
+    check "inverted loop near +180 deg" {[near [lindex $curve 2] [expr {180.0 - atan(0.1) * 180.0 / $pi}] 1e-6]}
+    check_error "loop curve of a missing column" {measure::loop_curve $record tcm_re tcm_im} "*no column tcm_re"
+    check_error "loop curve of one point" {measure::loop_curve [dict create time {1e3} tdm_re {1.0} tdm_im {0.0}] tdm_re tdm_im} "too few points*"
+    check_error "loop curve of a garbled value" {
+        measure::loop_curve [dict replace $record tdm_im [lreplace [dict get $record tdm_im] 3 3 x]] tdm_re tdm_im
+    } "*non-numeric*"
+}
+
+# PLOT AXES
+section "plot axes" {
+    proc all_near {values expected} {
+        if {[llength $values] != [llength $expected]} {
+            return 0
+        }
+        foreach value $values reference $expected {
+            if {![near $value $reference 1e-9]} {
+                return 0
+            }
+        }
+        return 1
+    }
+    check "step of 0.97 in five" {[near [plot::nice_step 0.97 5] 0.2 1e-12]}
+    check "step of 13 in ten" {[near [plot::nice_step 13.0 10] 2.0 1e-12]}
+    check "step of 270 in five" {[near [plot::nice_step 270.0 5] 100.0 1e-12]}
+    check "range of a spectrum" {[all_near [plot::nice_range -137.2 0.0 7] {-140.0 0.0 20.0}]}
+    check "range of a waveform" {[all_near [plot::nice_range -0.2134 0.2071 6] {-0.3 0.3 0.1}]}
+    check "flat range padded" {[all_near [plot::nice_range 1.2 1.2] {1.05 1.35 0.05}]}
+    check_error "range backwards" {plot::nice_range 1.0 0.0} "*backwards*"
+    check_error "range of a garbled limit" {plot::nice_range 0.0 1x} "*not numbers"
+    check_error "step of no span" {plot::nice_step 0.0 5} "no axis*"
+    check "decades of 1 kHz to 10 GHz" {[all_near [plot::decade_range 1e3 1e10] {1e3 1e10}]}
+    check "decades around 3 kHz and 20 MHz" {[all_near [plot::decade_range 3e3 2e7] {1e3 1e8}]}
+    check_error "log axis from zero" {plot::decade_range 0.0 10.0} "no log axis*"
+    check "decade labels" {[lmap value {1.0 1e3 1e4 1e6 1e10 1e-3} {plot::decade_label $value}] eq {1 1k 10k 1M 10G 1m}}
+    check_error "label of no power of ten" {plot::decade_label 3e3} "*not a power of ten"
+    check "tick labels" {[plot::tick_label 0.25 0.05] eq "0.25" && [plot::tick_label -140.0 20.0] eq "-140"
+        && [plot::tick_label -1e-17 0.1] eq "0.0"}
+    check "coordinates to two decimals" {[lmap value {3.14159 -0.001 2.5 10.0 100.0} {plot::number $value}] eq {3.14 0 2.5 10 100}}
+    set ticks [plot::ticks -0.3 0.3 0.1]
+    check "ticks include an exact zero" {[llength $ticks] == 7 && [lindex $ticks 3] == 0.0 && [near [lindex $ticks end] 0.3 1e-12]}
+
+    plot::begin 600 300
+    plot::panel log 100 50 400 200 {1e3 1e7} {-40.0 40.0 20.0} xscale log
+    plot::panel linear 100 50 400 200 {0.0 10.0 1.0} {0.0 1.0 0.5}
+    check "log axis position" {[near [plot::x_pixel log 1e5] 300.0 1e-9] && [near [plot::x_pixel log 1e3] 100.0 1e-9]}
+    check "linear axis position" {[near [plot::x_pixel linear 2.5] 200.0 1e-9]}
+    check "higher values higher up" {[near [plot::y_pixel log 20.0] 100.0 1e-9] && [near [plot::y_pixel log -40.0] 250.0 1e-9]}
+    check "values off the panel on its edges" {[near [plot::y_pixel log 100.0] 50.0 1e-9] && [near [plot::y_pixel log -100.0] 250.0 1e-9]}
+    check_error "trace of unequal lists" {plot::trace log {1e3 1e4} {1.0} #000000} "*one value each"
+    plot::trace log {1e3 1e4} {0.0 10.0} #1f4fbf
+    plot::line 0 0 10 10 #000000
+    set strokes [lsearch -all -inline $plot::elements {* stroke=*}]
+    check "every stroke sets its opacity" {[llength $strokes] > 0
+        && [llength [lsearch -all -inline -not $strokes {*stroke-opacity="1"*}]] == 0}
+}
+
+# DATASHEET PLOTS
+proc run_folder {name args} {
+    global here
+    set folder [file join [file dirname $here] build tests datasheet $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {file content} $args {
+        set handle [open [file join $folder $file] w]
+        puts -nonewline $handle $content
+        close $handle
+    }
+    return $folder
+}
+
+proc svg_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+section "datasheet plots" {
+    set deck "* deck\n.param MC_MM_SWITCH=0\n.param vdd=1.2\n.param skew_ns=0\n"
+    check "supply read from the deck" {[near [datasheet::deck_vdd [run_folder vdd run.sp $deck]] 1.2 1e-12]}
+    check_error "deck missing" {datasheet::deck_vdd [run_folder none]} "*missing"
+    check_error "deck without vdd" {datasheet::deck_vdd [run_folder no_vdd run.sp "* deck\n.param skew_ns=0\n"]} "*sets no vdd"
+    check_error "deck with a garbled vdd" {datasheet::deck_vdd [run_folder bad_vdd run.sp "* deck\n.param vdd=1.2x\n"]} "*'1.2x'"
+
+    # A third harmonic of 1 mV in the 64 held samples from 0.5 us gives -54 dB.
+    set errors {}
+    for {set k 10} {$k < 74} {incr k} {
+        lappend errors $k [expr {1e-3 * sin(2 * $pi * 21 * ($k - 10) / 64.0)}]
+    }
+    set folder [run_folder spectrum run.sp $deck]
+    write_record [file join $folder hold_thd.dat] {time vin oa ob cma cmb phi1 phi2} \
+        [held_record end 3800.0 errors $errors]
+    set svg [file join $folder spectrum.svg]
+    datasheet::spectrum $folder $svg
+    set text [svg_text $svg]
+    check "spectrum title gives the THD" {[string match {*>Held output spectrum at tt, THD -54.0 dB<*} $text]}
+    check "spectrum names its run" {[string match {*>Run hold_thd at tt, no mismatch,*extracted*<*} $text]}
+    check_error "spectrum without its record" {datasheet::spectrum [run_folder empty run.sp $deck] $svg} "*missing"
+
+    lassign [two_pole_margin 1000.0 1e4 2e7] ugf margin
+    lassign [two_pole_margin 800.0 1e4 1e7] cm_ugf cm_margin
+    set folder [run_folder bode]
+    lassign [opamp_files 1000.0 800.0 1.2] file names record
+    write_record [file join $folder $file] $names $record
+    datasheet::bode $folder $svg
+    set text [svg_text $svg]
+    check "bode gives the differential margin" {[string match [format {*>Differential loop: unity gain at %.1f MHz, phase margin %.1f deg<*} \
+        [expr {$ugf / 1e6}] $margin] $text]}
+    check "bode gives the cm margin" {[string match [format {*>Common mode loop: unity gain at %.1f MHz, phase margin %.1f deg<*} \
+        [expr {$cm_ugf / 1e6}] $cm_margin] $text]}
+    lassign [opamp_files 1000.0 -800.0 1.2] file names record
+    write_record [file join $folder $file] $names $record
+    check_error "bode of a cm loop of positive feedback" {datasheet::bode $folder $svg} "*tcm_re has the sign of positive feedback*"
+
+    set record [testmode_record]
+    dict set record enable [lmap t [dict get $record time] {expr {($t > 480e-9 && $t < 1000e-9) || ($t > 1400e-9 && $t < 2000e-9) ? 1.2 : 0.0}}]
+    set names {time vin oa ob p1 p2 ready phi1 phi2 enable}
+    set folder [run_folder waveform run.sp $deck]
+    write_record [file join $folder testmode_offset.dat] $names $record
+    datasheet::waveform $folder $svg
+    check "waveform gives each path's frozen stretch" {
+        [string match {*>Path a is frozen from 0.65 to 1.20 us and path b from 1.60 to 2.25 us.*<*} [svg_text $svg]]
+    }
+    write_record [file join $folder testmode_offset.dat] [lrange $names 0 end-1] $record
+    check_error "waveform without test_en" {datasheet::waveform $folder $svg} "*no column enable"
+
+    set script [file join $here .. scripts datasheet_plots.tcl]
+    check "the command fails a missing record and leaves no picture" {
+        [catch {exec [info nameofexecutable] $script spectrum [run_folder empty run.sp $deck] $svg 2>@1}] == 1
+        && [lindex $::errorCode 2] == 1 && ![file exists $svg]
+    }
+    check "the command fails an unknown plot" {
+        [catch {exec [info nameofexecutable] $script nyquist $folder $svg 2>@1}] == 1 && [lindex $::errorCode 2] == 2
+    }
 }
 
 puts "$passed passed, $failed failed"
