@@ -10,7 +10,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings feedback_range gds netlist_check schematic_plots
+  path_offset_200 crossings feedback_range gds netlist_check schematic_plots \
+  datasheet_plots
 
 all: netlists rtl layout
 
@@ -114,6 +115,39 @@ build/runs/feedback_range/%.log: | all
 	signoff sim benches/beta/beta.toml opamp_beta_loop --corner $(word 1,$(subst -, ,$*)) \
 	  --at beta=$(word 2,$(subst -, ,$*)) --at hold_path=$(word 3,$(subst -, ,$*)) \
 	  --out build/runs/feedback_range/$* >$@ 2>&1; echo "exit $$?" >>$@
+
+# DATASHEET PLOTS
+# The runs behind the datasheet's plots, at tt without mismatch. hold_thd runs
+# beside opamp_loop and then testmode_offset, so two simulations at most share
+# the cores, whatever -j make is given. signoff sim exits non-zero on a missed
+# row, and hold_thd misses the open cm_settle row, so each exit code is only
+# kept in its run's log. A run that did not finish leaves a missing or broken
+# record, on which the plot fails. The plots in doc/ are written by this
+# target and committed.
+PLOTS := build/plots
+DATASHEET_PLOTS := spectrum_tt hold_loop_bode testmode_waveform
+PLOT_SIM := signoff sim signoff/awash.toml --corner tt --samples 0 -j 1
+
+datasheet_plots: all
+	rm -rf $(PLOTS)
+	@mkdir -p $(PLOTS)
+	($(PLOT_SIM) hold_thd --at skew_ns=0 --out $(PLOTS)/hold_thd >$(PLOTS)/hold_thd.log 2>&1; \
+	  echo "exit $$?" >>$(PLOTS)/hold_thd.log) & \
+	$(PLOT_SIM) opamp_loop --at hold_path=0 --at vdiff=0 --out $(PLOTS)/opamp_loop >$(PLOTS)/opamp_loop.log 2>&1; \
+	echo "exit $$?" >>$(PLOTS)/opamp_loop.log; \
+	$(PLOT_SIM) testmode_offset --out $(PLOTS)/testmode_offset >$(PLOTS)/testmode_offset.log 2>&1; \
+	echo "exit $$?" >>$(PLOTS)/testmode_offset.log; \
+	wait
+	cat $(PLOTS)/hold_thd.log $(PLOTS)/opamp_loop.log $(PLOTS)/testmode_offset.log
+	tclsh scripts/datasheet_plots.tcl spectrum $(PLOTS)/hold_thd/spec/hold_thd/tt_skew_ns_0.0 $(PLOTS)/spectrum_tt.svg
+	tclsh scripts/datasheet_plots.tcl bode $(PLOTS)/opamp_loop/spec/opamp_loop/tt_hold_path_0.0_vdiff_0.0 \
+	  $(PLOTS)/hold_loop_bode.svg
+	tclsh scripts/datasheet_plots.tcl waveform $(PLOTS)/testmode_offset/spec/testmode_offset/tt \
+	  $(PLOTS)/testmode_waveform.svg
+	for plot in $(DATASHEET_PLOTS); do \
+	  magick -font DejaVu-Sans $(PLOTS)/$$plot.svg -strip -define png:exclude-chunks=date,time \
+	    +dither -colors 16 PNG8:doc/$$plot.png || exit 1; \
+	done
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

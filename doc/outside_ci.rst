@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-Three make targets run what CI has no time for. Each simulates the S/H, its
+Four make targets run what CI has no time for. Each simulates the S/H, its
 blocks or its hold loop with the opamp and cmfb as extracted (signoff's
 extraction with the fingers of each device merged), every other block from
 its schematic.
@@ -348,3 +348,50 @@ and the static error at most 0.093 % (ff_hot, where the opamp's gain is
 and hardly depends on beta. Before the switch wells moved off x1 the gain at
 ff_hot was 58.7 dB and the error at beta 0.3 was 0.41 %, the case that the
 design review found.
+
+Datasheet plots
+---------------
+
+``make datasheet_plots`` runs three benches at tt without mismatch and draws
+the datasheet's plots from their records into ``doc/``. The plots use the
+same procedures as the benches' post scripts for the held samples, the THD,
+the loop margins and the frozen stretches, so each figure written on a plot
+is the one that its run prints. Every plot names its run in its bottom line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Run
+     - Content
+   * - ``spectrum_tt.png``
+     - ``hold_thd``, ``skew_ns`` 0
+     - Spectrum of the 64 held samples of both paths in dBFS (0 dBFS is a
+       1.0 Vpp differential sine), harmonics 2 to 9 marked, THD in the title
+   * - ``hold_loop_bode.png``
+     - ``opamp_loop``, ``hold_path`` 0, ``vdiff`` 0
+     - Magnitude and phase of the differential and CM loop gains, with each
+       unity-gain frequency and phase margin
+   * - ``testmode_waveform.png``
+     - ``testmode_offset``
+     - Differential outputs of both paths, test_en and test_ready, with each
+       path's frozen stretch and the tester's reads
+
+``testmode_offset`` writes test_en into its record for the waveform. Its
+figures at tt without mismatch were the same before and after that change
+(at-speed offset 0.5675 mV, test-mode offset 0.9451 mV, offset error
+0.3776 mV, first sample error 0.1763 mV), and every other column of its
+record was identical.
+
+The target ran twice on the design of commit d86ee47, whose circuits it
+does not change, and wrote byte-identical pictures both times.
+The plotted figures are a THD of -88.07 dB, a differential loop crossing
+unity at 30.99 MHz with 74.38 deg of margin, and a CM loop crossing at
+21.52 MHz with 53.84 deg. The two runs took 2 minutes 42 seconds and 2 minutes
+22 seconds, and 4.0 and 3.7 CPU-minutes (user time from ``time``), nearly
+all of it in ngspice, with ``hold_thd`` running beside the other two
+benches.
+``signoff sim`` exits with 1 for ``hold_thd``, because the open
+``cm_settle`` row is missed at tt, so the target keeps each exit code in
+its run's log and relies on the plots, which fail on a missing or broken
+record.

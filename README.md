@@ -102,18 +102,18 @@ The project's own rows, from the same run:
 | `loop_op_point` | at most 5 mV | 1.48 mV at tt, 1.30 at ss_cold, 0.77 at ff_hot | `opamp_loop`, both paths, run on commit eac4096 |
 | `loop_op_point_full_scale` | at most 5 mV | 1.56 mV at tt, 1.57 at ss_cold, 0.85 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths, run on commit eac4096 |
 
-Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. Their schematics are pictured in `doc/opamp_schematic.png` and `doc/cmfb_schematic.png`. The 200-sample offset run (200 of 200 within 8 mV), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. Their schematics are pictured in `doc/opamp_schematic.png` and `doc/cmfb_schematic.png`. The held output spectrum, the hold loop gain and a test-mode entry and resume, all at tt, are plotted in `doc/spectrum_tt.png`, `doc/hold_loop_bode.png` and `doc/testmode_waveform.png`. The 200-sample offset run (200 of 200 within 8 mV), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
-The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, ImageMagick for the schematic pictures, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, ImageMagick for the schematic pictures and the datasheet plots, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ```
 make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout and the schematic pictures with xschem (`make schematic_plots` for these alone). `make netlist_check REFERENCE=eac4096` netlists every leaf as it stood at that commit and compares it device by device with the current netlist. The opamp and cmfb schematics were redrawn with wires after eac4096 and pass this check against it. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout and the schematic pictures with xschem (`make schematic_plots` for these alone). `make datasheet_plots` runs `hold_thd`, `opamp_loop` and `testmode_offset` at tt without mismatch and draws the datasheet's plots from their records (Runs outside CI, section Datasheet plots). `make netlist_check REFERENCE=eac4096` netlists every leaf as it stood at that commit and compares it device by device with the current netlist. The opamp and cmfb schematics were redrawn with wires after eac4096 and pass this check against it. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
@@ -124,7 +124,7 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 | `spice/` | Top level, the cell behind the symbol, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
 | `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
-| `scripts/` | Tcl measurements run after each bench, the finger merge of the extracted cells, the netlist comparison and the schematic pictures |
+| `scripts/` | Tcl measurements run after each bench, the finger merge of the extracted cells, the netlist comparison, the schematic pictures and the datasheet plots |
 | `tests/` | Tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
 | `doc/` | Design review, design notes, runs outside CI and bench CPU times |
