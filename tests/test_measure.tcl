@@ -1240,6 +1240,8 @@ section "logic testbench counts" {
     check_error "count not an integer" {logic::counts "checks = 3\nfailures = 0.5\nreset_unknowns = 0" $names} "*not a count"
     check_error "testbench cut short" {logic::finished "checks = 3" [dict create checks 3]} "*did not reach its end"
     check_error "testbench with no check" {logic::finished "\$finish called" [dict create checks 0]} "*made no check"
+}
+
 # SPECTRUM LEVELS
 section "spectrum levels" {
     set samples {}
