@@ -4,13 +4,16 @@ SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME must name OpenROAD-flow-scripts' flow folder)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings feedback_range gds
+  path_offset_200 crossings feedback_range gds flow
 
 all: netlists rtl layout
 
@@ -33,12 +36,18 @@ build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# SEQUENCER FLOW
+# The same run as the bench sequencer_flow, in build/flow
+flow:
+	tclsh flow/sequencer_flow.tcl build/flow
+
 # SIGN-OFF
 sim: all
 	signoff sim signoff/awash.toml hold_thd --corner $(CORNER)
 
 tests:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_flow.tcl
 
 # Every configuration runs and signoff/pending is printed whatever the
 # verdicts, then the verdicts decide.
