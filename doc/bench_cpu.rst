@@ -74,6 +74,11 @@ the opamp and cmfb as extracted with their fingers merged.
      - 69.5
      -
 
+``sequencer_flow`` was added after that run. The bench alone
+(``signoff sim signoff/awash.toml sequencer_flow``) on a clean clone of
+6dab80f took 1.4 CPU-minutes (74 s user and 9 s system, from ``time``),
+for the derate chain in ngspice and the whole OpenROAD flow on one thread.
+
 ``testmode_droop`` took up to 396 s a run here against 59 s in the run of
 2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from
 the ``path_offset`` runs and adds none.

@@ -53,7 +53,7 @@ The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns a
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 875c58d), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 875c58d), whose runs are named by bench and corner, except the three `sequencer_flow` rows, which come from that bench alone (`signoff sim signoff/awash.toml sequencer_flow`) on a clean clone of commit 6dab80f. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -70,7 +70,10 @@ Every figure below comes from one `signoff run` of `signoff/awash.toml` on a cle
 | `cm_loop_pm` | at least 45 deg | 53.8 deg at tt, 58.4 at ss_cold, 53.5 at ff_hot | `opamp_loop`, both paths |
 | `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, 0.35 us at ff_hot | `power_up` at each corner |
 | `model_agreement` | within 3 dB | not built | |
-| `sequencer_*` rows | | not built | |
+| `sequencer_setup_slack` | at least 0 ns | 2.70 ns at the slow corner | `sequencer_flow`, routed layout |
+| `sequencer_hold_slack` | at least 0 ns | 0.25 ns at the fast corner | `sequencer_flow`, routed layout |
+| `sequencer_route` | 0 | 0 | `sequencer_flow` |
+| `sequencer_bench`, `sequencer_reset` | | not built | |
 | `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
 | `sfdr_model` (stretch) | at least 66 dB | not built | |
 
@@ -89,9 +92,44 @@ The project's own rows, from the same run:
 
 Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
+## Sequencer flow
+
+The sequencer goes from `rtl/awash_sequencer.sv` to a routed sky130hd block through OpenROAD-flow-scripts (`$FLOW_HOME`), with the configuration in `flow/config.mk` and the constraints in `flow/awash_sequencer.sdc`. `flow/sequencer_flow.tcl` runs the whole of it and prints the figures. The bench `sequencer_flow` runs that script once, because the flow times its own corners, and `make flow` runs it into `build/flow`.
+
+| Constraint | Value |
+|---|---|
+| `clk` (ungated phi_s) | 50 ns period, high from 6 to 45 ns, every register on the falling edge |
+| Outputs | settled 8 ns after the phi_s fall (output delay 42 ns), 10 fF load |
+| `phi1_in` | changes 3 to 6 ns after a phi_s fall |
+| `rst_n`, `test_en` | false paths into their two-flop synchronisers |
+| `path_sel` | false path, set before `test_en` rises and read two edges later |
+
+The slowest sky130_fd_sc_hd Liberty is ss at 1.28 V and -40 C, above our 1.14 V supply, so the slow corner's late delays are stretched by a ratio that each run measures. `flow/derate_chain.sp` simulates a chain of 15 kit cells (inv_1, nand2_1, nor2_1, a21oi_1 and buf_1, three times, each loaded by one more inverter) in ngspice with the kit's transistor netlists at ss, 1.14 V and 0 C, and at ss, 1.28 V and -40 C. The larger of the rise and fall delay ratios is taken, 1.715 in the run below.
+
+| Corner | Liberty | Early derate | Late derate |
+|---|---|---|---|
+| slow | `sky130_fd_sc_hd__ss_n40C_1v28` | 0.95 | 1.05 times the chain ratio (1.801) |
+| fast | `sky130_fd_sc_hd__ff_n40C_1v56` | 0.95 | 1.05 |
+
+The fast view is faster than any condition of the supply range, so its hold slack errs on the safe side. OpenSTA keeps one set of derates for both corners of a session, so the flow repairs with the slow corner's late derate at both. `flow/corner_timing.tcl`, which the flow runs after extraction of the routed layout, then reports each corner with its own derates and counts the antenna violations. `scripts/flow_report.tcl` reads that report, the chain's log and the detailed router's log, and fails on a missing or unread section (`tests/test_flow.tcl`).
+
+We changed three of the flow's defaults to fit the 8 ns:
+
+- Registers that reset to 1 are reset flops with an inverter, because the set flops take 4.8 ns from clock to Q into 10 fF in the slow view.
+- The 15 registers take phi_s straight from the port. In a trial run the flow's own tree had two buffer levels, about 3 ns at the slow corner.
+- The outputs have no port buffer, which took 1.3 ns in the same trial run. They drive the phase gates beside the block.
+
+Synthesis maps for area, because every register input has tens of nanoseconds to spare. The run on a clean clone of 6dab80f gave 98 cells on a 49 by 49 um die, and took 1.4 CPU-minutes.
+
+| Figure | Value | Path |
+|---|---|---|
+| `setup_slack_ns` | 2.70 ns | `test_ready` at the slow corner, settled 5.30 ns after the phi_s fall |
+| `hold_slack_ns` | 0.25 ns | `test_sync[1]` at the fast corner |
+| `route_violations` | 0 | detailed route and antennas |
+
 ## Use
 
-The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ```
 make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
@@ -108,8 +146,9 @@ make test   # netlists, layouts, measurement tests, signoff run on every configu
 | `layout/` | Magic Tcl scripts that draw the opamp and the cmfb into `build/layout/`, and the KLayout script behind the layout pictures in `doc/` (`make plots`) |
 | `spice/` | Top level, next-stage fixture, sequencer co-simulation wrapper |
 | `rtl/` | Test-mode sequencer |
+| `flow/` | The sequencer's OpenROAD flow: configuration, constraints, the derate chain and the script that runs them |
 | `benches/` | S/H benches, their shared harness, block benches in `benches/blocks/`, and the configurations of the crossings and the feedback range in `benches/crossings/` and `benches/beta/` |
-| `scripts/` | Tcl measurements run after each bench, and the finger merge of the extracted cells |
+| `scripts/` | Tcl measurements run after each bench, the reader of the flow's reports, and the finger merge of the extracted cells |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits, and the open list |
 | `doc/` | Design review, design notes, runs outside CI and bench CPU times |
