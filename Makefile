@@ -30,11 +30,27 @@ clean:
 	rm -rf build
 
 # RTL
-rtl: build/rtl/awash_sequencer.vvp
+rtl: build/rtl/awash_sequencer.vvp build/rtl/awash_sequencer.spice
 
 build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The benches simulate the flow's synthesised netlist, from its synthesis
+# step alone, as a subcircuit of kit cells.
+SYNTH_WORK := $(CURDIR)/build/sequencer_synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/sky130hd/awash_sequencer/base/1_2_yosys.v
+
+$(SYNTH_NETLIST): rtl/awash_sequencer.sv flow/config.mk flow/awash_sequencer.sdc
+	@mkdir -p build
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(SYNTH_WORK) AWASH_ROOT=$(CURDIR) $@ >build/sequencer_synth.log 2>&1 \
+	  || { tail -20 build/sequencer_synth.log; exit 1; }
+
+build/rtl/awash_sequencer.spice: $(SYNTH_NETLIST) scripts/sequencer_spice.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/awash_sequencer_spice.log -p 'tcl scripts/sequencer_spice.tcl $< $@'
+	@test -s $@
 
 # SEQUENCER FLOW
 # The same run as the bench sequencer_flow, in build/flow

@@ -1,9 +1,9 @@
-* Bench harness: supplies, clocks, sequencer, S/H and next-stage fixtures.
-* The deck sets skew_ns and drives vinp, vinn, test_en, path_sel and rst_n.
+* Bench harness: supplies, clocks, S/H and next-stage fixtures.
+* The deck sets skew_ns, adds the sequencer and drives vinp, vinn, test_en,
+* path_sel and rst_n.
 
 .include $ROOT/spice/awash_sh.spice
 .include $ROOT/spice/next_stage.spice
-.include $ROOT/spice/awash_sequencer_cosim.spice
 
 * SUPPLIES
 * The deck sets vdd. The bias current comes from its own supply, so it stays
@@ -25,10 +25,6 @@ bphi2 phi2_source 0 v = v(phi2_unit) * v(vdd)
 rphi_s phi_s_source phi_s 100
 rphi1 phi1_source phi1 100
 rphi2 phi2_source phi2 100
-
-* TEST-MODE SEQUENCER
-xsequencer phi_s rst_n test_en path_sel phi1 run_s run1 run2 force1 force2 test_ready vdd vss
-+ awash_sequencer_cosim
 
 * SAMPLE-AND-HOLD
 xsh vinp vinn phi_s phi1 phi2 run_s run1 run2 force1 force2 ibias oap oan obp obn vcm vdd vss awash_sh

@@ -3,6 +3,12 @@
 .include $ROOT/benches/harness.spice
 vdd vdd 0 {vdd}
 
+* SEQUENCER
+* The flow's synthesised netlist of kit cells, so that power_mw holds its
+* switching power
+xsequencer phi_s rst_n test_en path_sel phi1 run_s run1 run2 force1 force2 test_ready vdd vss
++ awash_sequencer
+
 * INPUT
 * 2.1875 MHz is 7 cycles in 64 samples; 50 ohm per side from the driver.
 vinp_source inp_source 0 sin({vdd/2} 0.25 2.1875meg 0 0 20)

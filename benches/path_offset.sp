@@ -1,6 +1,7 @@
 * path_offset: untrimmed path a less path b differential output offset
 .param skew_ns=0
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/sequencer_cosim.spice
 vdd vdd 0 {vdd}
 
 * INPUT

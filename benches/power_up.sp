@@ -1,6 +1,7 @@
 * power_up: from the supply ramp to settled held samples, capacitors empty
 .param skew_ns=0
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/sequencer_cosim.spice
 
 * SUPPLY RAMP
 * 100 ns from zero; every capacitor starts empty (uic).

@@ -2,6 +2,7 @@
 .param skew_ns=0
 .param hold_path=0
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/sequencer_cosim.spice
 vdd vdd 0 {vdd}
 
 * INPUT

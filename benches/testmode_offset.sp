@@ -1,6 +1,7 @@
 * testmode_offset: path offset read in test mode against the at-speed one
 .param skew_ns=0
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/sequencer_cosim.spice
 vdd vdd 0 {vdd}
 
 * INPUT
