@@ -79,6 +79,12 @@ the opamp and cmfb as extracted with their fingers merged.
 6dab80f took 1.4 CPU-minutes (74 s user and 9 s system, from ``time``),
 for the derate chain in ngspice and the whole OpenROAD flow on one thread.
 
+From 4e74a55 on, ``hold_thd`` simulates the sequencer as its synthesised
+kit cells. One run at tt took 469 s on a clean clone of 4e74a55 against 136 s
+on eac4096 with the sequencer in d_cosim, so the five ``hold_thd`` runs and
+the fault ``miller_tenth_hold`` should take about 30 CPU-minutes more than
+the table shows. No whole run has measured it yet.
+
 ``testmode_droop`` took up to 396 s a run here against 59 s in the run of
 2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from
 the ``path_offset`` runs and adds none.

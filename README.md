@@ -22,7 +22,7 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 | `bias` | xschem | Cascoded mirrors from the 10 uA bench current, vcm divider |
 | `phase_gate` | xschem of `sky130_fd_sc_hd` cells | Clock gates (dlclkp) and force latches (dlxtp) for phi_s, phi1 and phi2 |
 | `phase_driver` | xschem | Bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
-| `awash_sequencer` | SystemVerilog | Test-mode state machine, run in ngspice through d_cosim |
+| `awash_sequencer` | SystemVerilog | Test-mode state machine, simulated as its synthesised kit cells in `hold_thd` and through d_cosim in the other S/H benches |
 | `awash_sh` | SPICE | Top level that joins the leaves and the four sampling capacitors |
 
 ## Ports
@@ -90,7 +90,7 @@ The project's own rows, from the same run:
 | `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.3 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 | `cm_loop_pm_full_scale` | at least 45 deg | 54.1 deg at tt, 58.6 at ss_cold, 53.9 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
 
-Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and it leaves out the sequencer's switching power because the sequencer runs in d_cosim, which draws no supply current. The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current. In the run of 875c58d it left out the sequencer's switching power, because the sequencer then ran in d_cosim, which draws no supply current (Sequencer power below). The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
 
 ## Sequencer flow
 
@@ -127,12 +127,28 @@ Synthesis maps for area, because every register input has tens of nanoseconds to
 | `hold_slack_ns` | 0.25 ns | `test_sync[1]` at the fast corner |
 | `route_violations` | 0 | detailed route and antennas |
 
+### Sequencer power
+
+`hold_thd` simulates the sequencer as the flow's synthesised netlist, so `power_mw` holds its switching power. make runs the flow's synthesis step alone on the RTL (`build/sequencer_synth`), and `scripts/sequencer_spice.tcl` has Yosys write the netlist as a subcircuit of kit cells (`build/rtl/awash_sequencer.spice`, 70 cells and 734 transistors). signoff simulates each cell with the kit's transistor netlist, and the well and supply pins VPB, VNB, VPWR and VGND go to vdd and vss. The other benches of the harness keep the sequencer in d_cosim (`benches/sequencer_cosim.spice`), because the netlist costs over three times the CPU of a run and those benches read no power.
+
+We ran `hold_thd` (`skew_ns` 0) and `testmode_offset` (no mismatch) at tt with `signoff sim -j 1`, two runs at a time, on eac4096 (sequencer in d_cosim), on a clean clone of 4e74a55 (this arrangement) and on a trial tree that had the kit cells in the whole harness. The opamp and cmfb are extracted and the rest is schematic, as in Results.
+
+| Bench | Tree | Sequencer | CPU | `sample_error_mv` | `thd_db` | `power_mw` | `offset_error_mv` |
+|---|---|---|---|---|---|---|---|
+| `hold_thd` | eac4096 | d_cosim | 136 s | 4.021 | -88.07 | 0.8663 | |
+| `hold_thd` | 4e74a55 | kit cells | 469 s | 4.020 | -87.99 | 0.8688 | |
+| `testmode_offset` | eac4096 | d_cosim | 62 s | | | | 0.378 |
+| `testmode_offset` | trial | kit cells | 216 s | | | | 0.357 |
+| `testmode_offset` | 4e74a55 | d_cosim | 58 s | | | | 0.268 |
+
+The sequencer adds 2.5 uW at tt. The two d_cosim runs of `testmode_offset` simulate the same circuit with its lines in another order. From these runs, kit cells in every bench of the harness would take three to three and a half times the CPU of each run, 130 to 160 CPU-minutes more than the 64 that the harness benches take today (`doc/bench_cpu.rst`), and the sign-off would pass its 200 CPU-minute budget. In `hold_thd` alone its five runs and the fault `miller_tenth_hold` add about 30 CPU-minutes.
+
 ## Use
 
 The tools are the ones of this machine kind: xschem, Magic, ngspice with d_cosim, Icarus Verilog, Tcl, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ```
-make sim    # netlists, the sequencer for d_cosim, and hold_thd at tt with its figures
+make sim    # netlists, the sequencer for d_cosim and as kit cells, and hold_thd at tt with its figures
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
