@@ -4,6 +4,9 @@ SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME must name OpenROAD-flow-scripts' flow folder)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -11,7 +14,7 @@ CORNER ?= tt
 
 .PHONY: all netlists rtl model layout plots sim test tests signoff pending clean \
   path_offset_200 crossings feedback_range gds netlist_check schematic_plots \
-  datasheet_plots
+  datasheet_plots flow
 
 all: netlists rtl model layout
 
@@ -46,7 +49,7 @@ clean:
 	rm -rf build
 
 # RTL
-rtl: build/rtl/awash_sequencer.vvp
+rtl: build/rtl/awash_sequencer.vvp build/rtl/awash_sequencer.spice
 
 build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 	@mkdir -p build/rtl
@@ -64,12 +67,34 @@ build/model/awash_sh_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
+# The benches simulate the flow's synthesised netlist, from its synthesis
+# step alone, as a subcircuit of kit cells.
+SYNTH_WORK := $(CURDIR)/build/sequencer_synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/sky130hd/awash_sequencer/base/1_2_yosys.v
+
+$(SYNTH_NETLIST): rtl/awash_sequencer.sv flow/config.mk flow/awash_sequencer.sdc
+	@mkdir -p build
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(SYNTH_WORK) AWASH_ROOT=$(CURDIR) $@ >build/sequencer_synth.log 2>&1 \
+	  || { tail -20 build/sequencer_synth.log; exit 1; }
+
+build/rtl/awash_sequencer.spice: $(SYNTH_NETLIST) scripts/sequencer_spice.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/awash_sequencer_spice.log -p 'tcl scripts/sequencer_spice.tcl $< $@'
+	@test -s $@
+
+# SEQUENCER FLOW
+# The same run as the bench sequencer_flow, in build/flow
+flow:
+	tclsh flow/sequencer_flow.tcl build/flow
+
 # SIGN-OFF
 sim: all
 	signoff sim signoff/awash.toml hold_thd --corner $(CORNER)
 
 tests:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_flow.tcl
 
 # Every configuration runs and signoff/pending is printed whatever the
 # verdicts, then the verdicts decide.
