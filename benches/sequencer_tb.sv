@@ -20,25 +20,7 @@ module sequencer_tb #(
   int failures = 0;
   int reset_unknowns = 0;
 
-  awash_sh_model dut (
-      .vinp(vinp),
-      .vinn(vinn),
-      .phi_s(phi_s),
-      .phi1(phi1),
-      .phi2(phi2),
-      .test_en(test_en),
-      .path_sel(path_sel),
-      .rst_n(rst_n),
-      .test_ready(test_ready),
-      .ibias(ibias),
-      .oap(oap),
-      .oan(oan),
-      .obp(obp),
-      .obn(obn),
-      .vcm(vcm),
-      .vdd(vdd),
-      .vss(vss)
-  );
+  awash_sh_model dut (.*);
 
   // CLOCKS
   // Raw phases of the 100 ns frame: phi1 1 to 48 ns, phi2 51 to 98 ns, phi_s 6 to 45 and 56 to 95 ns.
@@ -109,42 +91,11 @@ module sequencer_tb #(
 
   // GATED PHASES
   // No gated phase may carry a runt pulse or a short gap, and the path phases never overlap.
-  real rise_s, rise_1, rise_2, fall_s, fall_1, fall_2;
   bit checking_phases = 1'b0;
 
-  initial begin
-    rise_s = 0.0;
-    rise_1 = 0.0;
-    rise_2 = 0.0;
-    fall_s = 0.0;
-    fall_1 = 0.0;
-    fall_2 = 0.0;
-  end
-
-  always @(posedge dut.phi_sg) begin
-    if (checking_phases) check($realtime - fall_s >= GAP_NS, "phi_s gap too short");
-    rise_s = $realtime;
-  end
-  always @(negedge dut.phi_sg) begin
-    if (checking_phases) check($realtime - rise_s >= RUNT_NS, $sformatf("phi_s runt of %0.2f ns", $realtime - rise_s));
-    fall_s = $realtime;
-  end
-  always @(posedge dut.phi1g) begin
-    if (checking_phases) check($realtime - fall_1 >= GAP_NS, "phi1 gap too short");
-    rise_1 = $realtime;
-  end
-  always @(negedge dut.phi1g) begin
-    if (checking_phases) check($realtime - rise_1 >= RUNT_NS, $sformatf("phi1 runt of %0.2f ns", $realtime - rise_1));
-    fall_1 = $realtime;
-  end
-  always @(posedge dut.phi2g) begin
-    if (checking_phases) check($realtime - fall_2 >= GAP_NS, "phi2 gap too short");
-    rise_2 = $realtime;
-  end
-  always @(negedge dut.phi2g) begin
-    if (checking_phases) check($realtime - rise_2 >= RUNT_NS, $sformatf("phi2 runt of %0.2f ns", $realtime - rise_2));
-    fall_2 = $realtime;
-  end
+  gated_phase_check #(.NAME("phi_s"), .RUNT_NS(RUNT_NS), .GAP_NS(GAP_NS)) check_s (dut.phi_sg, checking_phases);
+  gated_phase_check #(.NAME("phi1"), .RUNT_NS(RUNT_NS), .GAP_NS(GAP_NS)) check_1 (dut.phi1g, checking_phases);
+  gated_phase_check #(.NAME("phi2"), .RUNT_NS(RUNT_NS), .GAP_NS(GAP_NS)) check_2 (dut.phi2g, checking_phases);
 
   always @(dut.p1 or dut.p2) begin
     if (checking_phases && dut.p1 === 1'b1 && dut.p2 === 1'b1) check(1'b0, "path phases overlap");
@@ -279,6 +230,31 @@ module sequencer_tb #(
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
+  end
+
+endmodule
+
+// Pulse and gap widths of one gated phase, counted by the testbench's own check task
+module gated_phase_check #(
+    parameter NAME = "phase",
+    parameter real RUNT_NS = 30.0,
+    parameter real GAP_NS = 1.5
+) (
+    input logic phase,
+    input bit   enable
+);
+
+  real rise = 0.0;
+  real fall = 0.0;
+
+  always @(posedge phase) begin
+    if (enable) sequencer_tb.check($realtime - fall >= GAP_NS, $sformatf("%s gap too short", NAME));
+    rise = $realtime;
+  end
+
+  always @(negedge phase) begin
+    if (enable) sequencer_tb.check($realtime - rise >= RUNT_NS, $sformatf("%s runt of %0.2f ns", NAME, $realtime - rise));
+    fall = $realtime;
   end
 
 endmodule

@@ -24,25 +24,7 @@ module awash_sh_model_tb #(
   real oap, oan, obp, obn, vcm;
   logic phi_s, phi1, phi2, test_en, path_sel, rst_n, test_ready;
 
-  awash_sh_model dut (
-      .vinp(vinp),
-      .vinn(vinn),
-      .phi_s(phi_s),
-      .phi1(phi1),
-      .phi2(phi2),
-      .test_en(test_en),
-      .path_sel(path_sel),
-      .rst_n(rst_n),
-      .test_ready(test_ready),
-      .ibias(ibias),
-      .oap(oap),
-      .oan(oan),
-      .obp(obp),
-      .obn(obn),
-      .vcm(vcm),
-      .vdd(vdd),
-      .vss(vss)
-  );
+  awash_sh_model dut (.*);
 
 `ifdef AWASH_FIT
   `include `AWASH_FIT

@@ -338,26 +338,36 @@ proc measure::squared_error {record reads delay held} {
 
 proc measure::fit_aperture {record reads {low_ns -3.0} {high_ns 6.0}} {
     set held [held_samples $record $reads]
-    set best_ns $low_ns
-    set best_error Inf
-    for {set step 0} {$step <= 90} {incr step} {
-        set delay_ns [expr {$low_ns + ($high_ns - $low_ns) * $step / 90.0}]
-        set error [squared_error $record $reads [expr {$delay_ns * 1e-9}] $held]
-        if {$error < $best_error} {
-            set best_error $error
-            set best_ns $delay_ns
+    return [minimum [list measure::aperture_error $record $reads $held] $low_ns $high_ns 90 40]
+}
+
+proc measure::aperture_error {record reads held delay_ns} {
+    return [squared_error $record $reads [expr {$delay_ns * 1e-9}] $held]
+}
+
+# MINIMUM
+# Argument of the least value of cost (a command prefix taking x) between low
+# and high: the best of a grid of steps, then a golden-section search over
+# the grid steps on either side of it.
+proc measure::minimum {cost low high steps iterations} {
+    set best $low
+    set best_value Inf
+    for {set step 0} {$step <= $steps} {incr step} {
+        set x [expr {$low + ($high - $low) * $step / double($steps)}]
+        set value [{*}$cost $x]
+        if {$value < $best_value} {
+            set best_value $value
+            set best $x
         }
     }
-    set span [expr {($high_ns - $low_ns) / 90.0}]
-    set a [expr {$best_ns - $span}]
-    set b [expr {$best_ns + $span}]
+    set span [expr {($high - $low) / double($steps)}]
+    set a [expr {$best - $span}]
+    set b [expr {$best + $span}]
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set iteration 0} {$iteration < 40} {incr iteration} {
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
         set c [expr {$b - $ratio * ($b - $a)}]
         set d [expr {$a + $ratio * ($b - $a)}]
-        set error_c [squared_error $record $reads [expr {$c * 1e-9}] $held]
-        set error_d [squared_error $record $reads [expr {$d * 1e-9}] $held]
-        if {$error_c < $error_d} {
+        if {[{*}$cost $c] < [{*}$cost $d]} {
             set b $d
         } else {
             set a $c
@@ -856,34 +866,14 @@ proc measure::exponential_fit {times values} {
     set low [expr {log($shortest)}]
     set high [expr {log(2.0 * $span)}]
 
-    set best_error Inf
-    set best_log $low
-    for {set step 0} {$step <= 200} {incr step} {
-        set log_tau [expr {$low + ($high - $low) * $step / 200.0}]
-        set error [lindex [exponential_at $times $values $first [expr {exp($log_tau)}]] 2]
-        if {$error < $best_error} {
-            set best_error $error
-            set best_log $log_tau
-        }
-    }
-    set span_log [expr {($high - $low) / 200.0}]
-    set a [expr {$best_log - $span_log}]
-    set b [expr {$best_log + $span_log}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set iteration 0} {$iteration < 60} {incr iteration} {
-        set c [expr {$b - $ratio * ($b - $a)}]
-        set d [expr {$a + $ratio * ($b - $a)}]
-        if {[lindex [exponential_at $times $values $first [expr {exp($c)}]] 2] < \
-            [lindex [exponential_at $times $values $first [expr {exp($d)}]] 2]} {
-            set b $d
-        } else {
-            set a $c
-        }
-    }
-    set tau [expr {exp(($a + $b) / 2.0)}]
+    set tau [expr {exp([minimum [list measure::exponential_error $times $values $first] $low $high 200 60])}]
     lassign [exponential_at $times $values $first $tau] floor amplitude
     # The amplitude is referred to t = 0, not to the first point.
     return [dict create floor $floor amplitude [expr {$amplitude * exp($first / $tau)}] tau $tau]
+}
+
+proc measure::exponential_error {times values first log_tau} {
+    return [lindex [exponential_at $times $values $first [expr {exp($log_tau)}]] 2]
 }
 
 # Floor, amplitude at the first time, and squared error for one tau

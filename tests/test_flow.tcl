@@ -1,51 +1,8 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts flow_report.tcl]
 
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] harness.tcl]
 set here [file dirname [file normalize [info script]]]
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            puts "pass $name"
-            return
-        }
-        incr failed
-        puts "FAIL $name: wrong error '$message'"
-        return
-    }
-    incr failed
-    puts "FAIL $name: no error"
-}
-
-proc section {name script} {
-    global failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        puts "FAIL $name: stopped on '$message'"
-    }
-}
-
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
 
 proc case {name} {
     global here
