@@ -59,7 +59,7 @@ build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 # The real-number model with its tt defaults and the sequencer, under the
 # record testbench. The model bench compiles its own image with the parameters
 # that it fits at the run's corner.
-MODEL_SOURCES := model/awash_sh_model.sv model/awash_sh_model_tb.sv rtl/awash_sequencer.sv
+MODEL_SOURCES := model/awash_sh_model.sv model/awash_sh_model_tb.sv model/awash_clocks.sv rtl/awash_sequencer.sv
 
 model: build/model/awash_sh_model_tb.vvp
 

@@ -285,27 +285,25 @@ module awash_sh_model #(
   end
   always @(negedge p1) holding_b = 1'b0;
 
-  task automatic update_outputs;
+  task automatic path_outputs(input logic holding, input real hold_start, input real sampled,
+                              input real offset, input real sample_time, output real positive,
+                              output real negative);
     real t, cm, vd;
     t = $realtime;
-    if (holding_a === 1'b1 && biased) begin
-      cm = common_mode(t - hold_start_a);
-      vd = held(sampled_a, OFFSET_A_V, t - hold_start_a, t - sample_time_a);
-      oap = cm + 0.5 * vd;
-      oan = cm - 0.5 * vd;
+    if (holding === 1'b1 && biased) begin
+      cm = common_mode(t - hold_start);
+      vd = held(sampled, offset, t - hold_start, t - sample_time);
+      positive = cm + 0.5 * vd;
+      negative = cm - 0.5 * vd;
     end else begin
-      oap = vdd;
-      oan = vdd;
+      positive = vdd;
+      negative = vdd;
     end
-    if (holding_b === 1'b1 && biased) begin
-      cm = common_mode(t - hold_start_b);
-      vd = held(sampled_b, OFFSET_B_V, t - hold_start_b, t - sample_time_b);
-      obp = cm + 0.5 * vd;
-      obn = cm - 0.5 * vd;
-    end else begin
-      obp = vdd;
-      obn = vdd;
-    end
+  endtask
+
+  task automatic update_outputs;
+    path_outputs(holding_a, hold_start_a, sampled_a, OFFSET_A_V, sample_time_a, oap, oan);
+    path_outputs(holding_b, hold_start_b, sampled_b, OFFSET_B_V, sample_time_b, obp, obn);
   endtask
 
   always @(holding_a or holding_b or biased or vdd) update_outputs();

@@ -49,24 +49,7 @@ module awash_sh_model_tb #(
   end
 
   // CLOCKS
-  // Mid-edge times of the transistor benches: phi1 1 to 48 ns, phi2 51 to 98 ns, phi_s 6 to 45
-  // and 56 to 95 ns of each 100 ns frame.
-  initial begin
-    phi_s = 1'b0;
-    phi1 = 1'b0;
-    phi2 = 1'b0;
-    forever begin
-      #1 phi1 = 1'b1;
-      #5 phi_s = 1'b1;
-      #39 phi_s = 1'b0;
-      #3 phi1 = 1'b0;
-      #3 phi2 = 1'b1;
-      #5 phi_s = 1'b1;
-      #39 phi_s = 1'b0;
-      #3 phi2 = 1'b0;
-      #2;
-    end
-  end
+  awash_clocks clocks (.*);
 
   // TEST MODE
   initial

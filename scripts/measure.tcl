@@ -918,16 +918,7 @@ proc measure::settling_tau {record name begin end final high low} {
     if {!($high > $low && $low > 0.0)} {
         error "settling levels must satisfy high > low > 0"
     }
-    at $record $name $begin
-    at $record $name $end
-    set times {}
-    set distances {}
-    foreach t [dict get $record time] value [column $record $name] {
-        if {$t >= $begin && $t <= $end} {
-            lappend times $t
-            lappend distances [expr {abs($value - $final)}]
-        }
-    }
+    lassign [distances $record $name $begin $end $final 1.0] times distances
     set crossing_high [last_fall $times $distances $high]
     set crossing_low [last_fall $times $distances $low]
     if {$crossing_high eq ""} {
@@ -940,6 +931,22 @@ proc measure::settling_tau {record name begin end final high low} {
         error "$name does not settle within $low of $final"
     }
     return [expr {($crossing_low - $crossing_high) / log($high / $low)}]
+}
+
+# Times between begin and end, and the distance of a column from final over
+# scale at each, once both ends lie inside the record
+proc measure::distances {record name begin end final scale} {
+    at $record $name $begin
+    at $record $name $end
+    set times {}
+    set distances {}
+    foreach t [dict get $record time] value [column $record $name] {
+        if {$t >= $begin && $t <= $end} {
+            lappend times $t
+            lappend distances [expr {abs($value - $final) / $scale}]
+        }
+    }
+    return [list $times $distances]
 }
 
 # Last instant at which a sampled series falls through level
@@ -963,16 +970,7 @@ proc measure::slew_rate {record name begin end start final} {
     if {$step == 0.0} {
         error "no step to slew"
     }
-    at $record $name $begin
-    at $record $name $end
-    set times {}
-    set distances {}
-    foreach t [dict get $record time] value [column $record $name] {
-        if {$t >= $begin && $t <= $end} {
-            lappend times $t
-            lappend distances [expr {abs($value - $final) / $step}]
-        }
-    }
+    lassign [distances $record $name $begin $end $final $step] times distances
     set upper [last_fall $times $distances 0.8]
     if {$upper eq ""} {
         error "$name never falls through 80 % of its step"

@@ -299,7 +299,7 @@ proc run_model {name settings} {
         lappend options -Pawash_sh_model_tb.$setting=$value
     }
     exec iverilog {*}$options -o $image [file join $root model awash_sh_model.sv] \
-        [file join $root model awash_sh_model_tb.sv] [file join $root rtl awash_sequencer.sv] \
+        [file join $root model awash_sh_model_tb.sv] [file join $root model awash_clocks.sv] [file join $root rtl awash_sequencer.sv] \
         >& [file join $folder $name.compile.log]
     set record [file join $folder $name.dat]
     file delete -force $record

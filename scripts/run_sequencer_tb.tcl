@@ -6,7 +6,7 @@ set image [file join $work sequencer_tb.vvp]
 
 # BUILD
 exec iverilog -g2012 -Wall -o $image -s sequencer_tb \
-    rtl/awash_sequencer.sv model/awash_sh_model.sv benches/sequencer_tb.sv 2>@1
+    rtl/awash_sequencer.sv model/awash_sh_model.sv model/awash_clocks.sv benches/sequencer_tb.sv 2>@1
 
 # RUN
 # Icarus exits 0 on most run-time errors, so the end marker and the counts decide.

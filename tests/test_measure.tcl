@@ -931,7 +931,7 @@ proc run_model {name parameters {settings {}}} {
         lappend options -Pawash_sh_model_tb.$setting=$value
     }
     exec iverilog {*}$options -o [file join $folder model.vvp] [file join $root model awash_sh_model.sv] \
-        [file join $root model awash_sh_model_tb.sv] [file join $root rtl awash_sequencer.sv] 2>@1
+        [file join $root model awash_sh_model_tb.sv] [file join $root model awash_clocks.sv] [file join $root rtl awash_sequencer.sv] 2>@1
     exec vvp -n [file join $folder model.vvp] +record=[file join $folder model.dat] >/dev/null 2>@1
     return [measure::read_record [file join $folder model.dat]]
 }
