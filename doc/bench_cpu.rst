@@ -88,7 +88,10 @@ From 4e74a55 on, ``hold_thd`` simulates the sequencer as its synthesised
 kit cells. One run at tt took 469 s on a clean clone of 4e74a55 against 136 s
 on eac4096 with the sequencer in d_cosim, so the five ``hold_thd`` runs and
 the fault ``miller_tenth_hold`` should take about 30 CPU-minutes more than
-the table shows. No whole run has measured it yet.
+the table shows. A whole ``signoff run signoff/awash.toml -j 2`` on a clean
+clone of 4e74a55 took 104.9 CPU-minutes (6,238 s user and 57 s system, from
+``time``) and 56 minutes on two cores, faults included. It was not broken
+down by bench, and ``signoff/opamp.toml`` and the build are not in it.
 
 ``testmode_droop`` took up to 396 s a run here against 59 s in the run of
 2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from

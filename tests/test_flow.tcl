@@ -19,6 +19,8 @@ proc edit {text old new} {
 }
 
 # DERATE CHAIN
+# The case is ngspice's log of flow/derate_chain.sp from a run of
+# flow/sequencer_flow.tcl, cut to the lines that are read.
 # Rise 9.742795 / 5.679653 = 1.7154, fall 9.867149 / 5.787189 = 1.7050
 section "derate chain" {
     set chain [case derate_chain.log]
@@ -43,6 +45,8 @@ section "derate chain" {
 }
 
 # SLACK BY CORNER
+# The case is the report that flow/corner_timing.tcl wrote in a run of
+# flow/sequencer_flow.tcl.
 # Slow: setup 36.59 (asynchronous) and 2.15 (phi_s), hold 2.87 and 1.69.
 # Fast: setup 48.67 and 7.39, hold 0.73 and 0.25.
 section "corner slack" {
@@ -105,7 +109,8 @@ settle_count\[1\]\$_DFFE_NN0P_/RESET_B (sky130_fd_sc_hd__dfrtn_1)   25.67   26.4
 }
 
 # DETAILED ROUTE
-# The router logs 4, 2, 1 and 0 over its iterations.
+# The case holds the count lines of a run's detailed route log. The router
+# logs 4, 2, 1 and 0 over its iterations.
 section "route" {
     set route [case route.log]
     check "last count" {[flow_report::route_drc $route] == 0}

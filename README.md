@@ -160,7 +160,7 @@ We ran `hold_thd` (`skew_ns` 0) and `testmode_offset` (no mismatch) at tt with `
 | `testmode_offset` | trial | kit cells | 216 s | | | | 0.357 |
 | `testmode_offset` | 4e74a55 | d_cosim | 58 s | | | | 0.268 |
 
-The sequencer adds 2.5 uW at tt. The two d_cosim runs of `testmode_offset` simulate the same circuit with its lines in another order. From these runs, kit cells in every bench of the harness would take three to three and a half times the CPU of each run, 130 to 160 CPU-minutes more than the 64 that the harness benches take today (`doc/bench_cpu.rst`), and the sign-off would pass its 200 CPU-minute budget. In `hold_thd` alone its five runs and the fault `miller_tenth_hold` add about 30 CPU-minutes.
+The sequencer adds 2.5 uW at tt. The two d_cosim runs of `testmode_offset` simulate the same circuit with its lines in another order. From these runs, kit cells in every bench of the harness would take three to three and a half times the CPU of each run, 130 to 160 CPU-minutes more than the 64 that the harness benches take today (Bench CPU time), and the sign-off would pass its 200 CPU-minute budget. In `hold_thd` alone its five runs and the fault `miller_tenth_hold` add about 30 CPU-minutes.
 
 ## Use
 
