@@ -1,19 +1,21 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 875c58d on a clean clone took 14 minutes
-10 seconds on this machine's 8 cores and 76.2 CPU-minutes (4,517 s user and
-57 s system, from ``time``). ngspice took 69.5 of them. The rest is xschem,
-Magic, signoff's extraction, DRC and LVS, and the measurement tests. On 2
-cores the same run needs about 40 minutes. The wall time is longer than the
-CPU time over 8 cores suggests, because the faults start only after the
-rows, and the two ``testmode_droop`` runs are the last of the rows to end.
+The whole ``.ci/run`` of commit 43c98bc on a clean clone took 31 minutes
+25 seconds on this machine's 8 cores and 127.5 CPU-minutes (7,572 s user and
+76 s system, from ``time``). The runs below took 123.2 of them. The rest is
+xschem, Magic, signoff's extraction, DRC and LVS, the sequencer's synthesis
+and the tests. On 2 cores the same run needs about 65 minutes. The wall time
+is longer than the CPU time over 8 cores suggests, because the faults start
+only after the rows, and ``hold_thd``'s longest run and the faults that
+repeat it each take 8 to 9 minutes.
 
-The CPU time of each ngspice run was sampled from ``ps`` every 5 s during
-that run, so each figure is low by up to 5 s and runs shorter than that
-(``signoff/opamp.toml``'s two block benches) do not appear. Every run is on
-one thread with KLU, ``xtrtol`` 7 and a 1 ns maximum step, and simulates
-the opamp and cmfb as extracted with their fingers merged.
+The CPU time of each run was sampled every 2 s during that run, from every
+process that carried the run's folder, so each figure is low by up to 2 s a
+process. Every ngspice run is on one thread with KLU, ``xtrtol`` 7 and a
+1 ns maximum step, and simulates the opamp and cmfb as extracted with their
+fingers merged. ``hold_thd`` simulates the sequencer as the flow's
+synthesised netlist of kit cells, the other S/H benches through d_cosim.
 
 .. list-table::
    :header-rows: 1
@@ -23,79 +25,88 @@ the opamp and cmfb as extracted with their fingers merged.
      - Runs
      - CPU-minutes
      - Longest run
-   * - ``testmode_offset``
-     - 2.4 us
-     - 23 (20 samples at tt, three corners)
-     - 22.2
-     - 67 s
    * - ``hold_thd``
      - 3.8 us
      - 5 (three corners, two skews at tt)
-     - 13.5
-     - 167 s
+     - 43.4
+     - 549 s
+   * - ``testmode_offset``
+     - 2.4 us
+     - 23 (20 samples at tt, three corners)
+     - 23.3
+     - 65 s
    * - ``path_offset``
      - 0.8 us
      - 30 samples at ss_cold
-     - 13.3
-     - 37 s
+     - 14.4
+     - 32 s
    * - ``testmode_droop``
      - 6 us
      - 2 at ff_hot
-     - 7.5
-     - 396 s
+     - 7.6
+     - 393 s
+   * - ``model``
+     - block runs, Icarus and a ``hold_thd`` record
+     - 1 at tt
+     - 7.1
+     - 423 s
    * - ``power_up``
      - 2.5 us
      - 3
      - 4.3
-     - 93 s
+     - 90 s
    * - ``opamp_loop``
      - 0.45 us and AC
      - 12 (two paths, zero and full-scale output, three corners)
-     - 2.1
-     - 14 s
+     - 2.2
+     - 13 s
+   * - ``sequencer_flow``
+     - derate chain and OpenROAD flow
+     - 1
+     - 0.8
+     - 48 s
    * - ``noise``
      - 0.45 us and .noise
      - 1
      - 0.2
-     - 10 s
+     - 12 s
+   * - ``sequencer_tb``
+     - Icarus
+     - 1
+     - under 0.1
+     - 2 s
    * - fault ``miller_tenth_hold``
      - as ``hold_thd``
      - 1 at tt
-     - 3.1
-     - 188 s
+     - 8.4
+     - 507 s
+   * - fault ``boost_cap``
+     - as ``model``
+     - 1 at tt
+     - 8.0
+     - 481 s
    * - faults ``miller_tenth``, ``miller_third`` and ``miller_half``
      - as ``opamp_loop``
      - 18
      - 3.3
-     - 16 s
+     - 12 s
+   * - fault ``force_early``
+     - as ``sequencer_tb``
+     - 1
+     - under 0.1
+     - 1 s
    * - Total
      -
-     - 95
-     - 69.5
+     - 100
+     - 123.2
      -
 
-The ``model`` bench came after that run. It took 2.96 CPU-minutes at tt on
-commit 9fb930c, 133 s of them its own transistor record of ``hold_thd``, and
-its planted fault ``boost_cap`` takes one more such run (``doc/model.rst``).
-Neither is in the table.
-
-``sequencer_flow`` was added after that run. The bench alone
-(``signoff sim signoff/awash.toml sequencer_flow``) on a clean clone of
-6dab80f took 1.4 CPU-minutes (74 s user and 9 s system, from ``time``),
-for the derate chain in ngspice and the whole OpenROAD flow on one thread.
-
-From 4e74a55 on, ``hold_thd`` simulates the sequencer as its synthesised
-kit cells. One run at tt took 469 s on a clean clone of 4e74a55 against 136 s
-on eac4096 with the sequencer in d_cosim, so the five ``hold_thd`` runs and
-the fault ``miller_tenth_hold`` should take about 30 CPU-minutes more than
-the table shows. A whole ``signoff run signoff/awash.toml -j 2`` on a clean
-clone of 4e74a55 took 104.9 CPU-minutes (6,238 s user and 57 s system, from
-``time``) and 56 minutes on two cores, faults included. It was not broken
-down by bench, and ``signoff/opamp.toml`` and the build are not in it.
-
-``testmode_droop`` took up to 396 s a run here against 59 s in the run of
-2b2e441, and the cause was not looked into. ``held_cm_mismatch`` reads the held CM from
-the ``path_offset`` runs and adds none.
+``hold_thd`` costs 3.4 times its d_cosim cost a run since it simulates the
+sequencer's 734 transistors (469 s against 136 s at tt, Sequencer power in
+the README). ``held_cm_mismatch`` reads the held CM from the ``path_offset``
+runs and adds none. ``testmode_droop`` took up to 396 s a run in the run of
+875c58d and 393 s here, against 59 s in the run of 2b2e441, and the cause
+was not looked into.
 
 How the runs got cheap
 ----------------------

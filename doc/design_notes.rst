@@ -187,11 +187,13 @@ Bias start-up
     0.5 um, and C3 cut from 1 pF to 0.25 pF. vbnc now follows within about
     100 ns and one hold per path collapses (0.09 V at 397 ns at ss_cold,
     0.08 V at 297 ns at tt, 0.06 V at 197 ns at ff_hot) before the CM
-    holds. ``settle_us`` fell from 0.45 to 0.30 us at tt and from 0.35 to
-    0.20 us at ff_hot, and stayed 0.55 us at ss_cold. In steady state vbn
+    holds. ``settle_us`` fell from 0.45 to 0.30 us at tt, from 0.55 to
+    0.40 us at ss_cold and from 0.35 to 0.20 us at ff_hot (clean-clone run
+    of 43c98bc). In steady state vbn
     lies 0.20 V below vbnc at ss_cold and 0.23 V at ff_hot, so the clamp is
     off. ``hold_thd`` at tt and ss_cold moved by at most 0.5 dB of THD and
-    0.01 mV of sample error.
+    0.01 mV of sample error. The CM loop lost about 1.5 deg of margin (52.4
+    deg at tt, 51.7 deg at ff_hot).
 
   The remaining collapse follows vbp, which only a start-up circuit on the
   reference would speed, and G2 stays listed.

@@ -36,6 +36,11 @@ held CM of every sample (row ``held_cm_mismatch``, limit 30 mV): 141 of 200
 samples lie within it, the mean distance from vdd/2 is 23.1 mV, and the
 worst is 91.2 mV (sample 177).
 
+The bias start-up clamp, added after this run, changes every sample's
+draw. CI's 30 samples now read -3.62 to 4.90 mV for the path offset and
+at most 60.0 mV for the held CM (clean-clone run of 43c98bc). The 200
+samples were not run again.
+
 An earlier run, before the opamp's switch wells, the CMFB clocking and the
 bias mirror of vbn changed, had 199 of 200 samples within 8 mV (worst
 9.18 mV, sample 26, 4.2 sigma from the mean), which is why the
@@ -58,7 +63,9 @@ cmfb (``opamp_loop``, ``opamp_open_loop``, ``cmfb_gain``, ``amp_hold``) were
 run again after the driver-gate switch wells and the CMFB clocking changed,
 on the extracted cells of that change (commit 7573030), before the bias
 mirror of vbn was widened, and not since. The other benches are from the run at
-commit 8510514, and none of their blocks has changed since.
+commit 8510514. Of their blocks only the bias has changed since, with the
+start-up clamp and the smaller vbnc capacitor, and ``amp_bias`` was not run
+at the crossings again.
 
 .. list-table::
    :header-rows: 1

@@ -67,49 +67,49 @@ The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns a
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 875c58d), whose runs are named by bench and corner, except the three `sequencer_flow` rows, which come from that bench alone (`signoff sim signoff/awash.toml sequencer_flow`) on a clean clone of commit 6dab80f. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 43c98bc), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads, and the sequencer in `hold_thd` as its synthesised netlist of kit cells. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout. The model's figures come from the model, the sequencer's from Icarus and the flow.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `sample_error_typical` | at most 10 mV at tt | 4.02 mV | `hold_thd` tt |
-| `sample_error` | at most 15 mV | 4.02 mV at tt, 3.39 mV at ss_cold, 4.22 mV at ff_hot | `hold_thd` at each corner |
-| `thd_typical` | at most -62 dB at tt | -88.1 dB | `hold_thd` tt |
-| `thd_corners` | at most -56 dB | -79.7 dB at ss_cold, -90.8 dB at ff_hot | `hold_thd` at each corner |
-| `skew_spur` | at most -60 dBc | -88.7 dBc with `skew_ns` -1, -94.6 dBc with +1 | `hold_thd` tt |
-| `path_offset` | within 8 mV in every sample | -2.62 to 6.77 mV, 30 samples | `path_offset` ss_cold |
-| `hold_droop` | at most 1 mV | 0.037 mV (path a), 0.033 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
-| `testmode_match` | within 1.5 mV in every sample | 0.29 to 0.57 mV, 20 samples | `testmode_offset` tt |
-| `power` | at most 3.2 mW at tt | 0.87 mW | `hold_thd` tt |
-| `diff_loop_pm` | at least 60 deg | 74.3 deg at tt, 75.5 at ss_cold, 75.1 at ff_hot | `opamp_loop`, both paths |
-| `cm_loop_pm` | at least 45 deg | 53.8 deg at tt, 58.4 at ss_cold, 53.5 at ff_hot | `opamp_loop`, both paths |
-| `power_up` | at most 2 us | 0.45 us at tt, 0.55 us at ss_cold, 0.35 us at ff_hot | `power_up` at each corner |
-| `model_agreement` | within 3 dB | 0.69 dB (model -87.38 dB, transistors -88.07 dB) | `model` tt, commit 9fb930c |
+| `sample_error_typical` | at most 10 mV at tt | 4.01 mV | `hold_thd` tt |
+| `sample_error` | at most 15 mV | 4.01 mV at tt, 3.39 mV at ss_cold, 4.25 mV at ff_hot | `hold_thd` at each corner |
+| `thd_typical` | at most -62 dB at tt | -87.6 dB | `hold_thd` tt |
+| `thd_corners` | at most -56 dB | -79.3 dB at ss_cold, -90.9 dB at ff_hot | `hold_thd` at each corner |
+| `skew_spur` | at most -60 dBc | -89.8 dBc with `skew_ns` -1, -93.4 dBc with +1 | `hold_thd` tt |
+| `path_offset` | within 8 mV in every sample | -3.62 to 4.90 mV, 30 samples | `path_offset` ss_cold |
+| `hold_droop` | at most 1 mV | 0.033 mV (path a), 0.029 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
+| `testmode_match` | within 1.5 mV in every sample | 0.29 to 0.59 mV, 20 samples | `testmode_offset` tt |
+| `power` | at most 3.2 mW at tt | 0.87 mW, the sequencer included | `hold_thd` tt |
+| `diff_loop_pm` | at least 60 deg | 74.3 deg at tt, 75.5 at ss_cold, 75.0 at ff_hot | `opamp_loop`, both paths |
+| `cm_loop_pm` | at least 45 deg | 52.3 deg at tt, 57.1 at ss_cold, 51.7 at ff_hot | `opamp_loop`, both paths |
+| `power_up` | at most 2 us | 0.30 us at tt, 0.40 us at ss_cold, 0.20 us at ff_hot | `power_up` at each corner |
+| `model_agreement` | within 3 dB | 0.54 dB (model -87.07 dB, transistors -87.61 dB) | `model` tt |
+| `sequencer_bench`, `sequencer_reset` | 0 | 0 failures of 3993 checks, 0 unknown outputs after reset | `sequencer_tb` |
 | `sequencer_setup_slack` | at least 0 ns | 2.70 ns at the slow corner | `sequencer_flow`, routed layout |
 | `sequencer_hold_slack` | at least 0 ns | 0.25 ns at the fast corner | `sequencer_flow`, routed layout |
 | `sequencer_route` | 0 | 0 | `sequencer_flow` |
-| `sequencer_bench`, `sequencer_reset` | 0 | 0 failures of 3993 checks, 0 unknown outputs after reset | `sequencer_tb` |
 | `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
-| `sfdr_model` (stretch) | at least 66 dB | 61.5 dB, set by the tone at fs/2 from the paths' 0.60 mV offset difference | `model` tt, commit 9fb930c |
+| `sfdr_model` (stretch) | at least 66 dB | 61.5 dB, set by the tone at fs/2 from the paths' 0.60 mV offset difference | `model` tt |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `resume_first_sample` | at most 15 mV | 0.18 mV at tt, 0.39 at ss_cold, 0.26 at ff_hot | `testmode_offset` at each corner |
-| `held_cm` | at most 30 mV | 6.1 mV at tt, 1.6 at ss_cold, 10.5 at ff_hot | `hold_thd` at each corner |
-| `held_cm_mismatch` | at most 30 mV in every sample | 0.5 to 86.2 mV, 10 of 30 samples outside (open) | `path_offset` ss_cold |
+| `resume_first_sample` | at most 15 mV | 0.18 mV at tt, 0.39 at ss_cold, 0.27 at ff_hot | `testmode_offset` at each corner |
+| `held_cm` | at most 30 mV | 6.6 mV at tt, 1.5 at ss_cold, 12.4 at ff_hot | `hold_thd` at each corner |
+| `held_cm_mismatch` | at most 30 mV in every sample | 1.1 to 60.0 mV, 9 of 30 samples outside (open) | `path_offset` ss_cold |
 | `undershoot_v` | at least -0.2 V | -0.133 V at tt, -0.126 at ss_cold, -0.152 at ff_hot | `hold_thd` at each corner |
-| `cm_settle` | at most 15 ns | 40.2 ns at tt, 41.2 at ss_cold, 44.0 at ff_hot (open) | `hold_thd` at each corner |
-| `stress` | at most 1.95 V | 1.56 V at tt, 1.54 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
-| `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.3 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `cm_loop_pm_full_scale` | at least 45 deg | 54.1 deg at tt, 58.6 at ss_cold, 53.9 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `loop_op_point` | at most 5 mV | 1.48 mV at tt, 1.30 at ss_cold, 0.77 at ff_hot | `opamp_loop`, both paths, run on commit eac4096 |
-| `loop_op_point_full_scale` | at most 5 mV | 1.56 mV at tt, 1.57 at ss_cold, 0.85 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths, run on commit eac4096 |
-| `model_thd` | at most -62 dB at tt | -87.38 dB | `model` tt, commit 9fb930c |
+| `cm_settle` | at most 15 ns | 39.8 ns at tt, 40.6 at ss_cold, 44.4 at ff_hot (open) | `hold_thd` at each corner |
+| `stress` | at most 1.95 V | 1.56 V at tt, 1.55 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
+| `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.2 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `cm_loop_pm_full_scale` | at least 45 deg | 52.7 deg at tt, 57.3 at ss_cold, 52.1 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `loop_op_point` | at most 5 mV | 1.54 mV at tt, 1.19 at ss_cold, 0.18 at ff_hot | `opamp_loop`, both paths |
+| `loop_op_point_full_scale` | at most 5 mV | 1.65 mV at tt, 1.55 at ss_cold, 0.46 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
+| `model_thd` | at most -62 dB at tt | -87.07 dB | `model` tt |
 
-The model rows came after that run. Their figures are from `signoff sim signoff/awash.toml model --corner tt` on commit 9fb930c, which took 2.96 CPU-minutes with the transistor record of `hold_thd` that the bench runs itself. The model, its fit and what sets the THD at tt are in `doc/model.rst`.
+The model, its fit and what sets the THD at tt are in `doc/model.rst`, and the datasheet is `doc/datasheet.rst`.
 
-Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current. In the run of 875c58d it left out the sequencer's switching power, because the sequencer then ran in d_cosim, which draws no supply current (Sequencer power below). The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. The 200-sample offset run of an earlier design, the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows and unbuilt parts are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and holds the sequencer's switching power (Sequencer power below). The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. Their schematics are pictured in `doc/opamp_schematic.png` and `doc/cmfb_schematic.png`. The 200-sample offset run (200 of 200 within 8 mV, before the bias start-up clamp), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows are listed in `signoff/pending`, which `make test` prints.
 
 ## Sequencer flow
 
@@ -160,7 +160,7 @@ We ran `hold_thd` (`skew_ns` 0) and `testmode_offset` (no mismatch) at tt with `
 | `testmode_offset` | trial | kit cells | 216 s | | | | 0.357 |
 | `testmode_offset` | 4e74a55 | d_cosim | 58 s | | | | 0.268 |
 
-The sequencer adds 2.5 uW at tt. The two d_cosim runs of `testmode_offset` simulate the same circuit with its lines in another order. From these runs, kit cells in every bench of the harness would take three to three and a half times the CPU of each run, 130 to 160 CPU-minutes more than the 64 that the harness benches take today (Bench CPU time), and the sign-off would pass its 200 CPU-minute budget. In `hold_thd` alone its five runs and the fault `miller_tenth_hold` add about 30 CPU-minutes.
+The sequencer adds 2.5 uW at tt. The two d_cosim runs of `testmode_offset` simulate the same circuit with its lines in another order. From these runs, kit cells in every bench of the harness would take three to three and a half times the CPU of each run, 130 to 160 CPU-minutes more than the 64 that the harness benches took with d_cosim in the clean-clone run of 875c58d, and the sign-off would pass its 200 CPU-minute budget. In `hold_thd` alone its five runs went from 13.5 to 43.4 CPU-minutes and the fault `miller_tenth_hold` from 3.1 to 8.4 (clean-clone runs of 875c58d and 43c98bc, `doc/bench_cpu.rst`).
 
 ## Use
 
