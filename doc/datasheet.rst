@@ -447,6 +447,13 @@ Not covered
   devices are silent in transient.
 - Only the opamp and cmfb are drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
+- Only ``hold_thd`` simulates the sequencer as transistors (its synthesised
+  netlist, without route parasitics). The other S/H benches run the RTL
+  through d_cosim, so the sequencer's 8 ns settling into the phase gates is
+  shown by the flow's timing alone.
+- The model's parameters hold at the corner they were fitted at. At ff_hot
+  its THD lies 3.5 dB below the transistors' (``doc/model.rst``), and the
+  agreement row stands at tt alone.
 - The feedback factor range of 0.3 to 1 for a later pipeline stage is
   covered outside CI (``doc/outside_ci.rst``), as are the crossings of
   supply, temperature, process and passives.
