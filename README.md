@@ -51,7 +51,7 @@ A chip places `xschem/awash.sym`, which netlists as the cell `awash` of `spice/a
 | `rst_n` | in | Sequencer reset, active low |
 | `test_ready` | out | Rises once the held output has settled in test mode |
 
-In simulation the sequencer is the d_cosim wrapper of the RTL, which needs `build/rtl/awash_sequencer.vvp` (`make rtl`).
+In simulation the sequencer is the d_cosim wrapper of the RTL, which needs `build/rtl/awash_sequencer.vvp` (`make rtl`). Its synthesised netlist of kit cells, `build/rtl/awash_sequencer.spice` from the same target, can take the wrapper's place where its supply current matters, at about three times the simulation time. For a chip's mixed-signal runs the real-number model `model/awash_sh_model.sv` has the same pins.
 
 ## Interface timing
 
