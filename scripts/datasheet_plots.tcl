@@ -9,12 +9,7 @@ namespace eval datasheet {
 # Supply of the run, from the .param line that signoff writes into its deck
 proc datasheet::deck_vdd {run} {
     set path [file join $run run.sp]
-    if {![file readable $path]} {
-        error "deck $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     if {![regexp -line {^\.param vdd=(\S+)\s*$} $text -> vdd]} {
         error "deck $path sets no vdd"
     }

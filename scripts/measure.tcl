@@ -18,6 +18,23 @@ namespace eval measure {
     variable droop_phase_ns 44.0    ;# droop read after the hold phase rises
 }
 
+# FILES
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc measure::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # RECORD
 # A record is what ngspice wrdata writes with wr_vecnames and wr_singlescale:
 # one header line of names, then one row of numbers per point of the scale.

@@ -14,19 +14,6 @@ proc note {text} {
     flush $progress
 }
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # DECKS
 # A project deck keeps its title line, gets the run's models and cells below it, and has
 # every project file that it includes written in place, so that the run folder holds the
@@ -37,7 +24,7 @@ proc expand {text} {
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path] && [string match $root/* $path]} {
-            lappend lines "* $line" [expand [read_text $path]]
+            lappend lines "* $line" [expand [measure::read_text $path]]
         } else {
             lappend lines $line
         }
@@ -47,7 +34,7 @@ proc expand {text} {
 
 proc compose {source} {
     global header netlist
-    set text [read_text $source]
+    set text [measure::read_text $source]
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
     return "$title\n.include \"$header\"\n.include \"$netlist\"\n[expand $body]"
@@ -61,12 +48,12 @@ proc simulate {name text record} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     file delete -force [file join $folder $record]
-    write_text $deck $text
+    measure::write_text $deck $text
     set previous [pwd]
     cd $folder
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $previous
-    set output [read_text $log]
+    set output [measure::read_text $log]
     foreach line [split $output \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such command} $line]} {
             error "ngspice $name: [string trim $line]; see $log"
@@ -286,7 +273,7 @@ foreach {name value} $parameters {
     }
     lappend lines [format "defparam dut.%s = %.9g;" $name $value]
 }
-write_text $fit "[join $lines \n]\n"
+measure::write_text $fit "[join $lines \n]\n"
 note "fit written"
 
 # MODEL RECORDS

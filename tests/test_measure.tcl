@@ -982,19 +982,12 @@ section "broken records" {
 }
 
 # MERGED FINGERS
-proc read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc device_lines {text} {
     return [lsearch -all -inline -regexp [split $text \n] {^X}]
 }
 
 section "merged fingers" {
-    set fingers [read_text [file join $here cases fingers.spice]]
+    set fingers [measure::read_text [file join $here cases fingers.spice]]
     set merged [merge::netlist $fingers]
     set lines [device_lines $merged]
     set pfet [lsearch -inline $lines {*pfet*}]
@@ -1040,7 +1033,7 @@ proc differ {old new pattern} {
 }
 
 section "netlist comparison" {
-    set pair [read_text [file join $here cases pair_netlist.spice]]
+    set pair [measure::read_text [file join $here cases pair_netlist.spice]]
     regexp {XM1 [^\n]*\n\+[^\n]*\n} $pair first
     set reordered [string map [list $first "" .ends "$first.ends"] $pair]
     check "devices in another order match" {[llength [compare::differences $pair $reordered]] == 0}
@@ -1103,7 +1096,7 @@ section "netlist comparison" {
 
 # SCHEMATIC PICTURE
 section "schematic picture" {
-    set styled [read_text [file join $here cases styled.svg]]
+    set styled [measure::read_text [file join $here cases styled.svg]]
     set flat [picture::flatten $styled]
     check "no class is left" {![string match {*class=*} $flat]}
     check "the style sheet is gone" {![string match {*<style*} $flat]}
@@ -1130,9 +1123,9 @@ proc symbol_pins {text} {
 }
 
 section "integration symbol" {
-    set pins [symbol_pins [read_text [file join $here .. xschem awash.sym]]]
+    set pins [symbol_pins [measure::read_text [file join $here .. xschem awash.sym]]]
     set circuits [compare::read [join [lmap name {awash.spice awash_sh.spice awash_sequencer_cosim.spice} {
-        read_text [file join $here .. spice $name]
+        measure::read_text [file join $here .. spice $name]
     }] \n]]
     check "symbol pins are the cell's ports in order" {
         [lmap pin $pins {lindex $pin 0}] eq [dict get $circuits awash ports]
@@ -1165,7 +1158,17 @@ section "integration symbol" {
             set port
         }]] == 0
     }
-    check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [read_text [file join $here .. xschem awash.sym]]]}
+    check "the symbol names no other cell" {[string match {*format="@name @pinlist awash"*} [measure::read_text [file join $here .. xschem awash.sym]]]}
+}
+
+# FILES
+section "files" {
+    set path [file join [file dirname $here] build tests text_round_trip.txt]
+    file mkdir [file dirname $path]
+    measure::write_text $path "a\nb"
+    check "text read as written" {[measure::read_text $path] eq "a\nb"}
+    file delete $path
+    check_error "missing file" {measure::read_text $path} "*is missing"
 }
 
 # LOGIC TESTBENCH COUNTS
@@ -1288,13 +1291,6 @@ proc run_folder {name args} {
     return $folder
 }
 
-proc svg_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 section "datasheet plots" {
     set deck "* deck\n.param MC_MM_SWITCH=0\n.param vdd=1.2\n.param skew_ns=0\n"
     check "supply read from the deck" {[near [datasheet::deck_vdd [run_folder vdd run.sp $deck]] 1.2 1e-12]}
@@ -1312,7 +1308,7 @@ section "datasheet plots" {
         [held_record end 3800.0 errors $errors]
     set svg [file join $folder spectrum.svg]
     datasheet::spectrum $folder $svg
-    set text [svg_text $svg]
+    set text [measure::read_text $svg]
     check "spectrum title gives the THD" {[string match {*>Held output spectrum at tt, THD -54.0 dB<*} $text]}
     check "spectrum names its run" {[string match {*>Run hold_thd at tt, no mismatch,*extracted*<*} $text]}
     check_error "spectrum without its record" {datasheet::spectrum [run_folder empty run.sp $deck] $svg} "*missing"
@@ -1323,7 +1319,7 @@ section "datasheet plots" {
     lassign [opamp_files 1000.0 800.0 1.2] file names record
     write_record [file join $folder $file] $names $record
     datasheet::bode $folder $svg
-    set text [svg_text $svg]
+    set text [measure::read_text $svg]
     check "bode gives the differential margin" {[string match [format {*>Differential loop: unity gain at %.1f MHz, phase margin %.1f deg<*} \
         [expr {$ugf / 1e6}] $margin] $text]}
     check "bode gives the cm margin" {[string match [format {*>Common mode loop: unity gain at %.1f MHz, phase margin %.1f deg<*} \
@@ -1339,7 +1335,7 @@ section "datasheet plots" {
     write_record [file join $folder testmode_offset.dat] $names $record
     datasheet::waveform $folder $svg
     check "waveform gives each path's frozen stretch" {
-        [string match {*>Path a is frozen from 0.65 to 1.20 us and path b from 1.60 to 2.25 us.*<*} [svg_text $svg]]
+        [string match {*>Path a is frozen from 0.65 to 1.20 us and path b from 1.60 to 2.25 us.*<*} [measure::read_text $svg]]
     }
     write_record [file join $folder testmode_offset.dat] [lrange $names 0 end-1] $record
     check_error "waveform without test_en" {datasheet::waveform $folder $svg} "*no column enable"
