@@ -41,6 +41,10 @@ set devices {
     MGBP  pfet_01v8_lvt   20    0.35  4   1  {gbp p1b x1p gbp}
     MGAN  pfet_01v8_lvt   20    0.35  4   1  {gan p2b x1n gan}
     MGBN  pfet_01v8_lvt   20    0.35  4   1  {gbn p1b x1n gbn}
+    MGNAP nfet_01v8_lvt   2     0.15  1   1  {x1p p2 gap vss}
+    MGNBP nfet_01v8_lvt   2     0.15  1   1  {x1p p1 gbp vss}
+    MGNAN nfet_01v8_lvt   2     0.15  1   1  {x1n p2 gan vss}
+    MGNBN nfet_01v8_lvt   2     0.15  1   1  {x1n p1 gbn vss}
     MQAP  pfet_01v8_lvt   2     0.35  1   1  {gap p1b vdd vdd}
     MQBP  pfet_01v8_lvt   2     0.35  1   1  {gbp p2b vdd vdd}
     MQAN  pfet_01v8_lvt   2     0.35  1   1  {gan p1b vdd vdd}
@@ -71,6 +75,7 @@ set rows {
     {vss {MDAP MSDAP MSDAP MDAN MSDAN MSDAN MDBP MSDBP MSDBP MDBN MSDBN MSDBN}}
     {vss {MNKP MNKN MNKN MNKP MNFP MNFN MNFN MNFP
           MNCP MNCN MNCN MNCP MNCP MNCN MNCN MNCP MNCP MNCN}}
+    {vss {MGNAP MGNBP MGNAN MGNBN}}
     {gap {MGAP}}
     {gbp {MGBP}}
     {gan {MGAN}}
@@ -86,6 +91,45 @@ set rows {
 }
 
 set ports {inap inan inbp inbn oap oan obp obn cmfb p1 p1b p2 p2b vbp vbpc vbnc vbn vcm vdd vss}
+
+# TRACK AND SPINE ORDER
+# Tracks stack from the bottom of each channel in this order, with path b's
+# nets in the same order as path a's. A vss between two nets is a shield: the
+# channel gets a vss track there when the nets on both sides of it move.
+set track_order {
+    vss vdd vbp vbpc vbnc vbn cmfb
+    vss tail vss ta vss tb
+    vss inap vss inan vss inbp vss inbn
+    vss fp vss fn vss cp vss cn vss x1p vss x1n
+    vss sp vss sn
+    vss p1 p2 p1b p2b
+    vss dap gap zap oap vss dan gan zan oan
+    vss dbp gbp zbp obp vss dbn gbn zbn obn vss
+}
+
+# Spines from left to right. Path b's spines mirror path a's, each vss is a
+# shield spine over the whole height, and the inputs come first so that their
+# tracks cross no other spine.
+set spine_order {
+    vss inap vss inan vss inbn vss inbp vss
+    ta vss tb vss
+    fp vss fn vss
+    x1p vss x1n vss
+    vdd vbp vbpc vbnc vbn cmfb vss
+    sp vss sn vss
+    p2b p2 p1 p1b vss
+    gap zap oap vss gan zan oan vss obn zbn gbn vss obp zbp gbp vss
+}
+
+# nets that hold still, which need no shield beside them, and the clocks,
+# which need none between each other
+set quiet {vss vdd vbp vbpc vbnc vbn vcm}
+set clocks {p1 p2 p1b p2b}
+
+# A spine and its partner in the other path, or on the other side, span the
+# same height, so that both carry the same wire.
+set partners {inap inbp inan inbn ta tb fp fn x1p x1n sp sn p1 p2 p1b p2b
+    gap gbp gan gbn zap zbp zan zbn oap obp oan obn}
 
 # WIRING PITCHES, um
 set slot_min 2.6        ;# room for three stubs over a unit
@@ -366,28 +410,51 @@ foreach row $rows {
     }
     set right [expr {max($right, $x)}]
 
-    # channel above the row, one track per net in order of first stub
-    set order {}
-    foreach s $stubs {
-        set net [lindex $s 0]
-        if {$net ni $order} {lappend order $net}
+    # channel above the row, tracks in track order with shields between
+    set present {}
+    foreach stub $stubs {
+        set net [lindex $stub 0]
+        if {$net ni $present} {lappend present $net}
     }
+    foreach net $present {
+        if {$net ni $track_order} {error "$net: not in the track order"}
+    }
+    set order [expr {"vss" in $present ? "vss" : ""}]
+    set shield 0
+    foreach entry $track_order {
+        if {$entry eq "vss"} {
+            set shield 1
+            continue
+        }
+        if {$entry ni $present} continue
+        set last [lindex $order end]
+        if {$shield && $last ne "" && $last ni $quiet && $entry ni $quiet &&
+                !($last in $clocks && $entry in $clocks)} {
+            lappend order vss
+        }
+        lappend order $entry
+        set shield 0
+    }
+    set xs [lmap stub $stubs {lindex $stub 1}]
+    set left [tcl::mathfunc::min {*}$xs]
+    set far [tcl::mathfunc::max {*}$xs]
     set track_y [dict create]
     set base [expr {$top + 1.2}]
     foreach net $order {
-        dict set track_y $net $base
+        if {![dict exists $track_y $net]} {dict set track_y $net $base}
+        if {$net eq "vss"} {
+            lappend tracks [list vss $base $left $far]
+        } else {
+            set xs [lmap stub $stubs {if {[lindex $stub 0] eq $net} {lindex $stub 1} else continue}]
+            lappend tracks [list $net $base [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
         set base [expr {$base + $track_pitch}]
     }
-    foreach s $stubs {
-        lassign $s net sx sy
+    foreach stub $stubs {
+        lassign $stub net sx sy
         set ty [dict get $track_y $net]
         rect m3 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] $ty
         via23 $sx $ty
-    }
-    foreach net $order {
-        set xs [lmap s $stubs {if {[lindex $s 0] eq $net} {lindex $s 1} else continue}]
-        lappend tracks [list $net [dict get $track_y $net] \
-            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set y [expr {$base + 1.0}]
 }
@@ -400,35 +467,77 @@ foreach name [dict keys $units] {
 }
 
 # SPINES
-# A net with tracks in more than one channel gets an m3 spine right of the rows.
+# A net with tracks in more than one channel, or a port, gets an m3 spine right
+# of the rows. Every vss track runs on to the last shield and joins each one.
 set channels [dict create]
 foreach t $tracks {
     dict lappend channels [lindex $t 0] [lindex $t 1]
 }
 set spine_x [dict create]
+set shields {}
 set sx [expr {$right + 2.0}]
-foreach net [dict keys $channels] {
-    if {[llength [dict get $channels $net]] > 1 || $net in $ports} {
-        dict set spine_x $net $sx
-        set sx [expr {$sx + $spine_pitch}]
+set previous ""
+foreach entry $spine_order {
+    if {$entry eq "vss"} {
+        if {$previous eq "vss"} continue
+        lappend shields $sx
+    } elseif {[dict exists $channels $entry] &&
+            ([llength [dict get $channels $entry]] > 1 || $entry in $ports)} {
+        dict set spine_x $entry $sx
+    } else {
+        continue
+    }
+    set previous $entry
+    set sx [expr {$sx + $spine_pitch}]
+}
+dict for {net ys} $channels {
+    if {$net ne "vss" && ([llength $ys] > 1 || $net in $ports) && ![dict exists $spine_x $net]} {
+        error "$net: not in the spine order"
     }
 }
+set last_shield [lindex $shields end]
 foreach t $tracks {
     lassign $t net ty lo hi
-    if {[dict exists $spine_x $net]} {
+    if {$net eq "vss"} {
+        foreach x $shields {via23 $x $ty}
+        set hi $last_shield
+    } elseif {[dict exists $spine_x $net]} {
         set hi [dict get $spine_x $net]
         via23 $hi $ty
     }
     rect m2 [expr {$lo - 0.2}] [expr {$ty - $track_width / 2}] [expr {$hi + 0.2}] [expr {$ty + $track_width / 2}]
 }
-set label_at [dict create]
+
+# spine heights, shared with the partner
+set span [dict create]
 dict for {net xs} $spine_x {
     set ys [dict get $channels $net]
-    set lo [tcl::mathfunc::min {*}$ys]
-    set hi [tcl::mathfunc::max {*}$ys]
+    dict set span $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+foreach {a b} $partners {
+    if {![dict exists $span $a] || ![dict exists $span $b]} continue
+    lassign [dict get $span $a] alo ahi
+    lassign [dict get $span $b] blo bhi
+    set both [list [expr {min($alo, $blo)}] [expr {max($ahi, $bhi)}]]
+    dict set span $a $both
+    dict set span $b $both
+}
+set all_ys [dict get $channels vss]
+dict for {net range} $span {lappend all_ys {*}$range}
+set bottom [tcl::mathfunc::min {*}$all_ys]
+set summit [tcl::mathfunc::max {*}$all_ys]
+
+set label_at [dict create]
+dict for {net xs} $spine_x {
+    lassign [dict get $span $net] lo hi
     rect m3 [expr {$xs - 0.2}] [expr {$lo - 0.2}] [expr {$xs + 0.2}] [expr {$hi + 1.0}]
     dict set label_at $net [list [expr {$xs - 0.2}] [expr {$hi + 0.3}] [expr {$xs + 0.2}] [expr {$hi + 1.0}]]
 }
+foreach x $shields {
+    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$summit + 1.0}]
+}
+set x [lindex $shields 0]
+dict set label_at vss [list [expr {$x - 0.2}] [expr {$summit + 0.3}] [expr {$x + 0.2}] [expr {$summit + 1.0}]]
 
 # PORTS
 # vcm has no device in the opamp, so its pin is a lone m3 pad at the top right.

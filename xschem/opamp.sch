@@ -217,6 +217,14 @@ N 1980 1200 2560 1200 {lab=vdd}
 N 2560 1200 3160 1200 {lab=vdd}
 N 1640 1340 1640 1480 {lab=x1n}
 N 1640 1480 1640 1920 {lab=x1n}
+N 120 1270 120 1250 {lab=x1p}
+N 120 1330 120 1350 {lab=gap}
+N 420 1270 420 1250 {lab=x1p}
+N 420 1330 420 1350 {lab=gbp}
+N 120 1450 120 1430 {lab=x1n}
+N 120 1510 120 1530 {lab=gan}
+N 420 1450 420 1430 {lab=x1n}
+N 420 1510 420 1530 {lab=gbn}
 C {ipin.sym} 40 300 0 0 {name=p1 lab=inap}
 C {ipin.sym} 440 300 0 1 {name=p2 lab=inan}
 C {ipin.sym} 1000 300 0 1 {name=p3 lab=inbp}
@@ -381,6 +389,26 @@ C {lab_pin.sym} 3120 1240 0 0 {name=l86 lab=vbp}
 C {lab_wire.sym} 2920 1290 0 0 {name=l87 lab=sn}
 C {lab_pin.sym} 1980 1780 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1240 1200 0 0 {name=l89 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1300 0 0 {name=MGNAP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1300 0 0 {name=l90 lab=p2}
+C {lab_pin.sym} 120 1300 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 120 1250 0 1 {name=l92 lab=x1p}
+C {lab_pin.sym} 120 1350 0 1 {name=l93 lab=gap}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1300 0 0 {name=MGNBP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1300 0 0 {name=l94 lab=p1}
+C {lab_pin.sym} 420 1300 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 420 1250 0 1 {name=l96 lab=x1p}
+C {lab_pin.sym} 420 1350 0 1 {name=l97 lab=gbp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1480 0 0 {name=MGNAN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1480 0 0 {name=l98 lab=p2}
+C {lab_pin.sym} 120 1480 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 120 1430 0 1 {name=l100 lab=x1n}
+C {lab_pin.sym} 120 1530 0 1 {name=l101 lab=gan}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1480 0 0 {name=MGNBN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1480 0 0 {name=l102 lab=p1}
+C {lab_pin.sym} 420 1480 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 420 1430 0 1 {name=l104 lab=x1n}
+C {lab_pin.sym} 420 1530 0 1 {name=l105 lab=gbn}
 T {12 pfet units, 120 uA shared
 by both pairs} 620 40 0 0 0.2 0.2 {}
 T {off only while pair a is
@@ -546,3 +574,10 @@ starts the driver gate falls back to x1 and takes the output CM from vdd
 to about vdd/2. Mid-rail switches to vcm settled 50 mV short of it
 within a phase at ss_cold.} -40 700 0 0 0.2 0.2 {}
 T {OUTPUT STAGE NOTE} -40 650 0 0 0.35 0.35 {}
+T {DRIVER-GATE SWITCHES, NFET HALVES} -40 1160 0 0 0.35 0.35 {}
+T {In parallel with MGAP to MGBN. The pfet's source sits
+at the driver gate, so at cold sf (fast driver, slow pfet)
+it has almost no overdrive in hold. Without the nfet, x1
+falls to its rail in the slew and comes back late. 2 um is
+enough, because the nfet conducts most where the pfet
+conducts least.} -40 1580 0 0 0.2 0.2 {}
