@@ -21,8 +21,8 @@
 * capacitors, hold switches with the gate reset on the complement of the hold
 * phase, and the next-stage fixture on each output.
 .subckt path tp tn gp gn op on vinp vinn clk clkb hold reset vdd vss
-xswitch_p vinp tp clk clkb vdd vss bootstrap_switch
-xswitch_n vinn tn clk clkb vdd vss bootstrap_switch
+xswitch_p vinp tp clk clkb clkb vdd vss bootstrap_switch
+xswitch_n vinn tn clk clkb clkb vdd vss bootstrap_switch
 xcap_p tp on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_n tn op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xhold tp tn gp gn hold reset vdd vss hold_switches

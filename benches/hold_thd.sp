@@ -35,7 +35,7 @@ save v(vinp) v(xsh.tap) v(xsh.tan) v(xsh.tbp) v(xsh.tbn) v(xsh.sa) v(xsh.sab) v(
 save v(xsh.xcmfb.sa) v(xsh.xcmfb.sb)
 save v(xnext_ap.far) v(xnext_an.far) v(xnext_bp.far) v(xnext_bn.far)
 save v(xsh.xswitch_ap.gate) v(xsh.xswitch_ap.well) v(xsh.xswitch_ap.low)
-save v(xsh.xswitch_ap.boost) v(xsh.xswitch_ap.x) v(xsh.xswitch_ap.mid)
+save v(xsh.xswitch_ap.boost) v(xsh.xswitch_ap.x) v(xsh.xswitch_ap.mid) v(xsh.discharge)
 run
 let vin = v(inp_source) - v(inn_source)
 let oa = v(oap) - v(oan)
@@ -71,6 +71,7 @@ let vin = v(vinp)
 let vout = v(xsh.tap)
 let clk = v(xsh.sa)
 let clkb = v(xsh.sab)
+let discharge = v(xsh.discharge)
 let vdd = v(vdd)
 let vss = 0 * time
 let gate = v(xsh.xswitch_ap.gate)
@@ -79,7 +80,7 @@ let low = v(xsh.xswitch_ap.low)
 let boost = v(xsh.xswitch_ap.boost)
 let x = v(xsh.xswitch_ap.x)
 let mid = v(xsh.xswitch_ap.mid)
-wrdata stress.dat vin vout clk clkb vdd vss gate well low boost x mid
+wrdata stress.dat vin vout clk clkb discharge vdd vss gate well low boost x mid
 quit
 .endc
 .end

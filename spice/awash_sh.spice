@@ -4,13 +4,14 @@
 
 * CLOCKS
 xgate phi_s phi1 phi2 run_s run1 run2 force1 force2 phi_sg phi1g phi2g vdd vss phase_gate
-xdriver phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b vdd vss phase_driver
+xdriver phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b discharge vdd vss phase_driver
 
 * INPUT SWITCHES
-xswitch_ap vinp tap sa sab vdd vss bootstrap_switch
-xswitch_an vinn tan sa sab vdd vss bootstrap_switch
-xswitch_bp vinp tbp sb sbb vdd vss bootstrap_switch
-xswitch_bn vinn tbn sb sbb vdd vss bootstrap_switch
+* Every switch turns off on the shared discharge edge, the fall of phi_s.
+xswitch_ap vinp tap sa sab discharge vdd vss bootstrap_switch
+xswitch_an vinn tan sa sab discharge vdd vss bootstrap_switch
+xswitch_bp vinp tbp sb sbb discharge vdd vss bootstrap_switch
+xswitch_bn vinn tbn sb sbb discharge vdd vss bootstrap_switch
 
 * SAMPLING CAPACITORS
 * Each capacitor samples one input side against the disabled output at vdd and
@@ -52,5 +53,7 @@ cw_sa sa vss 15f
 cw_sb sb vss 15f
 cw_sab sab vss 15f
 cw_sbb sbb vss 15f
+* One route to all four switches, with equal branches
+cw_discharge discharge vss 30f
 
 .ends awash_sh

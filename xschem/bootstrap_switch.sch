@@ -8,6 +8,7 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=vin}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=vout}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=clkb}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=discharge}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {MAIN SWITCH} 0 -480 0 0 0.3 0.3 {}
@@ -90,7 +91,13 @@ C {lab_pin.sym} 1820 -330 0 1 {name=l53 lab=mid}
 C {lab_pin.sym} 1820 -270 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1820 -300 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1780 -300 0 0 {name=l56 lab=clkb}
-T {4 um: gate off within 125 ps of clk at ss_cold} 1890 -310 0 0 0.2 0.2 {}
+T {4 um: holds the gate at vss outside the path phase} 1890 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=M13 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 1 {name=l69 lab=mid}
+C {lab_pin.sym} 2220 -270 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2220 -300 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2180 -300 0 0 {name=l72 lab=discharge}
+T {4 um: gate off 80 to 130 ps after the shared edge, through M11} 2290 -310 0 0 0.2 0.2 {}
 T {WIRE LOAD ESTIMATES} 1800 -160 0 0 0.3 0.3 {}
 C {capa.sym} 1800 -80 0 0 {name=C2 m=1 value=3f}
 C {lab_pin.sym} 1800 -110 0 1 {name=l57 lab=gate}

@@ -15,6 +15,7 @@ C {opin.sym} -1200 -620 0 0 {name=p8 lab=p1}
 C {opin.sym} -1200 -580 0 0 {name=p9 lab=p1b}
 C {opin.sym} -1200 -540 0 0 {name=p10 lab=p2}
 C {opin.sym} -1200 -500 0 0 {name=p11 lab=p2b}
+C {opin.sym} -1200 -380 0 0 {name=p14 lab=discharge}
 C {iopin.sym} -1200 -460 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -420 0 0 {name=p13 lab=vss}
 T {PATH PHASE 1 INTERLOCK} -700 -1000 0 0 0.4 0.4 {}
@@ -179,151 +180,197 @@ C {lab_pin.sym} 1780 -380 0 0 {name=l93 lab=p2_bdrive}
 C {lab_pin.sym} 1820 -350 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1820 -380 0 1 {name=l95 lab=vss}
 T {32 um in 8 fingers: fall under 0.5 ns at ss_cold} 1860 -400 0 0 0.25 0.25 {}
-T {BOOTSTRAP CLOCK A} -700 -240 0 0 0.4 0.4 {}
-C {sky130_stdcells/nand2_2.sym} -600 -160 0 0 {name=xnand_a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -660 -180 0 0 {name=l96 lab=phi_sg}
-C {lab_pin.sym} -660 -140 0 0 {name=l97 lab=phi1g}
-C {lab_pin.sym} -540 -160 0 1 {name=l98 lab=sa_n}
-T {nand2_2: phi_s reaches the sampling edge through four stages} -670 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 -180 0 0 {name=mpmid_sa L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} -420 -180 0 0 {name=lgmid_sap lab=sa_n}
-C {lab_pin.sym} -380 -150 0 1 {name=ldmid_sap lab=sa_m}
-C {lab_pin.sym} -380 -210 0 1 {name=lsmid_sap lab=vdd}
-C {lab_pin.sym} -380 -180 0 1 {name=lbmid_sap lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=mnmid_sa L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 -100 0 0 {name=lgmid_san lab=sa_n}
-C {lab_pin.sym} -380 -130 0 1 {name=ldmid_san lab=sa_m}
-C {lab_pin.sym} -380 -70 0 1 {name=lsmid_san lab=vss}
-C {lab_pin.sym} -380 -100 0 1 {name=lbmid_san lab=vss}
-T {kit inv_8 sizes in 4 fingers: drives one final pair and the buffer, about 110 fF} -470 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -180 0 0 {name=mpbuf_sa L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} -220 -180 0 0 {name=lgbuf_sap lab=sa_m}
-C {lab_pin.sym} -180 -150 0 1 {name=ldbuf_sap lab=sa_drive}
-C {lab_pin.sym} -180 -210 0 1 {name=lsbuf_sap lab=vdd}
-C {lab_pin.sym} -180 -180 0 1 {name=lbbuf_sap lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=mnbuf_sa L=0.15 W=10.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 -100 0 0 {name=lgbuf_san lab=sa_m}
-C {lab_pin.sym} -180 -130 0 1 {name=ldbuf_san lab=sa_drive}
-C {lab_pin.sym} -180 -70 0 1 {name=lsbuf_san lab=vss}
-C {lab_pin.sym} -180 -100 0 1 {name=lbbuf_san lab=vss}
-T {kit inv_16 sizes in 8 fingers: drives the final pair} -270 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -160 0 0 {name=mp_sa L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 1 {name=l103 lab=sa}
-C {lab_pin.sym} 80 -160 0 0 {name=l104 lab=sa_drive}
-C {lab_pin.sym} 120 -190 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 120 -160 0 1 {name=l106 lab=vdd}
-T {32 um in 8 fingers: 150 fF, sharp edge at ss_cold} 160 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=mn_sa L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -70 0 1 {name=l107 lab=sa}
-C {lab_pin.sym} 80 -40 0 0 {name=l108 lab=sa_drive}
-C {lab_pin.sym} 120 -10 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 120 -40 0 1 {name=l110 lab=vss}
-T {12 um in 3 fingers: 150 fF, sampling edge} 160 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=mp_sab L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l111 lab=sab}
-C {lab_pin.sym} 580 -160 0 0 {name=l112 lab=sa_m}
-C {lab_pin.sym} 620 -190 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 620 -160 0 1 {name=l114 lab=vdd}
-T {32 um in 8 fingers: 150 fF, sharp edge at ss_cold} 660 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=mn_sab L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -70 0 1 {name=l115 lab=sab}
-C {lab_pin.sym} 580 -40 0 0 {name=l116 lab=sa_m}
-C {lab_pin.sym} 620 -10 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 620 -40 0 1 {name=l118 lab=vss}
-T {12 um in 3 fingers: 150 fF, sampling edge} 660 -60 0 0 0.25 0.25 {}
-T {BOOTSTRAP CLOCK B} 900 -240 0 0 0.4 0.4 {}
-C {sky130_stdcells/nand2_2.sym} 1000 -160 0 0 {name=xnand_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 940 -180 0 0 {name=l119 lab=phi_sg}
-C {lab_pin.sym} 940 -140 0 0 {name=l120 lab=phi2g}
-C {lab_pin.sym} 1060 -160 0 1 {name=l121 lab=sb_n}
-T {nand2_2: phi_s reaches the sampling edge through four stages} 930 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -180 0 0 {name=mpmid_sb L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1180 -180 0 0 {name=lgmid_sbp lab=sb_n}
-C {lab_pin.sym} 1220 -150 0 1 {name=ldmid_sbp lab=sb_m}
-C {lab_pin.sym} 1220 -210 0 1 {name=lsmid_sbp lab=vdd}
-C {lab_pin.sym} 1220 -180 0 1 {name=lbmid_sbp lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=mnmid_sb L=0.15 W=5.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -100 0 0 {name=lgmid_sbn lab=sb_n}
-C {lab_pin.sym} 1220 -130 0 1 {name=ldmid_sbn lab=sb_m}
-C {lab_pin.sym} 1220 -70 0 1 {name=lsmid_sbn lab=vss}
-C {lab_pin.sym} 1220 -100 0 1 {name=lbmid_sbn lab=vss}
-T {kit inv_8 sizes in 4 fingers: drives one final pair and the buffer, about 110 fF} 1130 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -180 0 0 {name=mpbuf_sb L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1380 -180 0 0 {name=lgbuf_sbp lab=sb_m}
-C {lab_pin.sym} 1420 -150 0 1 {name=ldbuf_sbp lab=sb_drive}
-C {lab_pin.sym} 1420 -210 0 1 {name=lsbuf_sbp lab=vdd}
-C {lab_pin.sym} 1420 -180 0 1 {name=lbbuf_sbp lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=mnbuf_sb L=0.15 W=10.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -100 0 0 {name=lgbuf_sbn lab=sb_m}
-C {lab_pin.sym} 1420 -130 0 1 {name=ldbuf_sbn lab=sb_drive}
-C {lab_pin.sym} 1420 -70 0 1 {name=lsbuf_sbn lab=vss}
-C {lab_pin.sym} 1420 -100 0 1 {name=lbbuf_sbn lab=vss}
-T {kit inv_16 sizes in 8 fingers: drives the final pair} 1330 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -160 0 0 {name=mp_sb L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -130 0 1 {name=l126 lab=sb}
-C {lab_pin.sym} 1680 -160 0 0 {name=l127 lab=sb_drive}
-C {lab_pin.sym} 1720 -190 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 1720 -160 0 1 {name=l129 lab=vdd}
-T {32 um in 8 fingers: 150 fF, sharp edge at ss_cold} 1760 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -40 0 0 {name=mn_sb L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -70 0 1 {name=l130 lab=sb}
-C {lab_pin.sym} 1680 -40 0 0 {name=l131 lab=sb_drive}
-C {lab_pin.sym} 1720 -10 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1720 -40 0 1 {name=l133 lab=vss}
-T {12 um in 3 fingers: 150 fF, sampling edge} 1760 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -160 0 0 {name=mp_sbb L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -130 0 1 {name=l134 lab=sbb}
-C {lab_pin.sym} 2180 -160 0 0 {name=l135 lab=sb_m}
-C {lab_pin.sym} 2220 -190 0 1 {name=l136 lab=vdd}
-C {lab_pin.sym} 2220 -160 0 1 {name=l137 lab=vdd}
-T {32 um in 8 fingers: 150 fF, sharp edge at ss_cold} 2260 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -40 0 0 {name=mn_sbb L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -70 0 1 {name=l138 lab=sbb}
-C {lab_pin.sym} 2180 -40 0 0 {name=l139 lab=sb_m}
-C {lab_pin.sym} 2220 -10 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 2220 -40 0 1 {name=l141 lab=vss}
-T {12 um in 3 fingers: 150 fF, sampling edge} 2260 -60 0 0 0.25 0.25 {}
-T {WIRE LOAD ESTIMATES} -700 140 0 0 0.4 0.4 {}
-C {capa.sym} -600 260 0 0 {name=cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -600 230 0 0 {name=l142 lab=p1}
-C {lab_pin.sym} -600 290 0 0 {name=l143 lab=vss}
-C {capa.sym} -490 260 0 0 {name=cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -490 230 0 0 {name=l144 lab=p1b}
-C {lab_pin.sym} -490 290 0 0 {name=l145 lab=vss}
-C {capa.sym} -380 260 0 0 {name=cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -380 230 0 0 {name=l146 lab=p2}
-C {lab_pin.sym} -380 290 0 0 {name=l147 lab=vss}
-C {capa.sym} -270 260 0 0 {name=cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -270 230 0 0 {name=l148 lab=p2b}
-C {lab_pin.sym} -270 290 0 0 {name=l149 lab=vss}
-C {capa.sym} -160 260 0 0 {name=cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -160 230 0 0 {name=l150 lab=sa}
-C {lab_pin.sym} -160 290 0 0 {name=l151 lab=vss}
-C {capa.sym} -50 260 0 0 {name=cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -50 230 0 0 {name=l152 lab=sab}
-C {lab_pin.sym} -50 290 0 0 {name=l153 lab=vss}
-C {capa.sym} 60 260 0 0 {name=cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 60 230 0 0 {name=l154 lab=sb}
-C {lab_pin.sym} 60 290 0 0 {name=l155 lab=vss}
-C {capa.sym} 170 260 0 0 {name=cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 170 230 0 0 {name=l156 lab=sbb}
-C {lab_pin.sym} 170 290 0 0 {name=l157 lab=vss}
-C {capa.sym} 280 260 0 0 {name=cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 280 230 0 0 {name=l158 lab=p1_drive}
-C {lab_pin.sym} 280 290 0 0 {name=l159 lab=vss}
-C {capa.sym} 390 260 0 0 {name=cw10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 390 230 0 0 {name=l160 lab=p1_bdrive}
-C {lab_pin.sym} 390 290 0 0 {name=l161 lab=vss}
-C {capa.sym} 500 260 0 0 {name=cw11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 230 0 0 {name=l162 lab=p2_drive}
-C {lab_pin.sym} 500 290 0 0 {name=l163 lab=vss}
-C {capa.sym} 610 260 0 0 {name=cw12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 610 230 0 0 {name=l164 lab=p2_bdrive}
-C {lab_pin.sym} 610 290 0 0 {name=l165 lab=vss}
-C {capa.sym} 720 260 0 0 {name=cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 230 0 0 {name=l166 lab=sa_drive}
-C {lab_pin.sym} 720 290 0 0 {name=l167 lab=vss}
-C {capa.sym} 830 260 0 0 {name=cw14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 830 230 0 0 {name=l168 lab=sb_drive}
-C {lab_pin.sym} 830 290 0 0 {name=l169 lab=vss}
-T {10 fF on the path phases and 5 fF on the bootstrap clocks: routes across the array; 3 fF on the final gate nets} -700 320 0 0 0.2 0.2 {}
+T {SHARED SAMPLING EDGE} -700 -240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -160 0 0 {name=mpedge1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 -160 0 0 {name=ld1 lab=phi_sg}
+C {lab_pin.sym} -580 -130 0 1 {name=ld2 lab=delay1}
+C {lab_pin.sym} -580 -190 0 1 {name=ld3 lab=vdd}
+C {lab_pin.sym} -580 -160 0 1 {name=ld4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -80 0 0 {name=mnedge1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 -80 0 0 {name=ld5 lab=phi_sg}
+C {lab_pin.sym} -580 -110 0 1 {name=ld6 lab=delay1}
+C {lab_pin.sym} -580 -50 0 1 {name=ld7 lab=vss}
+C {lab_pin.sym} -580 -80 0 1 {name=ld8 lab=vss}
+T {2/1 um: light load on phi_sg} -670 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -160 0 0 {name=mpedge2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -160 0 0 {name=ld9 lab=delay1}
+C {lab_pin.sym} -280 -130 0 1 {name=ld10 lab=early}
+C {lab_pin.sym} -280 -190 0 1 {name=ld11 lab=vdd}
+C {lab_pin.sym} -280 -160 0 1 {name=ld12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -80 0 0 {name=mnedge2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -80 0 0 {name=ld13 lab=delay1}
+C {lab_pin.sym} -280 -110 0 1 {name=ld14 lab=early}
+C {lab_pin.sym} -280 -50 0 1 {name=ld15 lab=vss}
+C {lab_pin.sym} -280 -80 0 1 {name=ld16 lab=vss}
+T {4/2 um: early tap into both path gates} -370 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=mpedge3 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -160 0 0 {name=ld17 lab=early}
+C {lab_pin.sym} 20 -130 0 1 {name=ld18 lab=delay3}
+C {lab_pin.sym} 20 -190 0 1 {name=ld19 lab=vdd}
+C {lab_pin.sym} 20 -160 0 1 {name=ld20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=mnedge3 L=0.25 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -80 0 0 {name=ld21 lab=early}
+C {lab_pin.sym} 20 -110 0 1 {name=ld22 lab=delay3}
+C {lab_pin.sym} 20 -50 0 1 {name=ld23 lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=ld24 lab=vss}
+T {0.25 um long: clk falls 0.35 to 1.1 ns ahead of the shared edge} -70 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -160 0 0 {name=mpedge4 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -160 0 0 {name=ld25 lab=delay3}
+C {lab_pin.sym} 320 -130 0 1 {name=ld26 lab=delay4}
+C {lab_pin.sym} 320 -190 0 1 {name=ld27 lab=vdd}
+C {lab_pin.sym} 320 -160 0 1 {name=ld28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=mnedge4 L=0.25 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -80 0 0 {name=ld29 lab=delay3}
+C {lab_pin.sym} 320 -110 0 1 {name=ld30 lab=delay4}
+C {lab_pin.sym} 320 -50 0 1 {name=ld31 lab=vss}
+C {lab_pin.sym} 320 -80 0 1 {name=ld32 lab=vss}
+T {0.25 um long: clk falls 0.35 to 1.1 ns ahead of the shared edge} 230 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=mpedge5 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -160 0 0 {name=ld33 lab=delay4}
+C {lab_pin.sym} 620 -130 0 1 {name=ld34 lab=delay5}
+C {lab_pin.sym} 620 -190 0 1 {name=ld35 lab=vdd}
+C {lab_pin.sym} 620 -160 0 1 {name=ld36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=mnedge5 L=0.25 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -80 0 0 {name=ld37 lab=delay4}
+C {lab_pin.sym} 620 -110 0 1 {name=ld38 lab=delay5}
+C {lab_pin.sym} 620 -50 0 1 {name=ld39 lab=vss}
+C {lab_pin.sym} 620 -80 0 1 {name=ld40 lab=vss}
+T {0.25 um long: clk falls 0.35 to 1.1 ns ahead of the shared edge} 530 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=mpedge6 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -160 0 0 {name=ld41 lab=delay5}
+C {lab_pin.sym} 920 -130 0 1 {name=ld42 lab=delay6}
+C {lab_pin.sym} 920 -190 0 1 {name=ld43 lab=vdd}
+C {lab_pin.sym} 920 -160 0 1 {name=ld44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=mnedge6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -80 0 0 {name=ld45 lab=delay5}
+C {lab_pin.sym} 920 -110 0 1 {name=ld46 lab=delay6}
+C {lab_pin.sym} 920 -50 0 1 {name=ld47 lab=vss}
+C {lab_pin.sym} 920 -80 0 1 {name=ld48 lab=vss}
+T {4/2 um: drives the final pair} 830 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -160 0 0 {name=mpdischarge L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -160 0 0 {name=ld49 lab=delay6}
+C {lab_pin.sym} 1220 -130 0 1 {name=ld50 lab=discharge}
+C {lab_pin.sym} 1220 -190 0 1 {name=ld51 lab=vdd}
+C {lab_pin.sym} 1220 -160 0 1 {name=ld52 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=mndischarge L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -80 0 0 {name=ld53 lab=delay6}
+C {lab_pin.sym} 1220 -110 0 1 {name=ld54 lab=discharge}
+C {lab_pin.sym} 1220 -50 0 1 {name=ld55 lab=vss}
+C {lab_pin.sym} 1220 -80 0 1 {name=ld56 lab=vss}
+T {12/4 um: four discharge gates and the route, about 60 fF} 1130 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -160 0 0 {name=mplate L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -160 0 0 {name=ld57 lab=discharge}
+C {lab_pin.sym} 1520 -130 0 1 {name=ld58 lab=late}
+C {lab_pin.sym} 1520 -190 0 1 {name=ld59 lab=vdd}
+C {lab_pin.sym} 1520 -160 0 1 {name=ld60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=mnlate L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -80 0 0 {name=ld61 lab=discharge}
+C {lab_pin.sym} 1520 -110 0 1 {name=ld62 lab=late}
+C {lab_pin.sym} 1520 -50 0 1 {name=ld63 lab=vss}
+C {lab_pin.sym} 1520 -80 0 1 {name=ld64 lab=vss}
+T {1/0.5 um: late tap into both path gates} 1430 -40 0 0 0.25 0.25 {}
+T {PATH A CLOCKS} -700 0 0 0 0.4 0.4 {}
+C {sky130_stdcells/nand3_1.sym} -560 100 0 0 {name=xselect_a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -620 60 0 0 {name=ld65 lab=p1_m}
+C {lab_pin.sym} -620 100 0 0 {name=ld66 lab=early}
+C {lab_pin.sym} -620 140 0 0 {name=ld67 lab=late}
+C {lab_pin.sym} -500 100 0 1 {name=ld68 lab=sa_n}
+T {nand3_1: clk only while the path phase is high and the shared edge is low} -630 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 80 0 0 {name=mp_sa L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 80 0 0 {name=ld69 lab=sa_n}
+C {lab_pin.sym} -180 110 0 1 {name=ld70 lab=sa}
+C {lab_pin.sym} -180 50 0 1 {name=ld71 lab=vdd}
+C {lab_pin.sym} -180 80 0 1 {name=ld72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=mn_sa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 160 0 0 {name=ld73 lab=sa_n}
+C {lab_pin.sym} -180 130 0 1 {name=ld74 lab=sa}
+C {lab_pin.sym} -180 190 0 1 {name=ld75 lab=vss}
+C {lab_pin.sym} -180 160 0 1 {name=ld76 lab=vss}
+T {4/2 um: two boost-connect gates and the CMFB reset, about 25 fF} -270 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 80 0 0 {name=mp_sab L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 80 0 0 {name=ld77 lab=p1_m}
+C {lab_pin.sym} 220 110 0 1 {name=ld78 lab=sab}
+C {lab_pin.sym} 220 50 0 1 {name=ld79 lab=vdd}
+C {lab_pin.sym} 220 80 0 1 {name=ld80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=mn_sab L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 160 0 0 {name=ld81 lab=p1_m}
+C {lab_pin.sym} 220 130 0 1 {name=ld82 lab=sab}
+C {lab_pin.sym} 220 190 0 1 {name=ld83 lab=vss}
+C {lab_pin.sym} 220 160 0 1 {name=ld84 lab=vss}
+T {4/2 um: reset gates of two switches, about 35 fF, high outside the path phase} 130 200 0 0 0.25 0.25 {}
+T {PATH B CLOCKS} -700 300 0 0 0.4 0.4 {}
+C {sky130_stdcells/nand3_1.sym} -560 400 0 0 {name=xselect_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -620 360 0 0 {name=ld85 lab=p2_m}
+C {lab_pin.sym} -620 400 0 0 {name=ld86 lab=early}
+C {lab_pin.sym} -620 440 0 0 {name=ld87 lab=late}
+C {lab_pin.sym} -500 400 0 1 {name=ld88 lab=sb_n}
+T {nand3_1: clk only while the path phase is high and the shared edge is low} -630 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 380 0 0 {name=mp_sb L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 380 0 0 {name=ld89 lab=sb_n}
+C {lab_pin.sym} -180 410 0 1 {name=ld90 lab=sb}
+C {lab_pin.sym} -180 350 0 1 {name=ld91 lab=vdd}
+C {lab_pin.sym} -180 380 0 1 {name=ld92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 460 0 0 {name=mn_sb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 460 0 0 {name=ld93 lab=sb_n}
+C {lab_pin.sym} -180 430 0 1 {name=ld94 lab=sb}
+C {lab_pin.sym} -180 490 0 1 {name=ld95 lab=vss}
+C {lab_pin.sym} -180 460 0 1 {name=ld96 lab=vss}
+T {4/2 um: two boost-connect gates and the CMFB reset, about 25 fF} -270 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 380 0 0 {name=mp_sbb L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 380 0 0 {name=ld97 lab=p2_m}
+C {lab_pin.sym} 220 410 0 1 {name=ld98 lab=sbb}
+C {lab_pin.sym} 220 350 0 1 {name=ld99 lab=vdd}
+C {lab_pin.sym} 220 380 0 1 {name=ld100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=mn_sbb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 460 0 0 {name=ld101 lab=p2_m}
+C {lab_pin.sym} 220 430 0 1 {name=ld102 lab=sbb}
+C {lab_pin.sym} 220 490 0 1 {name=ld103 lab=vss}
+C {lab_pin.sym} 220 460 0 1 {name=ld104 lab=vss}
+T {4/2 um: reset gates of two switches, about 35 fF, high outside the path phase} 130 500 0 0 0.25 0.25 {}
+T {WIRE LOAD ESTIMATES} -700 780 0 0 0.4 0.4 {}
+C {capa.sym} -600 900 0 0 {name=cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -600 870 0 0 {name=l142 lab=p1}
+C {lab_pin.sym} -600 930 0 0 {name=l143 lab=vss}
+C {capa.sym} -490 900 0 0 {name=cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -490 870 0 0 {name=l144 lab=p1b}
+C {lab_pin.sym} -490 930 0 0 {name=l145 lab=vss}
+C {capa.sym} -380 900 0 0 {name=cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -380 870 0 0 {name=l146 lab=p2}
+C {lab_pin.sym} -380 930 0 0 {name=l147 lab=vss}
+C {capa.sym} -270 900 0 0 {name=cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -270 870 0 0 {name=l148 lab=p2b}
+C {lab_pin.sym} -270 930 0 0 {name=l149 lab=vss}
+C {capa.sym} -160 900 0 0 {name=cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -160 870 0 0 {name=l150 lab=sa}
+C {lab_pin.sym} -160 930 0 0 {name=l151 lab=vss}
+C {capa.sym} -50 900 0 0 {name=cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -50 870 0 0 {name=l152 lab=sab}
+C {lab_pin.sym} -50 930 0 0 {name=l153 lab=vss}
+C {capa.sym} 60 900 0 0 {name=cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 60 870 0 0 {name=l154 lab=sb}
+C {lab_pin.sym} 60 930 0 0 {name=l155 lab=vss}
+C {capa.sym} 170 900 0 0 {name=cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 170 870 0 0 {name=l156 lab=sbb}
+C {lab_pin.sym} 170 930 0 0 {name=l157 lab=vss}
+C {capa.sym} 280 900 0 0 {name=cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 280 870 0 0 {name=l158 lab=p1_drive}
+C {lab_pin.sym} 280 930 0 0 {name=l159 lab=vss}
+C {capa.sym} 390 900 0 0 {name=cw10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 390 870 0 0 {name=l160 lab=p1_bdrive}
+C {lab_pin.sym} 390 930 0 0 {name=l161 lab=vss}
+C {capa.sym} 500 900 0 0 {name=cw11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 870 0 0 {name=l162 lab=p2_drive}
+C {lab_pin.sym} 500 930 0 0 {name=l163 lab=vss}
+C {capa.sym} 610 900 0 0 {name=cw12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 610 870 0 0 {name=l164 lab=p2_bdrive}
+C {lab_pin.sym} 610 930 0 0 {name=l165 lab=vss}
+C {capa.sym} 940 900 0 0 {name=cw20 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 940 870 0 0 {name=ld105 lab=discharge}
+C {lab_pin.sym} 940 930 0 0 {name=ld106 lab=vss}
+C {capa.sym} 1050 900 0 0 {name=cw21 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1050 870 0 0 {name=ld107 lab=early}
+C {lab_pin.sym} 1050 930 0 0 {name=ld108 lab=vss}
+C {capa.sym} 1160 900 0 0 {name=cw22 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1160 870 0 0 {name=ld109 lab=late}
+C {lab_pin.sym} 1160 930 0 0 {name=ld110 lab=vss}
+T {10 fF on the path phases and 5 fF on the bootstrap clocks: routes across the array; 3 fF on the final gate nets, 5 fF on the shared discharge} -700 960 0 0 0.2 0.2 {}

@@ -15,8 +15,8 @@ Rinn inn_drv vinn 100
 
 * HELD TOP PLATES
 * The plates start at vss, the low end of the opamp gate range in hold, where the off switch sees the most Vds.
-Xp vinp tpp sa sab vdd 0 bootstrap_switch
-Xn vinn tpn sa sab vdd 0 bootstrap_switch
+Xp vinp tpp sa sab sab vdd 0 bootstrap_switch
+Xn vinn tpn sa sab sab vdd 0 bootstrap_switch
 Vmp tpp cpp 0
 Vmn tpn cpn 0
 Xcp cpp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1

@@ -2,8 +2,10 @@ bootstrap_switch_tran: differential bootstrapped sampling onto 1 pF top plates
 .options reltol=1e-4
 
 * SUPPLY AND PHASES
+* clk (sa) falls 0.5 ns before the shared discharge (sab) rises, and clkb
+* follows the path phase (p1b), as the phase driver orders them.
 Vdd vdd 0 {vdd}
-Vsa sa_drv 0 pulse(0 {vdd} 5.925n 150p 150p 38.85n 100n)
+Vsa sa_drv 0 pulse(0 {vdd} 5.925n 150p 150p 38.35n 100n)
 Vsab sab_drv 0 pulse({vdd} 0 5.925n 150p 150p 38.85n 100n)
 Vp1b p1b_drv 0 pulse({vdd} 0 0.925n 150p 150p 46.85n 100n)
 Rsa sa_drv sa 100
@@ -17,8 +19,8 @@ Rinp inp_drv vinp 100
 Rinn inn_drv vinn 100
 
 * SWITCH PAIR AND SAMPLING CAPACITORS
-Xp vinp tpp sa sab vdd 0 bootstrap_switch
-Xn vinn tpn sa sab vdd 0 bootstrap_switch
+Xp vinp tpp sa p1b sab vdd 0 bootstrap_switch
+Xn vinn tpn sa p1b sab vdd 0 bootstrap_switch
 Xcp tpp bp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Xcn tpn bn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
@@ -32,8 +34,8 @@ Vhi hi 0 {vdd/2 + 0.25}
 Vhid hid 0 {vdd/2 + 0.245}
 Vlo lo 0 {vdd/2 - 0.25}
 Vlod lod 0 {vdd/2 - 0.255}
-Xhi hi hid sa sab vdd 0 bootstrap_switch
-Xlo lo lod sa sab vdd 0 bootstrap_switch
+Xhi hi hid sa p1b sab vdd 0 bootstrap_switch
+Xlo lo lod sa p1b sab vdd 0 bootstrap_switch
 
 .tran 0.5n 3.3u 0 0.1n
 
@@ -46,7 +48,7 @@ Xlo lo lod sa sab vdd 0 bootstrap_switch
 .meas tran vgs_hi_v find par('v(xhi.gate) - v(hi)') at=40n
 .meas tran vgs_lo_v find par('v(xlo.gate) - v(lo)') at=40n
 .meas tran vgate_max_v max v(xhi.gate)
-.meas tran tclock when par('v(sa) - 0.5*vdd')=0 fall=1
+.meas tran tclock when par('v(sab) - 0.5*vdd')=0 rise=1
 .meas tran thi when par('v(xhi.gate) - v(hi)')=0.5 fall=1
 .meas tran tlo when par('v(xlo.gate) - v(lo)')=0.5 fall=1
 .meas tran turnoff_hi_ps param='(thi - tclock)*1e12'
@@ -67,13 +69,13 @@ let t = vecmax(abs(v(xp.gate) - v(xp.well)))
 let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(xp.well) - v(vinp)))
 let stress = stress + (t - stress)*(t gt stress)
-let t = vecmax(abs(v(sab)))
+let t = vecmax(abs(v(p1b)))
 let stress = stress + (t - stress)*(t gt stress)
-let t = vecmax(abs(v(sab) - v(xp.well)))
+let t = vecmax(abs(v(p1b) - v(xp.well)))
 let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(xp.well)))
 let stress = stress + (t - stress)*(t gt stress)
-let t = vecmax(abs(v(sab) - v(xp.low)))
+let t = vecmax(abs(v(p1b) - v(xp.low)))
 let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(xp.low)))
 let stress = stress + (t - stress)*(t gt stress)
@@ -105,7 +107,11 @@ let t = vecmax(abs(v(vdd) - v(xp.mid)))
 let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(xp.gate) - v(xp.mid)))
 let stress = stress + (t - stress)*(t gt stress)
+let t = vecmax(abs(v(p1b) - v(xp.mid)))
+let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(sab) - v(xp.mid)))
+let stress = stress + (t - stress)*(t gt stress)
+let t = vecmax(abs(v(sab)))
 let stress = stress + (t - stress)*(t gt stress)
 let t = vecmax(abs(v(xp.mid)))
 let stress = stress + (t - stress)*(t gt stress)

@@ -20,8 +20,8 @@ Rinn inn_drv vinn 100
 
 * ONE PATH, SAMPLE IN P1 AND HOLD IN P2
 * In hold the far plates step to vdd - vin as the opamp outputs would, so the gates end near vss.
-Xsp vinp tpp sa sab vdd 0 bootstrap_switch
-Xsn vinn tpn sa sab vdd 0 bootstrap_switch
+Xsp vinp tpp sa sab sab vdd 0 bootstrap_switch
+Xsn vinn tpn sa sab sab vdd 0 bootstrap_switch
 Xcp tpp bp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Xcn tpn bn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Vbp bp_drv 0 pwl(0 {vdd} 51n {vdd} 56n {vdd/2 - 0.25} 98n {vdd/2 - 0.25} 101n {vdd} 200n {vdd})
@@ -41,10 +41,10 @@ Xinn fold gn tail vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=60 nf=4 ad=8.7 as=13.05 
 * The second ramp sees the bootstrapped switch alone.
 Vramp tq 0 pwl(0 0 100n 0 120n 0.6)
 Vidle idle 0 {vdd/2}
-Xcb idle tq 0 vdd vdd 0 bootstrap_switch
+Xcb idle tq 0 vdd vdd vdd 0 bootstrap_switch
 Xch tq 0 gq 0 0 vdd vdd 0 hold_switches
 Vramp2 tq2 0 pwl(0 0 100n 0 120n 0.6)
-Xcb2 idle tq2 0 vdd vdd 0 bootstrap_switch
+Xcb2 idle tq2 0 vdd vdd vdd 0 bootstrap_switch
 
 * CONNECT RESISTANCE AND RESET LEAKAGE IN HOLD
 Vtpr tpr 0 0.105

@@ -17,13 +17,14 @@ rphi1 phi1_src phi1g 100
 rphi2 phi2_src phi2g 100
 
 * DEVICE UNDER TEST
-xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b vdd vss phase_driver
+xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b discharge vdd vss phase_driver
 
 * LOADS
-xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
+xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12 mult=1
 xcp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp1b p1b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1

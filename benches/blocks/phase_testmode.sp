@@ -29,20 +29,22 @@ rsel sel_src path_sel 100
 xseq phi_s rst_n test_en path_sel phi1 run_s run1 run2 force1 force2 test_ready vdd vss awash_sequencer_cosim
 + logic_delay=7.5n
 xgate phi_s phi1 phi2 run_s run1 run2 force1 force2 phi_sg phi1g phi2g vdd vss phase_gate
-xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b vdd vss phase_driver
+xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b discharge vdd vss phase_driver
 
 * LOADS
-* 150 fF per bootstrap clock for two bootstrap switches, 400 fF per path phase
-xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
+* 50 fF per path clock for two bootstrap switches and the CMFB reset, 75 fF on
+* the shared discharge for four switches and its route, 400 fF per path phase
+xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12 mult=1
 xcp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp1b p1b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp2b p2b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 
-.save v(vdd) v(run_s) v(phi_sg) v(phi1g) v(phi2g) v(sa) v(sb) v(p1) v(p2) v(force1) v(force2) v(test_ready)
+.save v(vdd) v(run_s) v(phi_sg) v(phi1g) v(phi2g) v(sa) v(sb) v(discharge) v(p1) v(p2) v(force1) v(force2) v(test_ready)
 
 * TIMING OF THE LOGIC
 .meas tran t_entry_a when v(force2)={vdd/2} rise=1
@@ -69,6 +71,10 @@ xcp2b p2b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 * HELD PHASES STAY HIGH
 .meas tran phi2g_min_frozen_a min v(phi2g) from=460n to=1095n
 .meas tran phi1g_min_frozen_b min v(phi1g) from=1510n to=2145n
+
+* SHARED DISCHARGE HOLDS EVERY BOOTSTRAPPED GATE LOW WHILE FROZEN
+.meas tran discharge_min_frozen_a min v(discharge) from=460n to=1040n
+.meas tran discharge_min_frozen_b min v(discharge) from=1510n to=2090n
 
 * FIRST TRACKING PULSE AFTER RESUME
 .meas tran t_sb_first trig v(sb) val={vdd/2} rise=1 td=1046n targ v(sb) val={vdd/2} fall=1 td=1046n

@@ -22,30 +22,41 @@ rforce2 force2 vss 100
 
 * DEVICES UNDER TEST
 xgate phi_s phi1 phi2 run_s run1 run2 force1 force2 phi_sg phi1g phi2g vdd vss phase_gate
-xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b vdd vss phase_driver
+xdrv phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b discharge vdd vss phase_driver
 
 * LOADS
-* 150 fF per bootstrap clock for two bootstrap switches, 400 fF per path phase
-xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
-xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mult=1
+* 50 fF per path clock for two bootstrap switches and the CMFB reset, 75 fF on
+* the shared discharge for four switches and its route, 400 fF per path phase
+xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsab sab vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcsbb sbb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
+xcdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12 mult=1
 xcp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp1b p1b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 xcp2b p2b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 
-.save v(sa) v(sab) v(sb) v(sbb) v(p1) v(p1b) v(p2) v(p2b) i(vsup)
+.save v(sa) v(sab) v(sb) v(sbb) v(discharge) v(p1) v(p1b) v(p2) v(p2b) i(vsup)
 .tran 0.2n 310n
 
 * SAMPLING EDGE LEAD, THIRD FRAME
-.meas tran t_sa_fall when v(sa)={vdd/2} fall=1 td=240n
+.meas tran t_edge_a when v(discharge)={vdd/2} rise=1 td=240n
 .meas tran t_p1_fall when v(p1)={vdd/2} fall=1 td=240n
-.meas tran t_sb_fall when v(sb)={vdd/2} fall=1 td=290n
+.meas tran t_edge_b when v(discharge)={vdd/2} rise=1 td=290n
 .meas tran t_p2_fall when v(p2)={vdd/2} fall=1 td=290n
-.meas tran lead_a_ns param='(t_p1_fall - t_sa_fall)*1e9'
-.meas tran lead_b_ns param='(t_p2_fall - t_sb_fall)*1e9'
+.meas tran lead_a_ns param='(t_p1_fall - t_edge_a)*1e9'
+.meas tran lead_b_ns param='(t_p2_fall - t_edge_b)*1e9'
 .meas tran lead_ns param='min(lead_a_ns, lead_b_ns)'
+
+* PATH CLOCKS AROUND THE SHARED EDGE
+* clk falls before the shared edge, and clkb rises only with the path phase.
+.meas tran t_sa_fall when v(sa)={vdd/2} fall=1 td=240n
+.meas tran t_sb_fall when v(sb)={vdd/2} fall=1 td=290n
+.meas tran t_sab_up when v(sab)={vdd/2} rise=1 td=240n
+.meas tran t_sbb_up when v(sbb)={vdd/2} rise=1 td=290n
+.meas tran clk_before_edge_ns param='min(t_edge_a - t_sa_fall, t_edge_b - t_sb_fall)*1e9'
+.meas tran clkb_after_edge_ns param='min(t_sab_up - t_edge_a, t_sbb_up - t_edge_b)*1e9'
 
 * NON-OVERLAP, BOTH PHASES BELOW 10 % OF VDD
 .meas tran t_p1_off when v(p1)={0.1*vdd} fall=1 td=240n

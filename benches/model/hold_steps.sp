@@ -51,10 +51,10 @@ rinn inn_source vinn 50
 
 * SAMPLING NETWORK AND HOLD LOOP
 * As in the top level, without its phase gates and driver
-xswitch_ap vinp tap sa sab vdd vss bootstrap_switch
-xswitch_an vinn tan sa sab vdd vss bootstrap_switch
-xswitch_bp vinp tbp sb sbb vdd vss bootstrap_switch
-xswitch_bn vinn tbn sb sbb vdd vss bootstrap_switch
+xswitch_ap vinp tap sa sab sab vdd vss bootstrap_switch
+xswitch_an vinn tan sa sab sab vdd vss bootstrap_switch
+xswitch_bp vinp tbp sb sbb sbb vdd vss bootstrap_switch
+xswitch_bn vinn tbn sb sbb sbb vdd vss bootstrap_switch
 xcap_ap tap oan sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_an tan oap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_bp tbp obn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -15,8 +15,8 @@ rinn inn_source vinn 50
 
 * HELD TOP PLATES
 * The plates start at vss, where the held gates sit.
-xp vinp tpp sa sab vdd 0 bootstrap_switch
-xn vinn tpn sa sab vdd 0 bootstrap_switch
+xp vinp tpp sa sab sab vdd 0 bootstrap_switch
+xn vinn tpn sa sab sab vdd 0 bootstrap_switch
 vmp tpp cpp 0
 vmn tpn cpn 0
 xcp cpp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
