@@ -2,8 +2,14 @@
 .param skew_ns=0
 .param hold_path=0
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/sequencer_cosim.spice
 vdd vdd 0 {vdd}
+
+* SEQUENCER
+* The flow's synthesised netlist of kit cells, not the co-simulation. Its bridge
+* outputs cost the frozen frames of path b three times the Newton iterations,
+* and stopped a mismatch sample of path a on a 0.03 ps step at a clock corner.
+xsequencer phi_s rst_n test_en path_sel phi1 run_s run1 run2 force1 force2 test_ready vdd vss
++ awash_sequencer
 
 * INPUT
 * Full-scale DC, positive for path a and negative for path b, so leakage
