@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlists rtl model layout plots sim test tests signoff pending clean \
-  path_offset_200 crossings feedback_range gds netlist_check schematic_plots \
+  path_offset_200 hold_thd_mismatch crossings feedback_range gds netlist_check schematic_plots \
   datasheet_plots flow
 
 all: netlists rtl model layout
@@ -117,10 +117,22 @@ path_offset_200: all
 	signoff sim signoff/awash.toml path_offset --corner ss_cold --samples 200 \
 	  --out build/runs/path_offset_200 | tee build/runs/path_offset_200.log
 
+# The main bench over mismatch samples at ss_cold, with THD, spur, sample error
+# and held CM per sample, on seeds that CI's rows do not use
+HOLD_SAMPLES ?= 10
+HOLD_SEED ?= 12
+
+hold_thd_mismatch: all
+	@mkdir -p build/runs
+	signoff sim signoff/awash.toml hold_thd --corner ss_cold --at skew_ns=0 \
+	  --samples $(HOLD_SAMPLES) --seed $(HOLD_SEED) --out build/runs/hold_thd_mismatch \
+	  | tee build/runs/hold_thd_mismatch.log
+
 # Every block bench and the hold loop at the crossings of the supply,
 # temperature, process and passives ranges. A run that fails is kept in its
 # log with its exit code, so the rest still run (make -j8 crossings).
-CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives \
+  sf_hot_high_supply fs_cold_low_supply
 CROSSING_BENCHES := opamp_loop opamp_open_loop cmfb_gain bootstrap_switch_tran \
   bootstrap_switch_leak amp_hold amp_bias phase_tran phase_testmode \
   hold_switches_tran phase_driver_interlock
