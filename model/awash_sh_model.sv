@@ -17,6 +17,7 @@ module awash_sh_model #(
     parameter real APERTURE_NS = 0.715,
     parameter real APERTURE_SLOPE_NS_PER_V = -0.01113,
     parameter real APERTURE_CURVE_NS_PER_V2 = 0.002739,
+    parameter real SAMPLE_SKEW_NS = 0.0,     // path b's sampling instant less path a's
     // ron(u) = RON_OHM / (1 + RON_SLOPE_PER_V u + RON_CURVE_PER_V2 u^2)
     parameter real RON_OHM = 205.9,
     parameter real RON_SLOPE_PER_V = -0.1385,
@@ -207,10 +208,11 @@ module awash_sh_model #(
   endtask
 
   task automatic sample(int first);
-    real half, delay_p, delay_n;
+    real half, skew, delay_p, delay_n;
     half = 0.5 * (vdd + vss);
-    delay_p = aperture(input_at(0, $realtime) - half);
-    delay_n = aperture(input_at(1, $realtime) - half);
+    skew = (first == 0) ? -0.5 * SAMPLE_SKEW_NS : 0.5 * SAMPLE_SKEW_NS;
+    delay_p = aperture(input_at(0, $realtime) - half) + skew;
+    delay_n = aperture(input_at(1, $realtime) - half) + skew;
     if (delay_p < 0.0) delay_p = 0.0;
     if (delay_n < 0.0) delay_n = 0.0;
     fork

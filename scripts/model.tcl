@@ -40,13 +40,16 @@ proc compose {source} {
     return "$title\n.include \"$header\"\n.include \"$netlist\"\n[expand $body]"
 }
 
-# Runs a deck in the run folder and returns the path of the record that it writes. An
-# ngspice error or a missing record stops the bench.
+# Runs a deck in the run folder and returns the path of the record that it writes, or of
+# its log for a deck that only prints. An ngspice error or a missing record stops the bench.
 proc simulate {name text record} {
     global folder
     note "start $name"
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    if {$record eq ""} {
+        set record $name.log
+    }
     file delete -force [file join $folder $record]
     measure::write_text $deck $text
     set previous [pwd]
@@ -75,8 +78,8 @@ proc mean_of {args} {
 
 # PHASE GATES AND DRIVER
 # Mid-level delays in the third frame. The gates' rise is taken on the path phases, which
-# start the holds, and their fall on phi_s, which ends the samples. The switches turn off
-# as sab and sbb rise, which lead sa and sb by a driver stage.
+# start the holds, and their fall on phi_s, which ends the samples. Every switch turns off
+# as the shared discharge rises.
 set record [measure::read_record [simulate phases [compose benches/model/phases.sp] phases.dat]]
 set gate_fall [measure::delay $record phi_s fall phi_sg fall $half 240e-9]
 set gate_rise [mean_of [measure::delay $record phi1 rise phi1g rise $half 200e-9] \
@@ -85,12 +88,28 @@ set driver_rise [mean_of [measure::delay $record phi1g rise p1 rise $half 200e-9
     [measure::delay $record phi2g rise p2 rise $half 250e-9]]
 set driver_fall [mean_of [measure::delay $record phi1g fall p1 fall $half 240e-9] \
     [measure::delay $record phi2g fall p2 fall $half 290e-9]]
-set sample_delay [mean_of [measure::delay $record phi_sg fall sab rise $half 240e-9] \
-    [measure::delay $record phi_sg fall sbb rise $half 290e-9]]
+set sample_delay [mean_of [measure::delay $record phi_sg fall discharge rise $half 240e-9] \
+    [measure::delay $record phi_sg fall discharge rise $half 290e-9]]
+
+# SAMPLING SKEW
+# Path b's turn-off less path a's, the mean of both sides at the three input levels of the
+# skew bench
+set output [measure::read_text [simulate sampling_skew [compose benches/blocks/sampling_skew.sp] ""]]
+set skews {}
+foreach side {p n} {
+    foreach level {mid high low} {
+        if {![regexp -line "^skew_${side}_${level}_ps = (\\S+)\\s*$" $output -> value] \
+                || ![string is double -strict $value]} {
+            error "the skew bench printed no skew_${side}_${level}_ps"
+        }
+        lappend skews $value
+    }
+}
+set sample_skew_ns [expr {[measure::mean $skews] * 1e-3}]
 
 # BOOTSTRAP SWITCH
 # On-resistance from the current 5 mV drives at 40 ns, turn-off where that current has
-# fallen to half after the switch's own sab rises.
+# fallen to half after the shared discharge rises.
 set record [measure::read_record [simulate switch [compose benches/model/switch.sp] switch.dat]]
 set levels {-0.25 -0.125 0.0 0.125 0.25}
 set conductances {}
@@ -101,9 +120,21 @@ foreach level $levels k {1 2 3 4 5} {
         error "the switch at [expr {$half + $level}] V carries no current"
     }
     lappend conductances [expr {$current / 0.005}]
-    set clock [measure::first_after [measure::crossings $record sab$k $half rise] 40e-9]
-    set off [measure::first_after [measure::crossings $record i$k [expr {$current / 2.0}] fall] 40e-9]
-    if {$clock eq "" || $off eq ""} {
+    set clock [measure::first_after [measure::crossings $record discharge$k $half rise] 40e-9]
+    if {$clock eq ""} {
+        error "the discharge of the switch at [expr {$half + $level}] V never rises"
+    }
+
+    # The channel's charge leaves through the output as the gate falls, so the current
+    # dips, then swings back above half before it dies. The last fall within 2 ns of
+    # the discharge edge is the turn-off.
+    set off ""
+    foreach time [measure::crossings $record i$k [expr {$current / 2.0}] fall] {
+        if {$time > $clock && $time < $clock + 2e-9} {
+            set off $time
+        }
+    }
+    if {$off eq ""} {
         error "the switch at [expr {$half + $level}] V does not turn off"
     }
     lappend turn_offs [expr {($off - $clock) * 1e9}]
@@ -248,6 +279,7 @@ set parameters [list \
     APERTURE_NS $aperture_ns \
     APERTURE_SLOPE_NS_PER_V $aperture_slope \
     APERTURE_CURVE_NS_PER_V2 $aperture_curve \
+    SAMPLE_SKEW_NS $sample_skew_ns \
     RON_OHM $ron_ohm \
     RON_SLOPE_PER_V $ron_slope \
     RON_CURVE_PER_V2 $ron_curve \

@@ -22,7 +22,7 @@ rforce2 force2 vss 100
 
 * GATES AND DRIVER
 xgate phi_s phi1 phi2 run_s run1 run2 force1 force2 phi_sg phi1g phi2g vdd vss phase_gate
-xdriver phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b vdd vss phase_driver
+xdriver phi_sg phi1g phi2g sa sab sb sbb p1 p1b p2 p2b discharge vdd vss phase_driver
 
 * LOADS
 * 150 fF per bootstrap clock for two bootstrap switches, 400 fF per path phase
@@ -39,7 +39,7 @@ xcp2b p2b vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 mult=1
 .tran 0.01n 310n 0 0.05n
 
 .control
-save v(phi_s) v(phi1) v(phi2) v(phi_sg) v(phi1g) v(phi2g) v(sab) v(sbb) v(p1) v(p2)
+save v(phi_s) v(phi1) v(phi2) v(phi_sg) v(phi1g) v(phi2g) v(discharge) v(p1) v(p2)
 run
 let phi_s = v(phi_s)
 let phi1 = v(phi1)
@@ -47,14 +47,13 @@ let phi2 = v(phi2)
 let phi_sg = v(phi_sg)
 let phi1g = v(phi1g)
 let phi2g = v(phi2g)
-let sab = v(sab)
-let sbb = v(sbb)
+let discharge = v(discharge)
 let p1 = v(p1)
 let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata phases.dat phi_s phi1 phi2 phi_sg phi1g phi2g sab sbb p1 p2
+wrdata phases.dat phi_s phi1 phi2 phi_sg phi1g phi2g discharge p1 p2
 quit
 .endc
 .end
