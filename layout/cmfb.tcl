@@ -8,11 +8,11 @@ set table {
     MER   pfet_01v8_lvt   24    1     2  1
     MLS   pfet_01v8_lvt   8     1     2  1
     MLR   pfet_01v8_lvt   8     1     2  1
-    MM    pfet_01v8_lvt   12    1     1  3
+    MM    pfet_01v8_lvt   10.5  1     1  3
     MKS   nfet_01v8       12    1     2  1
     MKR   nfet_01v8       12    1     2  1
-    MXS   nfet_01v8_lvt   4     0.5   1  1
-    MXR   nfet_01v8_lvt   4     0.5   1  1
+    MXS   nfet_01v8_lvt   2     1     1  1
+    MXR   nfet_01v8_lvt   2     1     1  1
     MNK   nfet_01v8_lvt   2     0.5   1  1
     MN    nfet_01v8       3     0.5   1  1
     MRSA  nfet_01v8       1     0.15  1  1
@@ -25,8 +25,8 @@ set table {
     CSAN  cap_mim_m3_1    8.5   8.5   1  1
     CSBP  cap_mim_m3_1    8.5   8.5   1  1
     CSBN  cap_mim_m3_1    8.5   8.5   1  1
-    CRA   cap_mim_m3_1    8.8   8.8   1  1
-    CRB   cap_mim_m3_1    8.8   8.8   1  1
+    CRA   cap_mim_m3_1    8.45  8.45  1  1
+    CRB   cap_mim_m3_1    8.45  8.45  1  1
 }
 
 foreach {name model width length units fingers} $table {
@@ -382,7 +382,7 @@ foreach {inst left right} {DK1 vss vss MKS_1 vss fs MKR_1 fr vss MKR_2 vss fr MK
 
 # CASCODES AND CMFB OUTPUT
 # MXS MXR (gates on vbnc), then MNK and MN, tops aligned
-set cascodetop [expr {$vbny + 0.6 + 0.4 + $size(MXS,w)}]
+set cascodetop [expr {$vbny + 0.6 + 0.4 + max($size(MXS,w), $size(MN,w))}]
 set xcascode [expr {$size(MXS,l) / 2.0 + 0.75}]
 device MXS MXS -$xcascode [expr {$cascodetop - $size(MXS,w) / 2.0}]
 device MXR MXR $xcascode [expr {$cascodetop - $size(MXR,w) / 2.0}]
@@ -391,11 +391,11 @@ device MN MN [expr {$xcascode + 4.2}] [expr {$cascodetop - $size(MN,w) / 2.0}]
 set vbncy [gatebar {MXS MXR MNK}]
 
 set ycascode $unit(MXS,y)
-set step [expr {$size(MXS,w) / 4.0}]
-set xtrack(ds) [expr {$ycascode + 1.5 * $step}]
-set xtrack(fs) [expr {$ycascode + 0.5 * $step}]
-set xtrack(fr) [expr {$ycascode - 0.5 * $step}]
-set xtrack(dr) [expr {$ycascode - 1.5 * $step}]
+# fs leaves to the left and fr to the right, so they share a height
+set xtrack(ds) [expr {$ycascode + 0.6}]
+set xtrack(fs) $ycascode
+set xtrack(fr) $ycascode
+set xtrack(dr) [expr {$ycascode - 0.6}]
 via1 [strip MXS 0] $xtrack(ds)
 via1 [strip MXS 1] $xtrack(fs)
 via1 [strip MXR 0] $xtrack(fr)

@@ -126,12 +126,12 @@ C {iopin.sym} 1300 0 0 0 {name=p15 lab=vdd}
 C {iopin.sym} 1450 1000 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=CSAP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 mult=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=CSAN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 mult=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CRA model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CRA model=cap_mim_m3_1 W=8.45 L=8.45 MF=1 mult=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 680 220 0 0 {name=MRSA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 130 0 0 {name=MCSA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 520 0 0 {name=CSBP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 mult=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 520 0 0 {name=CSBN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 mult=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 520 0 0 {name=CRB model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 520 0 0 {name=CRB model=cap_mim_m3_1 W=8.45 L=8.45 MF=1 mult=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 680 640 0 0 {name=MRSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 550 0 0 {name=MCSB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 570 0 0 {name=MRG1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -140,12 +140,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 60 0 0 {name=MET L=1 W=32 nf=2 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 180 0 0 {name=MES L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 180 0 1 {name=MER L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 120 0 0 {name=MLS L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 230 0 0 {name=MXS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 230 0 0 {name=MXS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 340 0 0 {name=MKS L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 120 0 0 {name=MLR L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 230 0 0 {name=MXR L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 230 0 0 {name=MXR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 340 0 0 {name=MKR L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 120 0 0 {name=MM L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 120 0 0 {name=MM L=1 W=10.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 230 0 0 {name=MNK L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 320 0 1 {name=MN L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l1 lab=p1b}
@@ -190,9 +190,9 @@ capacitor 150
 fF} 120 190 0 0 0.2 0.2 {}
 T {matched to the
 other side} 320 190 0 0 0.2 0.2 {}
-T {half the sense capacitance and 7 percent,
+T {half the sense capacitance less 1 percent,
 for a held CM near vdd/2 with the pair
-balanced at 16 to 40 mV. On p1b it falls
+balanced within 5 mV of vss. On p1b it falls
 only once the pull-ups have the outputs back
 at vdd.} 520 10 0 0 0.2 0.2 {}
 T {sense node to vss on sa, which ends 2.5 ns before
@@ -220,9 +220,13 @@ corners.} 1220 330 0 0 0.2 0.2 {}
 T {reference side
 at vss} 1680 150 0 0 0.2 0.2 {}
 T {diode load, 10 uA} 2000 100 0 0 0.2 0.2 {}
-T {cascode, keeps
-both pair drains
-at the same level} 2000 230 0 0 0.2 0.2 {}
+T {cascode, long and
+narrow to hold fs and
+fr near 0.2 V. Fast
+hot lvt pfets leave
+the tail at 0.4 V, and
+at 4/0.5 the pair ran
+in triode.} 2000 150 0 0 0.2 0.2 {}
 T {folding sink, 20
 uA} 2000 330 0 0 0.2 0.2 {}
 T {diode load, falls as
@@ -232,7 +236,7 @@ T {cascode} 2300 230 0 0 0.2 0.2 {}
 T {as MKS} 2300 330 0 0 0.2 0.2 {}
 T {One folded pair serves both paths. The idle pair of a two-pair
 copy would join its drains through its floating tail.} 1300 -90 0 0 0.2 0.2 {}
-T {1.5 times MLR, 15 uA} 2580 60 0 0 0.2 0.2 {}
+T {1.31 times MLR, 14 uA} 2580 60 0 0 0.2 0.2 {}
 T {holds MN at the Vds of
 the folding sinks} 2580 220 0 0 0.2 0.2 {}
 T {diode, mirrored 6.7
