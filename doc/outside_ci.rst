@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-Four make targets run what CI has no time for. Each simulates the S/H, its
+Five make targets run what CI has no time for. Each simulates the S/H, its
 blocks or its hold loop with the opamp and cmfb as extracted (signoff's
 extraction with the fingers of each device merged), every other block from
 its schematic.
@@ -46,6 +46,44 @@ bias mirror of vbn changed, had 199 of 200 samples within 8 mV (worst
 9.18 mV, sample 26, 4.2 sigma from the mean), which is why the
 ``path_offset`` row was once listed. The design notes give the cause and
 the three attempts.
+
+Main bench under mismatch
+-------------------------
+
+``make hold_thd_mismatch`` runs ``hold_thd`` at ss_cold without injected
+skew over 10 mismatch samples of seed 12, which CI's rows do not use, and
+prints THD, the fs/2 - fin spur, the sample error and the held CM of each.
+Each run takes about 9 CPU-minutes, because ``hold_thd`` simulates the
+sequencer as kit cells.
+
+The target has not yet run to the end on the present design. On the tree of
+commit 7535154 (shared sampling edge, re-centred CMFB) the nominal run and
+the first sample finished before the run was stopped to free the cores for
+CI. Samples 2 to 10 were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - THD
+     - Spur at fs/2 - fin
+     - Sample error
+     - Held CM
+   * - nominal
+     - -86.2 dB
+     - -98.0 dBc
+     - 3.00 mV
+     - 0.90 mV
+   * - sample 120001
+     - -89.0 dB
+     - -99.4 dBc
+     - 8.36 mV
+     - 14.7 mV
+
+Before the shared sampling edge, the review of the drawn core (design
+review, U1) ran 16 samples at ss_cold of other seeds. The spur was above
+-60 dBc in 3 of them (worst -55.8 dBc) and above -66 dBc in 8, with THD
+from -75.5 to -82.5 dB and sample errors from 4.4 to 11.1 mV.
 
 Crossings
 ---------
