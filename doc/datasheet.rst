@@ -12,9 +12,11 @@ take turns. A path samples the input onto two 1 pF MIM capacitors through
 bootstrapped switches, with the bottom plates on its own output pair, which
 is disabled and pulled to vdd. It then flips the top plates onto its own
 input pair of the shared opamp and holds for 47 ns while the other path
-samples. The full-rate phase phi_s falls 3 ns before either path phase, so
-its falling edge alone sets every sampling instant, and skew between the two
-path phases does not reach the samples. A test-mode sequencer can stop the
+samples. The full-rate phase phi_s falls 3 ns before either path phase, and
+its falling edge turns all four input switches off through one shared
+discharge driver, so skew between the two path phases does not reach the
+samples. Mismatch of the switches themselves leaves 10 ps sigma between the
+paths' sampling instants at ss_cold. A test-mode sequencer can stop the
 phases with one path holding, so that a production tester reads its DC
 output.
 
@@ -417,9 +419,9 @@ Area
    * - Block
      - Area
    * - opamp (drawn)
-     - 46,157 um^2
+     - 62,013 um^2
    * - cmfb (drawn)
-     - 2,214 um^2
+     - 2,128 um^2
    * - awash_sequencer (routed, die)
      - 2,401 um^2
 

@@ -168,6 +168,91 @@ Opamp and CMFB
   cells with both changes), and 6.1, 1.6 and 10.5 mV after the bias mirror
   of vbn was widened (clean-clone run of 875c58d).
 
+- The drawn opamp lost its settling at sf_cold (review finding U6):
+  ``hold_thd`` read THD -28.9 dB and a 37.5 mV sample error, and
+  ``amp_hold`` a 10.9 mV hold error against 2.9 mV at ss_cold, while the
+  schematic opamp held to 1.8 mV. The pfet switch that joins x1 to each
+  driver gate (MGAP to MGBN) has its source at the driver gate. At sf_cold
+  the fast nfet driver sits at 0.58 to 0.59 V and the slow pfet's threshold
+  is 0.557 V, so the switch had about 30 mV of overdrive and saturated at
+  about 15 uA in the slew. x1p fell to 0.125 V, fp to 0.065 V, and MNKP,
+  MNFP and MNCP left saturation. The drawn x1 carried about 100 fF of
+  wiring, so its climb back ran past the read. Deleting only x1p's wiring
+  from the extracted netlist gave 1.46 mV, deleting only the fn to x1p
+  coupling 7.24 mV. An nfet_01v8_lvt of 2 um in parallel with each pfet
+  switch, gated by the same path phase, fixed it (1 to 5 um gave the same).
+  x1p now bottoms at 0.375 V. With the mirrored routing below, ``amp_hold``
+  reads 2.07 mV at sf_cold and 1.84 to 2.32 mV at the other four corners,
+  and ``hold_thd`` at sf_cold reads -84.2 dB and 2.95 mV, held CM 11.95 mV
+  (extracted opamp and cmfb, ``--at skew_ns=0``, on the tree before the
+  shared sampling edge).
+- The opamp's spines were ordered by first use, so inan ran beside path b's
+  idle tail tb and fn coupled 19.1 fF into x1p (review finding U3). The
+  nominal path offset on the extracted core was +0.585 mV at tt. The spines
+  now follow an explicit mirrored order with vss shield spines between
+  groups, the input spines first and boxed by vss, paired spines of equal
+  height, and path b's channel tracks in path a's order. fn to x1p is
+  1.24 fF against 1.19 fF for fp to x1n, inan to tb 0.14 fF, and
+  ``path_offset`` at tt without mismatch reads +0.061 mV. The drawn opamp
+  grew from 46,157 to 62,013 um^2.
+- At fs_hot the held CM read 33.2 mV against the 30 mV of ``held_cm``,
+  with or without the two changes above (``hold_thd`` at fs_hot). In this
+  kit's fs corner the pfets are fast: pfet_01v8_lvt's threshold is about
+  0.23 V at fs_hot. The CMFB error pair's tail then sat at 0.42 V and its
+  cascoded drains at 0.29 to 0.30 V, so the pair ran in triode with 113 to
+  130 mV across each device against 163 to 195 mV needed. With its gain cut,
+  the standing imbalance of about 3 uA from the 1.5 mirror ratio put the
+  sense gate at 45 mV instead of 25 mV, and the held CM follows about 1.8
+  times that level. Three attempts, with the CM error against vdd/2 from
+  ``amp_hold`` at tt, ss_cold, ff_hot, sf_cold and fs_hot (first row before):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - tt
+       - ss_cold
+       - ff_hot
+       - sf_cold
+       - fs_hot
+     * - none
+       - -5.3
+       - +0.1
+       - +10.3
+       - +13.3
+       - +30.7
+     * - reference capacitors 8.9 um (copies of the deck only)
+       - -19.1
+       - -12.8
+       - -3.4
+       - +0.2
+       - +16.7
+     * - cascodes MXS and MXR 2/1 um, reference capacitors 8.73 um
+       - -7.3
+       - -1.4
+       - -4.0
+       - +8.7
+       - +5.2
+     * - the same, MM 10.5 um (mirror ratio 1.31), reference capacitors 8.45 um
+       - -3.2
+       - +0.5
+       - -1.1
+       - +8.5
+       - -1.7
+
+  Re-centring alone kept the 36 mV spread over the corners. The long
+  cascodes took the pair out of triode, but its extra gain cut the CM loop's
+  margin at ff_hot to 46.9 deg. The last row is kept: the pair balances
+  within 5 mV of vss at every corner, ``hold_thd`` reads a held CM of 3.49,
+  0.90, 2.30, 9.79 and 1.79 mV, and the CM loop's worst margin rose at every
+  corner (51.3 deg at ff_hot, 49.6 before). THD at fs_hot fell from -67.2 to
+  -64.8 dB as the CM came down, which points to the opamp's low-side
+  headroom at fs. Over 8 mismatch samples of ``path_offset`` at ss_cold the
+  held CM moved from 4 to 5 samples past 30 mV (worst 82.5 to 49.5 mV), no
+  change within 8 samples. Review finding A3, that balancing the pair
+  widens the spread over corners, no longer holds with the pair out of
+  triode. Runs on the extracted opamp and cmfb, ``--at skew_ns=0``.
+
 Bias start-up
 -------------
 
@@ -210,6 +295,30 @@ Clocks and sequencer
 - The adc_bridge band between in_low and in_high made every falling clock
   edge read 1, x, 0 inside Icarus, two negative edges, so entry came one
   edge early. Both thresholds are vdd/2.
+- Each path's sampling edge left ``phi_sg`` through its own nand, hvt
+  inverters and final stage, and each path's switches through their own
+  discharge (review finding U1). Over 30 mismatch samples at ss_cold path
+  b's turn-off less path a's read -219 to +399 ps (``sampling_skew`` on the
+  old driver), where 145 ps already puts the fs/2 - fin spur at -60 dBc.
+  Swapping the hvt devices for standard Vt only took the sigma from 151 to
+  125 ps. The phase driver now has one shared chain of seven inverters from
+  ``phi_sg`` to ``discharge``, high while ``phi_sg`` is low, and every
+  bootstrap switch has a 4 um nfet (M13) from the node below its vdd-gated
+  M11 to vss on that net. The per-path clocks only select. sa is a nand3 of
+  the interlocked path phase and an early and a late tap of the shared
+  chain, so it lets go of the boosted gate 0.37 to 1.08 ns before the shared
+  edge and connects it again only after the discharge has fallen. sab
+  follows the path phase, so the idle switch is clamped while the other
+  path tracks, and it rises 3 to 5 ns after the gate is off. The same 30
+  samples read -17.9 to +19.9 ps (sigma 10.1 ps). The aperture at tt grew
+  from 0.56 to 1.26 ns with the longer chain, and ``hold_thd`` at tt read
+  -90.5 dB and 4.04 mV against -87.6 dB and 4.01 mV before (schematic
+  switches and driver, extracted opamp and cmfb).
+- Single turn-off edges in the skew bench moved by 10 to 60 ps with the time
+  step at reltol 1e-4, because each skew is the difference of two edges
+  50 ns apart. The bench runs at reltol 5e-5 with gear, and still shows up
+  to about 7 ps of numerical noise (-7.1 ps at sf_cold, where the circuit is
+  symmetric).
 - A forced phase gated before the OR races the clock gate's output against
   the force latch at resume. The OR with the held force comes first, then
   the clock gate, so the raw phase is already high when the force falls.
@@ -223,6 +332,18 @@ Benches
 - The sparse solver took six times longer than KLU on the whole S/H, so the
   transient benches set ``.options klu``. The noise bench does not, because
   KLU breaks ``.noise``.
+- A mismatch sample of ``testmode_droop`` at ff_hot stopped on "Timestep
+  too small" at 456 ns, 0.028 ps before the end of a phi_s edge, and the
+  held runs of path b took 878 CPU-s against 85 s for path a. Both came
+  from the co-simulated sequencer's dac_bridge outputs driving the kit
+  buffers while run1 and force1 are held high. No S/H node was at fault.
+  Identical PWL ramps in place of the bridge outputs passed and took 25,770
+  Newton iterations over the first 1.2 us against 84,759. The droop bench
+  now simulates the flow's synthesised sequencer as kit cells, as
+  ``hold_thd`` does. Every run of ``--samples 2 --seed 7`` at ff_hot
+  finishes (0.004 to 0.047 mV of droop) at about 450 to 530 CPU-s a run.
+  ``minbreak`` of 0.1 ps also let the failing sample finish, but left path b
+  slow and is only a step-control setting, so it was not kept.
 - A B source written as ``v = {1 - hold_path} * (...)`` evaluated to the
   constant in braces alone, so the droop bench first recorded a flat 1 V.
   The weights are now parameters used by name inside the expression.

@@ -526,3 +526,129 @@ under mismatch.
      - The figures now come from the runs with both changes, and the sigma
        claim names the error pair's own share.
      - design notes, this table
+
+Review of the drawn core
+------------------------
+
+The landed design with the opamp and cmfb drawn was reviewed with runs of the
+whole S/H at the skewed process corners and at ss_cold under mismatch, and a
+block Monte Carlo of the phase driver. Findings U4 and U5 (the CM loop's range
+and the 200-sample offset yield) are still open and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Each path's sampling edge left ``phi_sg`` through its own gate and
+       buffer chain and its own switch discharge, so mismatch set the
+       paths' sampling instants apart: path b less path a of -219 to
+       +399 ps over 30 samples at ss_cold (149.7 ps sigma), 22 of them
+       outside 70 ps, in ``sampling_skew`` run on the old driver.
+     - high
+     - One shared discharge driver turns every bootstrap switch off, and
+       the per-path clocks only select (design notes, Shared sampling
+       edge). The same 30 samples now read -17.9 to +19.9 ps, sigma
+       10.1 ps.
+     - ``sampling_skew`` (30 samples at ss_cold) and
+       ``sampling_skew_nominal`` (every corner)
+   * - U2
+     - No row saw U1. ``skew_spur`` injects skew between the raw path
+       phases at tt without mismatch, and the documents said that skew
+       does not reach the samples.
+     - high
+     - The U1 rows, and the README and datasheet now give the skew under
+       mismatch. ``make hold_thd_mismatch`` records the spur over
+       mismatch samples at ss_cold.
+     - ``sampling_skew``; ``doc/outside_ci.rst``
+   * - U3
+     - The opamp's spines were ordered by first use, so inan ran beside
+       path b's idle tail and fn coupled 19.1 fF into x1p against 0.98 fF
+       from fp into x1n. ``path_offset`` at tt without mismatch read
+       +0.585 mV on the extracted core.
+     - medium
+     - Spines in an explicit mirrored order with vss shields between
+       groups, inputs boxed by vss. fn to x1p is now 1.24 fF against
+       1.19 fF for fp to x1n, inan to tb 0.14 fF, and the nominal offset
+       +0.061 mV.
+     - project row ``path_offset_nominal`` (0.15 mV at tt)
+   * - U6
+     - At sf_cold ``hold_thd`` read THD -28.9 dB and a 37.5 mV sample
+       error, and ``amp_hold`` a 10.9 mV hold error. The pfet switch from
+       x1 to the driver gate had about 30 mV of overdrive there (fast
+       driver, slow pfet), x1p fell to 0.125 V in the slew, and about
+       100 fF of drawn wiring on x1 made its recovery run past the read.
+     - high
+     - An nfet_01v8_lvt (2 um) in parallel with each of the four pfet
+       switches, in the schematic and the layout. ``amp_hold`` at sf_cold
+       read 2.07 mV after it, and ``hold_thd`` at sf_cold reads -88.6 dB
+       and 3.09 mV in the clean-clone run of 5bc9bd0.
+     - every row at sf_cold and fs_hot, which the lock now holds
+
+Shared sampling edge change
+---------------------------
+
+The shared sampling edge changed the ports of ``phase_driver`` and
+``bootstrap_switch`` and the order of every bootstrap clock, so it was
+reviewed by reading before it was built. The review worked edge order at
+ss_cold, sf_cold and ff_hot, device voltages, the boost capacitor's charge,
+the idle switch, test mode and power-up, and found no high-severity fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The 2.5 ns lead over the internal path phase does not bound the
+       edge against the next stage, which grounds the far plates of path
+       a's outputs as raw phi2 rises at 51 ns. At ss_cold the plan's rule
+       allowed a sampling edge as late as 51.3 ns.
+     - medium
+     - The skew bench prints ``deadline_ns``, the rise of the other raw
+       path phase less each switch's turn-off. It reads 2.28 ns at ss_cold
+       and at least 1.66 ns over the 30 mismatch samples.
+     - project rows ``sampling_deadline`` (every corner) and
+       ``sampling_deadline_mismatch`` (30 samples at ss_cold), at least
+       1 ns
+   * - E2
+     - The scheme needs each path's boost-connect clock to fall before the
+       shared edge rises, and to rise after it falls. Nothing measured
+       those margins, and a path whose clock falls late is turned off by
+       its own chain again.
+     - medium
+     - The skew bench prints the three margins. The first reads 0.755 ns
+       at ss_cold and 0.387 to 1.268 ns over the 30 mismatch samples
+       (sigma 0.18 ns, set by the shared chain's delay stages). The late
+       tap is taken after the shared driver's output.
+     - project rows ``sampling_order`` and ``sampling_order_mismatch``,
+       at least 0.1 ns
+   * - E3
+     - At the top of the input range M7 stays on after the boost-connect
+       clock falls, so the shared discharge also drains the boost
+       capacitor until M6 lets go, and the turn-off delay depends on the
+       input level.
+     - low
+     - The discharge nfet is 4 um. ``bootstrap_switch_tran`` reads the
+       turn-off 98 to 104 ps after the discharge over the input range at
+       tt, and the skew bench reads each level.
+     - ``sampling_skew`` per level; ``thd_corners``
+   * - E4
+     - The planted fault bypasses the shared edge on one path only, which
+       the nominal row catches through the delay difference alone. Both
+       paths turned off by their own chains again, the slip of U1, reads
+       near zero without mismatch.
+     - low
+     - Not planted. That fault would rerun the 30-sample row, about
+       9 CPU-minutes, and the sign-off is near its CPU budget. The
+       one-path bypass is planted and caught at every corner.
+     - fault ``shared_edge_bypass``; listed in ``signoff/pending``

@@ -2,7 +2,7 @@
 
 AWASH is a 1.2 V, 20 MS/s double-sampled sample-and-hold for SKY130 (kit `sky130A`, devices `sky130_fd_pr`). It holds a 1.0 Vpp differential input for the ADC of each receive channel of a wearable ultrasound patch, and runs from the 1.2 V logic rail so that the patch needs no 1.8 V regulator for it.
 
-We use the switched-opamp inverse-flip-around architecture with skew-insensitive double sampling of Ou, Liu and Chang, "A 0.8-V 250-MSample/s Double-Sampled Inverse-Flip-Around Sample-and-Hold Circuit Based on Switched-Opamp Architecture" (Sections 2.2, 2.3 and 3). Each of the two paths samples the input onto two 1 pF MIM capacitors against its own disabled output pair, which is pulled to vdd, and then flips the top plates onto its own opamp input pair. The full-rate phase phi_s falls 3 ns before either path phase, so it alone sets every sampling instant and skew between phi1 and phi2 does not reach the samples.
+We use the switched-opamp inverse-flip-around architecture with skew-insensitive double sampling of Ou, Liu and Chang, "A 0.8-V 250-MSample/s Double-Sampled Inverse-Flip-Around Sample-and-Hold Circuit Based on Switched-Opamp Architecture" (Sections 2.2, 2.3 and 3). Each of the two paths samples the input onto two 1 pF MIM capacitors against its own disabled output pair, which is pulled to vdd, and then flips the top plates onto its own opamp input pair. The full-rate phase phi_s falls 3 ns before either path phase, and its falling edge turns all four input switches off through one shared discharge driver, so skew between phi1 and phi2 does not reach the samples. What remains between the paths' sampling instants is the mismatch of the four switches themselves, 10 ps sigma at ss_cold (Sampling skew below).
 
 ## Block diagram
 
@@ -15,14 +15,14 @@ We use the switched-opamp inverse-flip-around architecture with skew-insensitive
 
 | Block | View | Content |
 |---|---|---|
-| `bootstrap_switch` | xschem | Bootstrapped nfet_01v8 input switch, 9 um, body switched between its source and vss |
+| `bootstrap_switch` | xschem | Bootstrapped nfet_01v8 input switch, 9 um, body switched between its source and vss, gate discharged by the shared sampling edge |
 | `hold_switches` | xschem | nfet_01v8_lvt connect switches and nfet gate resets of one path |
 | `opamp` | xschem, Magic | Folded cascode with two 300 um^2 pfet_01v8_lvt input pairs on one steered tail, two Miller-compensated output stages per side on one steered source |
 | `cmfb` | xschem, Magic | Switched-capacitor sense of both output pairs, folded error pair driving the first-stage sinks |
 | `bias` | xschem | Cascoded mirrors from the 10 uA bench current, vcm divider |
 | `phase_gate` | xschem of `sky130_fd_sc_hd` cells | Clock gates (dlclkp) and force latches (dlxtp) for phi_s, phi1 and phi2 |
-| `phase_driver` | xschem | Bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
-| `awash_sequencer` | SystemVerilog | Test-mode state machine, simulated as its synthesised kit cells in `hold_thd` and through d_cosim in the other S/H benches |
+| `phase_driver` | xschem | One shared discharge driver that sets every sampling instant, the paths' bootstrap clocks sa and sb, buffered path phases with a non-overlap interlock |
+| `awash_sequencer` | SystemVerilog | Test-mode state machine, simulated as its synthesised kit cells in `hold_thd` and `testmode_droop` and through d_cosim in the other S/H benches |
 | `awash_sh` | SPICE | Top level that joins the leaves and the four sampling capacitors |
 | `awash_sh_model` | SystemVerilog | Real-number model of the whole S/H for a chip's simulations, with the sequencer inside and parameters fitted from block runs |
 
@@ -63,53 +63,67 @@ The next stage (the ADC's first stage) takes its clocks from the raw path phases
 | Held output read by the benches | 1 ns before phi2 falls | 1 ns before phi1 falls |
 | Next stage samples (opens its far-plate switch) | phi2 falls | phi1 falls |
 
-The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns at tt and 5.6 to 6.9 ns at ss_cold (a reading review of the phase driver's schematic runs), so the hold ends after the next stage has sampled at every corner. The benches read each held value 1 ns before the raw hold phase falls, found in the record, so a skewed phi2 moves the read with it. Between the fall of one path's hold phase and its next sampling phase the outputs are pulled to vdd and are not valid.
+The internal phases lag the raw ones by 1.1 to 1.3 ns at ff_hot, 2.0 to 2.3 ns at tt and 5.6 to 6.9 ns at ss_cold (a reading review of the phase driver's schematic runs), so the hold ends after the next stage has sampled at every corner. Every input switch is off at least 1 ns before the other raw path phase rises, when the next stage starts to ground the far plates (row `sampling_deadline`). The benches read each held value 1 ns before the raw hold phase falls, found in the record, so a skewed phi2 moves the read with it. Between the fall of one path's hold phase and its next sampling phase the outputs are pulled to vdd and are not valid.
+
+## Sampling skew
+
+The falling edge of phi_s reaches the four input switches through one chain that both paths share. `phase_driver` buffers `phi_sg` through seven inverters into `discharge`, which is high while `phi_sg` is low, and every bootstrap switch has a 4 um nfet that discharges its boosted gate on that net, below the vdd-gated device that limits the gate's stress. The per-path clocks only select. A path's boost-connect clock (sa or sb) is a nand3 of its interlocked path phase and an early and a late tap of the shared chain, so it lets go of the gate before the shared edge and connects it again only after the discharge has fallen. The reset clock (sab or sbb) follows the path phase, so an idle path's switches stay clamped while the other path tracks, and it rises only after the gate is off.
+
+What mismatch leaves between the paths' sampling instants is the turn-off of the four switches themselves. The block bench `sampling_skew` simulates the phase gate, the phase driver and the four switches with their sampling capacitors, hold switches and the opamp's input devices as load, and reads path b's turn-off less path a's at each switch's main device (its gate falling through its input plus 0.5 V) for DC inputs at mid-scale and at both ends of the range. A skew of t gives a spur at fs/2 - fin of 20 log10(pi fin t) against the fundamental, so the 70 ps of the rows is -66.4 dBc at 2.1875 MHz.
+
+| Row | Limit | Meaning |
+|---|---|---|
+| `sampling_skew` | within 70 ps in each of 30 samples at ss_cold | worst path-to-path skew over both sides and three input levels |
+| `sampling_skew_nominal` | within 70 ps at every corner | the same without mismatch |
+| `sampling_order`, `sampling_order_mismatch` | at least 0.1 ns | fall of each path's boost-connect clock ahead of the shared edge |
+| `sampling_deadline`, `sampling_deadline_mismatch` | at least 1 ns | each switch's turn-off ahead of the other raw path phase's rise |
+
+The real-number model takes the mean skew of the bench's nominal run as its parameter `SAMPLE_SKEW_NS`, so a chip's simulation can place the spur that a given skew makes.
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 43c98bc), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads, and the sequencer in `hold_thd` as its synthesised netlist of kit cells. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout. The model's figures come from the model, the sequencer's from Icarus and the flow.
+Every figure below comes from one `signoff run` of `signoff/awash.toml` on a clean clone (commit 5bc9bd0), whose runs are named by bench and corner. The opamp and cmfb are simulated from their extracted layouts (signoff's extraction, capacitance only, with each device's fingers merged), every other block from its schematic with junction areas and estimated wire loads, and the sequencer in `hold_thd` and `testmode_droop` as its synthesised netlist of kit cells. signoff's table says "on the schematic" for all of them, because the S/H as a whole has no layout. The model's figures come from the model, the sequencer's from Icarus and the flow. Corners are listed in the order tt, ss_cold, ff_hot, sf_cold, fs_hot.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `sample_error_typical` | at most 10 mV at tt | 4.01 mV | `hold_thd` tt |
-| `sample_error` | at most 15 mV | 4.01 mV at tt, 3.39 mV at ss_cold, 4.25 mV at ff_hot | `hold_thd` at each corner |
-| `thd_typical` | at most -62 dB at tt | -87.6 dB | `hold_thd` tt |
-| `thd_corners` | at most -56 dB | -79.3 dB at ss_cold, -90.9 dB at ff_hot | `hold_thd` at each corner |
-| `skew_spur` | at most -60 dBc | -89.8 dBc with `skew_ns` -1, -93.4 dBc with +1 | `hold_thd` tt |
-| `path_offset` | within 8 mV in every sample | -3.62 to 4.90 mV, 30 samples | `path_offset` ss_cold |
-| `hold_droop` | at most 1 mV | 0.033 mV (path a), 0.029 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
-| `testmode_match` | within 1.5 mV in every sample | 0.29 to 0.59 mV, 20 samples | `testmode_offset` tt |
+| `sample_error_typical` | at most 10 mV at tt | 3.42 mV | `hold_thd` tt |
+| `sample_error` | at most 15 mV | 3.42, 3.00, 3.98, 3.09, 1.16 mV | `hold_thd` at each corner |
+| `thd_typical` | at most -62 dB at tt | -93.8 dB | `hold_thd` tt |
+| `thd_corners` | at most -56 dB | -93.8, -86.2, -97.3, -88.6, -64.8 dB | `hold_thd` at each corner |
+| `skew_spur` | at most -60 dBc | -91.6 dBc with `skew_ns` -1, -96.6 dBc with +1 | `hold_thd` tt |
+| `path_offset` | within 8 mV in every sample | -5.21 to 6.15 mV, 30 samples | `path_offset` ss_cold |
+| `hold_droop` | at most 1 mV | 0.046 mV (path a), 0.044 mV (path b) | `testmode_droop` ff_hot, `hold_path` 0 and 1 |
+| `testmode_match` | within 1.5 mV in every sample | -2.96 to 0.69 mV, 20 samples, sample 11 outside (open) | `testmode_offset` tt |
 | `power` | at most 3.2 mW at tt | 0.87 mW, the sequencer included | `hold_thd` tt |
-| `diff_loop_pm` | at least 60 deg | 74.3 deg at tt, 75.5 at ss_cold, 75.0 at ff_hot | `opamp_loop`, both paths |
-| `cm_loop_pm` | at least 45 deg | 52.3 deg at tt, 57.1 at ss_cold, 51.7 at ff_hot | `opamp_loop`, both paths |
-| `power_up` | at most 2 us | 0.30 us at tt, 0.40 us at ss_cold, 0.20 us at ff_hot | `power_up` at each corner |
-| `model_agreement` | within 3 dB | 0.54 dB (model -87.07 dB, transistors -87.61 dB) | `model` tt |
-| `sequencer_bench`, `sequencer_reset` | 0 | 0 failures of 3993 checks, 0 unknown outputs after reset | `sequencer_tb` |
-| `sequencer_setup_slack` | at least 0 ns | 2.70 ns at the slow corner | `sequencer_flow`, routed layout |
-| `sequencer_hold_slack` | at least 0 ns | 0.25 ns at the fast corner | `sequencer_flow`, routed layout |
-| `sequencer_route` | 0 | 0 | `sequencer_flow` |
-| `snr_estimate` (stretch) | at least 64 dB | 60.1 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
-| `sfdr_model` (stretch) | at least 66 dB | 61.5 dB, set by the tone at fs/2 from the paths' 0.60 mV offset difference | `model` tt |
+| `diff_loop_pm` | at least 60 deg | 72.5, 73.3, 72.9, 69.4, 78.3 deg | `opamp_loop`, both paths |
+| `cm_loop_pm` | at least 45 deg | 53.9, 58.9, 51.3, 57.3, 59.1 deg | `opamp_loop`, both paths |
+| `power_up` | at most 2 us | 0.30, 0.40, 0.20, 0.40, 0.20 us | `power_up` at each corner |
+| `sequencer_bench`, `sequencer_reset`, `sequencer_setup_slack`, `sequencer_hold_slack`, `sequencer_route` | as in Sequencer flow | unchanged logic and flow | `sequencer_tb`, `sequencer_flow` |
+| `snr_estimate` (stretch) | at least 64 dB | 60.2 dB, an estimate from .noise and the sampled kT/C terms | `noise` tt |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `resume_first_sample` | at most 15 mV | 0.18 mV at tt, 0.39 at ss_cold, 0.27 at ff_hot | `testmode_offset` at each corner |
-| `held_cm` | at most 30 mV | 6.6 mV at tt, 1.5 at ss_cold, 12.4 at ff_hot | `hold_thd` at each corner |
-| `held_cm_mismatch` | at most 30 mV in every sample | 1.1 to 60.0 mV, 9 of 30 samples outside (open) | `path_offset` ss_cold |
-| `undershoot_v` | at least -0.2 V | -0.133 V at tt, -0.126 at ss_cold, -0.152 at ff_hot | `hold_thd` at each corner |
-| `cm_settle` | at most 15 ns | 39.8 ns at tt, 40.6 at ss_cold, 44.4 at ff_hot (open) | `hold_thd` at each corner |
-| `stress` | at most 1.95 V | 1.56 V at tt, 1.55 at ss_cold, 1.59 at ff_hot | `hold_thd` at each corner |
-| `diff_loop_pm_full_scale` | at least 60 deg | 74.6 deg at tt, 75.4 at ss_cold, 75.2 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `cm_loop_pm_full_scale` | at least 45 deg | 52.7 deg at tt, 57.3 at ss_cold, 52.1 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `loop_op_point` | at most 5 mV | 1.54 mV at tt, 1.19 at ss_cold, 0.18 at ff_hot | `opamp_loop`, both paths |
-| `loop_op_point_full_scale` | at most 5 mV | 1.65 mV at tt, 1.55 at ss_cold, 0.46 at ff_hot | `opamp_loop` with a 0.5 V held output, both paths |
-| `model_thd` | at most -62 dB at tt | -87.07 dB | `model` tt |
+| `sampling_skew` | within 70 ps in every sample | -17.9 to 19.9 ps, 30 samples | `sampling_skew` ss_cold |
+| `sampling_skew_nominal` | within 70 ps | 0.5, -0.35, -2.2, -7.1, 2.5 ps | `sampling_skew` at each corner |
+| `sampling_order` | at least 0.1 ns | 0.58, 0.76, 0.37, 1.08, 0.41 ns | `sampling_skew` at each corner |
+| `sampling_deadline` | at least 1 ns | 4.23, 2.28, 4.91, 2.00, 4.77 ns | `sampling_skew` at each corner |
+| `path_offset_nominal` | within 0.15 mV | 0.066 mV | `path_offset` tt |
+| `resume_first_sample` | at most 15 mV | 0.18, 0.41, 0.26, 0.46, 1.05 mV | `testmode_offset` at each corner |
+| `held_cm` | at most 30 mV | 3.5, 0.9, 2.3, 9.8, 1.8 mV | `hold_thd` at each corner |
+| `held_cm_mismatch` | at most 30 mV in every sample | 1.0 to 86.4 mV, 16 of 30 samples outside (open) | `path_offset` ss_cold |
+| `undershoot_v` | at least -0.2 V | -0.131, -0.128, -0.152, -0.156, -0.131 V | `hold_thd` at each corner |
+| `cm_settle` | at most 15 ns | 37.5, 40.3, 44.7, 43.1, 38.0 ns (open) | `hold_thd` at each corner |
+| `stress` | at most 1.95 V | 1.56, 1.54, 1.59, 1.47, 1.61 V | `hold_thd` at each corner |
+| `loop_op_point` | at most 5 mV | at most 2.12 mV | `opamp_loop`, both paths |
+| `loop_op_point_full_scale` | at most 5 mV | at most 2.72 mV | `opamp_loop` with a 0.5 V held output, both paths |
+
+The model rows (`model_agreement`, `model_thd`, `sfdr_model`) and the rows of `signoff/opamp.toml` are in `doc/datasheet.rst` with the same run. The sequencer rows are unchanged from the run of 43c98bc below.
 
 The model, its fit and what sets the THD at tt are in `doc/model.rst`, and the datasheet is `doc/datasheet.rst`.
 
-Other figures of the same runs: aperture 0.56 ns at tt, 1.99 ns at ss_cold and 0.21 ns at ff_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and holds the sequencer's switching power (Sequencer power below). The drawn opamp covers 46,157 um^2 and the cmfb 2,214 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. Their schematics are pictured in `doc/opamp_schematic.png` and `doc/cmfb_schematic.png`. The 200-sample offset run (200 of 200 within 8 mV, before the bias start-up clamp), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows are listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: aperture 1.26 ns at tt, 2.96 ns at ss_cold, 0.66 ns at ff_hot, 3.27 ns at sf_cold and 0.67 ns at fs_hot, and the input's own THD floor below -150 dB. `power_mw` is the vdd power alone, without the 10 uA bench current, and holds the sequencer's switching power (Sequencer power below). The drawn opamp covers 62,013 um^2 and the cmfb 2,128 um^2 (`signoff/opamp.toml`), shown in `doc/opamp_layout.png` and `doc/cmfb_layout.png`. Their schematics are pictured in `doc/opamp_schematic.png` and `doc/cmfb_schematic.png`. The 200-sample offset run (200 of 200 within 8 mV, before the bias start-up clamp), the crossings and the feedback range are in `doc/outside_ci.rst`. Open rows are listed in `signoff/pending`, which `make test` prints.
 
 ## Sequencer flow
 
@@ -148,7 +162,7 @@ Synthesis maps for area, because every register input has tens of nanoseconds to
 
 ### Sequencer power
 
-`hold_thd` simulates the sequencer as the flow's synthesised netlist, so `power_mw` holds its switching power. make runs the flow's synthesis step alone on the RTL (`build/sequencer_synth`), and `scripts/sequencer_spice.tcl` has Yosys write the netlist as a subcircuit of kit cells (`build/rtl/awash_sequencer.spice`, 70 cells and 734 transistors). signoff simulates each cell with the kit's transistor netlist, and the well and supply pins VPB, VNB, VPWR and VGND go to vdd and vss. The other benches of the harness keep the sequencer in d_cosim (`benches/sequencer_cosim.spice`), because the netlist costs over three times the CPU of a run and those benches read no power.
+`hold_thd` simulates the sequencer as the flow's synthesised netlist, so `power_mw` holds its switching power. make runs the flow's synthesis step alone on the RTL (`build/sequencer_synth`), and `scripts/sequencer_spice.tcl` has Yosys write the netlist as a subcircuit of kit cells (`build/rtl/awash_sequencer.spice`, 70 cells and 734 transistors). signoff simulates each cell with the kit's transistor netlist, and the well and supply pins VPB, VNB, VPWR and VGND go to vdd and vss. `testmode_droop` simulates the same netlist, because the co-simulated bridge's outputs into the kit buffers stalled a mismatch sample of it on a 0.028 ps step and slowed its runs of path b tenfold (design notes, Benches). The other benches of the harness keep the sequencer in d_cosim (`benches/sequencer_cosim.spice`), because the netlist costs over three times the CPU of a run and those benches read no power.
 
 We ran `hold_thd` (`skew_ns` 0) and `testmode_offset` (no mismatch) at tt with `signoff sim -j 1`, two runs at a time, on eac4096 (sequencer in d_cosim), on a clean clone of 4e74a55 (this arrangement) and on a trial tree that had the kit cells in the whole harness. The opamp and cmfb are extracted and the rest is schematic, as in Results.
 
