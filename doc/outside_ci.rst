@@ -428,11 +428,13 @@ figures at tt without mismatch were the same before and after that change
 0.3776 mV, first sample error 0.1763 mV), and every other column of its
 record was identical.
 
-The target ran twice on the design of commit d86ee47, whose circuits it
-does not change, and wrote byte-identical pictures both times.
-The plotted figures are a THD of -88.07 dB, a differential loop crossing
-unity at 30.99 MHz with 74.38 deg of margin, and a CM loop crossing at
-21.52 MHz with 53.84 deg. The two runs took 2 minutes 42 seconds and 2 minutes
+The pictures in ``doc/`` come from a run on the circuits of commit
+5bc9bd0 (shared sampling edge, re-centred CMFB). The plotted figures are a
+THD of -93.78 dB, a differential loop crossing unity at 30.7 MHz with
+72.53 deg of margin, and a CM loop crossing at 19.43 MHz with 54.04 deg.
+Earlier, the target ran twice on the design of commit d86ee47 and wrote
+byte-identical pictures both times (THD -88.07 dB, 74.38 deg and
+53.84 deg). The two runs took 2 minutes 42 seconds and 2 minutes
 22 seconds, and 4.0 and 3.7 CPU-minutes (user time from ``time``), nearly
 all of it in ngspice, with ``hold_thd`` running beside the other two
 benches.
