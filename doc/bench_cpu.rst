@@ -1,112 +1,89 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 43c98bc on a clean clone took 31 minutes
-25 seconds on this machine's 8 cores and 127.5 CPU-minutes (7,572 s user and
-76 s system, from ``time``). The runs below took 123.2 of them. The rest is
-xschem, Magic, signoff's extraction, DRC and LVS, the sequencer's synthesis
-and the tests. On 2 cores the same run needs about 65 minutes. The wall time
-is longer than the CPU time over 8 cores suggests, because the faults start
-only after the rows, and ``hold_thd``'s longest run and the faults that
-repeat it each take 8 to 9 minutes.
+The whole ``.ci/run`` of commit 5bc9bd0 on a clean clone took 62 minutes
+34 seconds on this machine's 8 cores and 269.1 CPU-minutes (16,052 s user
+and 93 s system, from ``time``). That is over the sign-off's budget of about
+200 CPU-minutes and 30 minutes, and the figures below are inflated: for its
+first 35 minutes the machine also ran the datasheet plots' three benches and
+two runs of ``make hold_thd_mismatch``, so 10 to 12 simulations shared the 8
+cores. ``hold_thd`` took 965 s at its longest against 549 s in the run of
+43c98bc, and ``testmode_offset`` 121 s against 65 s, on circuits that cost
+about the same a run (``hold_thd`` at tt in d_cosim 4 % more after the
+shared sampling edge). A run with the machine to itself has not been made
+yet, and the open list carries the budget until one has.
 
-The CPU time of each run was sampled every 2 s during that run, from every
-process that carried the run's folder, so each figure is low by up to 2 s a
-process. Every ngspice run is on one thread with KLU, ``xtrtol`` 7 and a
-1 ns maximum step, and simulates the opamp and cmfb as extracted with their
-fingers merged. ``hold_thd`` simulates the sequencer as the flow's
-synthesised netlist of kit cells, the other S/H benches through d_cosim.
+The CPU time of each run was sampled every 2 s from every process whose
+working folder was the run's, so each figure is low by up to 2 s a process.
+Every ngspice run is on one thread with KLU, ``xtrtol`` 7 and a 1 ns maximum
+step, and simulates the opamp and cmfb as extracted with their fingers
+merged. ``hold_thd`` and ``testmode_droop`` simulate the sequencer as the
+flow's synthesised netlist of kit cells, the other S/H benches through
+d_cosim.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time
      - Runs
      - CPU-minutes
      - Longest run
    * - ``hold_thd``
-     - 3.8 us
-     - 5 (three corners, two skews at tt)
-     - 43.4
-     - 549 s
+     - 7 (five corners, two skews at tt)
+     - 106.5
+     - 965 s
    * - ``testmode_offset``
-     - 2.4 us
-     - 23 (20 samples at tt, three corners)
-     - 23.3
-     - 65 s
+     - 25 (20 samples at tt, five corners)
+     - 40.3
+     - 121 s
    * - ``path_offset``
-     - 0.8 us
-     - 30 samples at ss_cold
-     - 14.4
-     - 32 s
-   * - ``testmode_droop``
-     - 6 us
-     - 2 at ff_hot
-     - 7.6
-     - 393 s
-   * - ``model``
-     - block runs, Icarus and a ``hold_thd`` record
-     - 1 at tt
-     - 7.1
-     - 423 s
+     - 31 (30 samples at ss_cold, tt)
+     - 24.3
+     - 72 s
    * - ``power_up``
-     - 2.5 us
-     - 3
-     - 4.3
-     - 90 s
+     - 5
+     - 14.3
+     - 360 s
+   * - ``testmode_droop``
+     - 2 at ff_hot
+     - 13.2
+     - 401 s
+   * - ``model``
+     - 1 at tt
+     - 12.1
+     - 726 s
+   * - ``sampling_skew``
+     - 35 (30 samples at ss_cold, five corners)
+     - 7.5
+     - 16 s
    * - ``opamp_loop``
-     - 0.45 us and AC
-     - 12 (two paths, zero and full-scale output, three corners)
-     - 2.2
-     - 13 s
-   * - ``sequencer_flow``
-     - derate chain and OpenROAD flow
-     - 1
-     - 0.8
-     - 48 s
-   * - ``noise``
-     - 0.45 us and .noise
-     - 1
-     - 0.2
-     - 12 s
-   * - ``sequencer_tb``
-     - Icarus
-     - 1
-     - under 0.1
-     - 2 s
+     - 20
+     - 5.0
+     - 18 s
+   * - ``sequencer_flow`` and ``noise``
+     - 1 each
+     - 0.7
+     - 22 s
    * - fault ``miller_tenth_hold``
-     - as ``hold_thd``
      - 1 at tt
-     - 8.4
-     - 507 s
+     - 14.1
+     - 848 s
    * - fault ``boost_cap``
-     - as ``model``
      - 1 at tt
-     - 8.0
-     - 481 s
-   * - faults ``miller_tenth``, ``miller_third`` and ``miller_half``
-     - as ``opamp_loop``
-     - 18
-     - 3.3
-     - 12 s
-   * - fault ``force_early``
-     - as ``sequencer_tb``
-     - 1
-     - under 0.1
-     - 1 s
-   * - Total
+     - 13.3
+     - 797 s
+   * - faults ``miller_tenth``, ``miller_third``, ``miller_half``,
+       ``shared_edge_bypass`` and ``force_early``
+     - 36
+     - about 9
+     - 28 s
+   * - Total sampled
      -
-     - 100
-     - 123.2
+     - about 260
      -
 
-``hold_thd`` costs 3.4 times its d_cosim cost a run since it simulates the
-sequencer's 734 transistors (469 s against 136 s at tt, Sequencer power in
-the README). ``held_cm_mismatch`` reads the held CM from the ``path_offset``
-runs and adds none. ``testmode_droop`` took up to 396 s a run in the run of
-875c58d and 393 s here, against 59 s in the run of 2b2e441, and the cause
-was not looked into.
+The rest is xschem, Magic, signoff's extraction, DRC and LVS, the
+sequencer's synthesis and the tests.
 
 How the runs got cheap
 ----------------------
