@@ -119,7 +119,7 @@ The project's own rows, from the same run:
 | `loop_op_point` | at most 5 mV | at most 2.12 mV | `opamp_loop`, both paths |
 | `loop_op_point_full_scale` | at most 5 mV | at most 2.72 mV | `opamp_loop` with a 0.5 V held output, both paths |
 
-The model rows (`model_agreement`, `model_thd`, `sfdr_model`) and the rows of `signoff/opamp.toml` are in `doc/datasheet.rst` with the same run. The sequencer rows are unchanged from the run of 43c98bc below.
+From the same run, the model reads -90.89 dB THD against -93.78 dB for the transistors (`model_agreement` 2.89 dB of 3, `model_thd` met), and the stretch row `sfdr_model` 77.7 dB. Every fault is caught and `signoff/opamp.toml` ends SIGNOFF PASS at the five corners. The datasheet's results table still gives the figures of the run of 43c98bc at three corners.
 
 The model, its fit and what sets the THD at tt are in `doc/model.rst`, and the datasheet is `doc/datasheet.rst`.
 
