@@ -309,11 +309,15 @@ measure::write_text $fit "[join $lines \n]\n"
 note "fit written"
 
 # MODEL RECORDS
-# The record of hold_thd (64 samples, bin 7) and a 4096-sample one near Nyquist
-proc run_model {name settings} {
-    global root folder fit vdd
+# The record of hold_thd (64 samples, bin 7) with this run's fit and with the shipped
+# defaults, and a 4096-sample one near Nyquist
+proc run_model {name fit settings} {
+    global root folder vdd
     set image [file join $folder $name.vvp]
-    set options [list -g2012 "-DAWASH_FIT=\"$fit\"" -Pawash_sh_model_tb.VDD=$vdd]
+    set options [list -g2012 -Pawash_sh_model_tb.VDD=$vdd]
+    if {$fit ne ""} {
+        lappend options "-DAWASH_FIT=\"$fit\""
+    }
     foreach {setting value} $settings {
         lappend options -Pawash_sh_model_tb.$setting=$value
     }
@@ -333,8 +337,9 @@ proc run_model {name settings} {
 
 set nyquist_bin 1999
 set nyquist_count 4096
-set model_record [measure::read_record [run_model model {}]]
-set long_record [measure::read_record [run_model model_nyquist [list SAMPLES $nyquist_count \
+set model_record [measure::read_record [run_model model $fit {}]]
+set defaults_record [measure::read_record [run_model model_defaults "" {}]]
+set long_record [measure::read_record [run_model model_nyquist $fit [list SAMPLES $nyquist_count \
     SIGNAL_BIN $nyquist_bin INPUT_STEP_NS 0.25 PRINT_STEP_NS 1.0]]]
 
 # TRANSISTOR RECORD
@@ -360,6 +365,7 @@ proc hold_figures {record count bin} {
 set model [hold_figures $model_record 64 7]
 set transistor [hold_figures $transistor_record 64 7]
 set thd_model [measure::thd_db [dict get $model held] 7]
+set thd_defaults [measure::thd_db [dict get [hold_figures $defaults_record 64 7] held] 7]
 set thd_transistor [measure::thd_db [dict get $transistor held] 7]
 set reads [measure::read_instants $long_record [measure::instants 500.0 $nyquist_count] $half]
 set sfdr [measure::sfdr_db [measure::held_samples $long_record $reads] $nyquist_bin]
@@ -376,4 +382,6 @@ measure::figure sample_error_transistor_mv [expr {abs([dict get $transistor erro
 measure::figure thd_model_db $thd_model
 measure::figure thd_transistor_db $thd_transistor
 measure::figure thd_delta_db [expr {$thd_model - $thd_transistor}]
+measure::figure thd_defaults_db $thd_defaults
+measure::figure thd_defaults_delta_db [expr {$thd_defaults - $thd_transistor}]
 measure::figure sfdr_nyquist_db $sfdr
