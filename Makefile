@@ -12,7 +12,7 @@ LEAVES := bootstrap_switch hold_switches opamp cmfb bias phase_gate phase_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists rtl model layout plots sim test tests signoff pending clean \
+.PHONY: all netlists rtl model model_defaults layout plots sim test tests signoff pending clean \
   path_offset_200 hold_thd_mismatch crossings feedback_range gds netlist_check schematic_plots \
   datasheet_plots flow
 
@@ -62,6 +62,19 @@ build/rtl/awash_sequencer.vvp: rtl/awash_sequencer.sv
 MODEL_SOURCES := model/awash_sh_model.sv model/awash_sh_model_tb.sv model/awash_clocks.sv rtl/awash_sequencer.sv
 
 model: build/model/awash_sh_model_tb.vvp
+
+# The model bench at tt, whose fit becomes the model's defaults. signoff sim
+# exits non-zero while the old defaults miss the transistors, so only the fit
+# file is required here.
+MODEL_FIT := build/runs/model_defaults/spec/model/tt/fit.svh
+
+model_defaults: all
+	@mkdir -p build/runs
+	rm -rf build/runs/model_defaults
+	-signoff sim signoff/awash.toml model --corner tt --out build/runs/model_defaults \
+	  | tee build/runs/model_defaults.log
+	test -s $(MODEL_FIT)
+	tclsh scripts/model_defaults.tcl $(MODEL_FIT) model/awash_sh_model.sv
 
 build/model/awash_sh_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model

@@ -1,10 +1,10 @@
 // Real-number model of the AWASH double-sampled sample-and-hold.
 `timescale 1ns / 1ps
 
-// Defaults are the fit at tt of "signoff sim signoff/awash.toml model --corner tt" on commit
-// 9fb930c, with the opamp and cmfb extracted. The model bench overrides every fitted one with
-// its own fit at each run. u is an input side's distance from vdd/2 (V), x the sampled
-// differential (V) and t the time since the internal hold phase rose (ns).
+// Defaults are the model bench's fit at tt, written in by "make model_defaults" (the run is
+// named in doc/model.rst). The model bench overrides every fitted one with its own fit at
+// each run. u is an input side's distance from vdd/2 (V), x the sampled differential (V) and
+// t the time since the internal hold phase rose (ns).
 module awash_sh_model #(
     // PHASE GATES AND DRIVER
     parameter real GATE_RISE_NS = 0.6569,    // raw to gated phase, rising (read on phi1, phi2)
@@ -29,7 +29,7 @@ module awash_sh_model #(
     parameter real CTOP_FF = 7.186,
 
     // HOLD
-    // final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + OFFSET_A_V or OFFSET_B_V
+    // final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + OFFSET_A_V or OFFSET_B_V + memory
     parameter real STATIC_CUBIC_PER_V2 = -3.162e-4,
     parameter real OFFSET_A_V = 7.686e-4,
     parameter real OFFSET_B_V = 1.668e-4,
@@ -39,6 +39,10 @@ module awash_sh_model #(
     // tail(x, t) = gain TAIL_CUBIC_PER_V2 x^3 exp(-t / TAIL_TAU_NS)
     parameter real TAIL_CUBIC_PER_V2 = -0.1784,
     parameter real TAIL_TAU_NS = 7.009,
+    // memory(x, p) = MEMORY_PER_V (x - p) + MEMORY_CUBIC_PER_V3 (x^3 - p^3), p the other
+    // path's last sample
+    parameter real MEMORY_PER_V = 0.0,
+    parameter real MEMORY_CUBIC_PER_V3 = 0.0,
     // d(oXp - oXn)/dt = DROOP_PER_US x, from the sampling instant on
     parameter real DROOP_PER_US = 3.583e-6,
     // cm(t) = vdd/2 + CM_OFFSET_V + (vdd/2 - CM_OFFSET_V) exp(-t / CM_TAU_NS)
@@ -249,9 +253,13 @@ module awash_sh_model #(
     return (final_value < 0.0 ? -1.0 : 1.0) * (slewed < linear ? slewed : linear);
   endfunction
 
-  function automatic real held(real x, real offset, real t, real since_sample);
+  function automatic real memory(real x, real prior);
+    return MEMORY_PER_V * (x - prior) + MEMORY_CUBIC_PER_V3 * (x * x * x - prior * prior * prior);
+  endfunction
+
+  function automatic real held(real x, real prior, real offset, real t, real since_sample);
     real final_value, tail, droop;
-    final_value = GAIN * (x + STATIC_CUBIC_PER_V2 * x * x * x) + offset;
+    final_value = GAIN * (x + STATIC_CUBIC_PER_V2 * x * x * x) + offset + memory(x, prior);
     tail = GAIN * TAIL_CUBIC_PER_V2 * x * x * x * $exp(-t / TAIL_TAU_NS);
     droop = DROOP_PER_US * x * since_sample * 1e-3;
     return settled(final_value, t) + tail + droop;
@@ -264,7 +272,9 @@ module awash_sh_model #(
     return final_cm + (vdd - final_cm) * $exp(-t / CM_TAU_NS);
   endfunction
 
+  // The other path's sample at the start of each hold, which that path has just held
   real hold_start_a, hold_start_b;
+  real prior_a, prior_b;
   logic holding_a, holding_b;
   logic biased;
 
@@ -277,24 +287,26 @@ module awash_sh_model #(
 
   always @(posedge p2) begin
     hold_start_a = $realtime;
+    prior_a = sampled_b;
     holding_a = 1'b1;
   end
   always @(negedge p2) holding_a = 1'b0;
 
   always @(posedge p1) begin
     hold_start_b = $realtime;
+    prior_b = sampled_a;
     holding_b = 1'b1;
   end
   always @(negedge p1) holding_b = 1'b0;
 
   task automatic path_outputs(input logic holding, input real hold_start, input real sampled,
-                              input real offset, input real sample_time, output real positive,
-                              output real negative);
+                              input real prior, input real offset, input real sample_time,
+                              output real positive, output real negative);
     real t, cm, vd;
     t = $realtime;
     if (holding === 1'b1 && biased) begin
       cm = common_mode(t - hold_start);
-      vd = held(sampled, offset, t - hold_start, t - sample_time);
+      vd = held(sampled, prior, offset, t - hold_start, t - sample_time);
       positive = cm + 0.5 * vd;
       negative = cm - 0.5 * vd;
     end else begin
@@ -304,8 +316,8 @@ module awash_sh_model #(
   endtask
 
   task automatic update_outputs;
-    path_outputs(holding_a, hold_start_a, sampled_a, OFFSET_A_V, sample_time_a, oap, oan);
-    path_outputs(holding_b, hold_start_b, sampled_b, OFFSET_B_V, sample_time_b, obp, obn);
+    path_outputs(holding_a, hold_start_a, sampled_a, prior_a, OFFSET_A_V, sample_time_a, oap, oan);
+    path_outputs(holding_b, hold_start_b, sampled_b, prior_b, OFFSET_B_V, sample_time_b, obp, obn);
   endtask
 
   always @(holding_a or holding_b or biased or vdd) update_outputs();

@@ -861,6 +861,24 @@ proc measure::cubic_transfer {xs ys} {
     return [dict create offset $offset gain $gain cubic [expr {$third / $gain}]]
 }
 
+# Memory of a sample-and-hold that holds levels twice each: the first value of each level
+# less the second, against m1 (x - p) + m3 (x^3 - p^3), where p is the level before (the
+# first level follows start). Returns m1 and m3.
+proc measure::step_memory {levels firsts seconds start} {
+    if {[llength $levels] != [llength $firsts] || [llength $levels] != [llength $seconds]} {
+        error "levels, first and second values differ in number"
+    }
+    set rows {}
+    set differences {}
+    set previous $start
+    foreach level $levels first $firsts second $seconds {
+        lappend rows [list [expr {$level - $previous}] [expr {$level ** 3 - $previous ** 3}]]
+        lappend differences [expr {$first - $second}]
+        set previous $level
+    }
+    return [least_squares $rows $differences]
+}
+
 # Floor, amplitude and time constant of v = floor + amplitude exp(-t / tau),
 # by a search over tau with the other two fitted at each step. The time
 # constant is sought between the shortest step and twice the span.

@@ -159,38 +159,50 @@ set leak [expr {[measure::average $record ip 1e-6 2e-6] - [measure::average $rec
 set droop_per_us [expr {$leak / ($cs_ff * 1e-15) / 0.5 * 1e-6}]
 
 # HOLD STEPS
-# Level j (1 to 7) is read in frame 2j + 1 of 200 ns. Path a holds from its p2 rise for
-# 147 ns, path b for 47 ns and is read 1 ns before its p1 falls, as the transistor benches
-# read either path.
+# Level j (1 to 7) is held in frames 2j and 2j + 1 of 200 ns. Each path is read 46 ns after
+# its raw hold phase rises, where the transistor benches read it at speed (1 ns before the
+# fall of a 47 ns phase). Path a holds on for 147 ns, so that its settling can be followed
+# to its end. The first frame of a level follows a hold of the level before.
 set record [measure::read_record [simulate hold_steps [compose benches/model/hold_steps.sp] hold_steps.dat]]
 set p2_rises [measure::crossings $record p2 $half rise]
-set p1_rises [measure::crossings $record p1 $half rise]
-set p1_falls [measure::crossings $record p1 $half fall]
+set phi2_rises [measure::crossings $record phi2 $half rise]
+set phi1_falls [measure::crossings $record phi1 $half fall]
 set inputs {}
 set starts {}
+set reads {}
 set finals {}
 set b_values {}
 set b_reads {}
+set steps {}
 for {set j 1} {$j <= 7} {incr j} {
-    set frame [expr {(2 * $j + 1) * 200e-9}]
-    set sampled [expr {$frame + 45e-9}]
-    lappend inputs [measure::at $record vin $sampled]
-    set start [measure::first_after $p2_rises $sampled]
-    if {$start eq ""} {
-        error "no p2 rise after the sample at [expr {$sampled * 1e9}] ns"
+    foreach frame_index [list [expr {2 * $j}] [expr {2 * $j + 1}]] {
+        set frame [expr {$frame_index * 200e-9}]
+        set sampled [expr {$frame + 45e-9}]
+        set start [measure::first_after $p2_rises $sampled]
+        set raw [measure::first_after $phi2_rises $sampled]
+        if {$start eq "" || $raw eq ""} {
+            error "no p2 rise after the sample at [expr {$sampled * 1e9}] ns"
+        }
+        set read [expr {$raw + 46e-9}]
+        if {$frame_index % 2} {
+            lappend inputs [measure::at $record vin $sampled]
+            lappend starts $start
+            lappend reads $read
+            lappend finals [measure::at $record oa [expr {$start + 100e-9}]]
+        } else {
+            lappend steps [measure::at $record oa $read]
+        }
     }
-    lappend starts $start
-    lappend finals [measure::at $record oa [expr {$start + 100e-9}]]
 
-    set sampled_b [expr {$frame + 195e-9}]
-    set start_b [measure::first_after $p1_rises $sampled_b]
-    set end_b [measure::first_after $p1_falls $start_b]
-    if {$start_b eq "" || $end_b eq ""} {
-        error "no p1 hold after the sample at [expr {$sampled_b * 1e9}] ns"
+    set sampled_b [expr {(2 * $j + 1) * 200e-9 + 195e-9}]
+    set end_b [measure::first_after $phi1_falls $sampled_b]
+    if {$end_b eq ""} {
+        error "no phi1 hold after the sample at [expr {$sampled_b * 1e9}] ns"
     }
     lappend b_reads [expr {$end_b - 1e-9}]
     lappend b_values [measure::at $record ob [expr {$end_b - 1e-9}]]
 }
+set read_ns [expr {[measure::mean [lmap start $starts read $reads {expr {$read - $start}}]] * 1e9}]
 
 # Slew of the full-scale steps, and the time constant of the last stretch of the 1/6 V steps
 set slews {}
@@ -208,30 +220,36 @@ foreach j {3 5} {
 }
 set settle_tau_ns [expr {[measure::mean $taus] * 1e9}]
 
-# Cubic term against time in the hold, fitted with a floor (the static term) and a decaying
-# tail. The model's own settling leaves no cubic term this late. The window ends before
-# path b's bootstrap clock rises 105 ns into the hold of path a and kicks its outputs.
-set grid {}
-set cubics {}
-for {set r 36} {$r <= 100} {incr r 2} {
-    set values [lmap start $starts {measure::at $record oa [expr {$start + $r * 1e-9}]}]
-    lappend grid $r
-    lappend cubics [dict get [measure::cubic_transfer $inputs $values] cubic]
-}
-set tail [measure::exponential_fit $grid $cubics]
-set static_cubic [dict get $tail floor]
-set tail_cubic [dict get $tail amplitude]
-set tail_tau_ns [dict get $tail tau]
-
-# Gain and offsets where the transistor benches read
-set read_ns 46.0
-set values [lmap start $starts {measure::at $record oa [expr {$start + $read_ns * 1e-9}]}]
+# Gain, offsets and cubic term at the read
+set values [lmap read $reads {measure::at $record oa $read}]
 set transfer_a [measure::cubic_transfer $inputs $values]
 set transfer_b [measure::cubic_transfer $inputs $b_values]
 set gain [dict get $transfer_a gain]
 set ctop_ff [expr {($gain - 1.0) * $cs_ff}]
 set offset_a [dict get $transfer_a offset]
 set offset_b [dict get $transfer_b offset]
+set read_cubic [dict get $transfer_a cubic]
+
+# Cubic term against time from the read to 100 ns into the hold, fitted with a floor (the
+# static term) and a decaying tail. The CM loop rings before the read, so the tail's size is
+# then set to pass through the cubic term at the read. The window ends before path b's
+# bootstrap clock rises 105 ns into the hold of path a and kicks its outputs.
+set grid {}
+set cubics {}
+for {set r [expr {int(ceil($read_ns))}]} {$r <= 100} {incr r 2} {
+    set values [lmap start $starts {measure::at $record oa [expr {$start + $r * 1e-9}]}]
+    lappend grid $r
+    lappend cubics [dict get [measure::cubic_transfer $inputs $values] cubic]
+}
+set tail [measure::exponential_fit $grid $cubics]
+set static_cubic [dict get $tail floor]
+set tail_tau_ns [dict get $tail tau]
+set tail_cubic [expr {($read_cubic - $static_cubic) * exp($read_ns / $tail_tau_ns)}]
+
+# Memory of the sample held before, from the first frame of each level against the second.
+# Path a's first frame follows holds of the level before on both paths.
+lassign [measure::step_memory $inputs $steps [lmap read $reads {measure::at $record oa $read}] 0.0] \
+    memory_per_v memory_cubic
 
 # Resistance in series with the switch while the plates track: the 50 ohm source and the
 # pull-up of the output that holds the bottom plate. It comes from the last stretch of the
@@ -250,11 +268,11 @@ foreach j {1 7} plate {tap tan} {
 }
 set track_ohm [measure::mean $series]
 
-# Output common mode where the benches read, and the time to fall to 1/e of its start above
-# the final value at zero input
+# Output common mode at the reads, and the time to fall to 1/e of its start above the final
+# value at zero input
 set levels_cm {}
-foreach start $starts {
-    lappend levels_cm [measure::at $record cma [expr {$start + $read_ns * 1e-9}]]
+foreach read $reads {
+    lappend levels_cm [measure::at $record cma $read]
 }
 foreach read $b_reads {
     lappend levels_cm [measure::at $record cmb $read]
@@ -289,6 +307,8 @@ set parameters [list \
     STATIC_CUBIC_PER_V2 $static_cubic \
     TAIL_CUBIC_PER_V2 $tail_cubic \
     TAIL_TAU_NS $tail_tau_ns \
+    MEMORY_PER_V $memory_per_v \
+    MEMORY_CUBIC_PER_V3 $memory_cubic \
     SLEW_V_PER_NS $slew_v_per_ns \
     SETTLE_TAU_NS $settle_tau_ns \
     OFFSET_A_V $offset_a \

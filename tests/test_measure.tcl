@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] .. scripts compare_netlists.tcl]
 source [file join [file dirname [info script]] .. scripts schematic_picture.tcl]
 source [file join [file dirname [info script]] .. scripts logic_bench.tcl]
 source [file join [file dirname [info script]] .. scripts datasheet_plots.tcl]
+source [file join [file dirname [info script]] .. scripts model_defaults.tcl]
 
 source [file join [file dirname [info script]] harness.tcl]
 set here [file dirname [file normalize [info script]]]
@@ -810,6 +811,41 @@ section "exponential fit" {
     check "slower tail of the other sign" {[near [dict get $fit tau] 20.0 0.05] && [near [dict get $fit floor] 1.0 1e-4]}
     check_error "too few points" {measure::exponential_fit {1 2 3} {1 2 3}} "*four points*"
     check_error "one time only" {measure::exponential_fit {1 1 1 1} {1 2 3 4}} "*more than one time*"
+}
+
+# STEP MEMORY
+section "step memory" {
+    set levels {-0.5 -0.3333 -0.1667 0.0 0.1667 0.3333 0.5}
+    set seconds [lmap x $levels {expr {1.007 * $x - 2e-4 * $x ** 3 + 1e-4}}]
+    set firsts {}
+    set previous 0.0
+    foreach x $levels second $seconds {
+        lappend firsts [expr {$second - 4.9e-4 * ($x - $previous) - 5e-5 * ($x ** 3 - $previous ** 3)}]
+        set previous $x
+    }
+    lassign [measure::step_memory $levels $firsts $seconds 0.0] linear cubic
+    check "memory of the level before" {[near $linear -4.9e-4 1e-9] && [near $cubic -5e-5 1e-9]}
+    lassign [measure::step_memory $levels $seconds $firsts 0.0] linear cubic
+    check "first and second swapped" {[near $linear 4.9e-4 1e-9] && [near $cubic 5e-5 1e-9]}
+    lassign [measure::step_memory $levels $firsts $seconds 0.25] linear cubic
+    check "another level before the first" {!([near $linear -4.9e-4 2e-5] && [near $cubic -5e-5 2e-5])}
+    check_error "a second value missing" {measure::step_memory $levels $firsts [lrange $seconds 1 end] 0.0} \
+        "*differ in number*"
+    check_error "one level" {measure::step_memory {0.5} {0.1} {0.1} 0.0} "*cannot fit*"
+}
+
+# MODEL DEFAULTS
+section "model defaults" {
+    set model "module m #(\n    parameter real GAIN_V = 1.5,   // gain\n    parameter real GAIN_VV = 2.0,\n    parameter real STEP_NS = 0.5\n) ();"
+    set fit "defparam dut.GAIN_V = -3.25e-04;\ndefparam dut.GAIN_VV = 7;\n"
+    set written [model_defaults::apply [model_defaults::read_fit $fit] $model]
+    check "fitted defaults written" {[string match "*GAIN_V = -3.25e-04,   // gain*" $written]
+        && [string match "*GAIN_VV = 7,*" $written]}
+    check "other defaults kept" {[string match "*STEP_NS = 0.5\n*" $written]}
+    check_error "garbled fit line" {model_defaults::read_fit "defparam dut.GAIN_V = x;"} "*unparsed*"
+    check_error "empty fit" {model_defaults::read_fit "\n"} "*no parameter*"
+    check_error "parameter fitted twice" {model_defaults::read_fit "$fit$fit"} "*twice*"
+    check_error "parameter the model lacks" {model_defaults::apply {OTHER_V 1.0} $model} "*no single*"
 }
 
 # DELAYS AND SETTLING

@@ -1,0 +1,57 @@
+# Writes the model bench's fit into the default values of the real-number model.
+#
+#     tclsh scripts/model_defaults.tcl FIT.svh model/awash_sh_model.sv
+
+namespace eval model_defaults {}
+
+# Parameter values of a fit file of defparam lines, as a dict
+proc model_defaults::read_fit {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*defparam\s+dut\.([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*;\s*$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "unparsed fit line '$line'"
+        }
+        if {[dict exists $values $name]} {
+            error "$name is fitted twice"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "the fit holds no parameter"
+    }
+    return $values
+}
+
+# The model's text with each fitted parameter's default replaced
+proc model_defaults::apply {values text} {
+    dict for {name value} $values {
+        set pattern "(\\mparameter\\s+real\\s+$name\\s*=\\s*)\[^,\\s)\]+"
+        if {[regsub -all $pattern $text "\\1$value" text] != 1} {
+            error "the model has no single parameter $name"
+        }
+    }
+    return $text
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model_defaults.tcl"} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/model_defaults.tcl FIT.svh MODEL.sv"
+        exit 2
+    }
+    lassign $argv fit model
+    set f [open $fit]
+    set values [model_defaults::read_fit [read $f]]
+    close $f
+    set f [open $model]
+    set text [read $f]
+    close $f
+    set text [model_defaults::apply $values $text]
+    set f [open $model w]
+    puts -nonewline $f $text
+    close $f
+    puts "wrote [dict size $values] defaults of $model from $fit"
+}
