@@ -7,47 +7,47 @@
 // t the time since the internal hold phase rose (ns).
 module awash_sh_model #(
     // PHASE GATES AND DRIVER
-    parameter real GATE_RISE_NS = 0.6569,    // raw to gated phase, rising (read on phi1, phi2)
-    parameter real GATE_FALL_NS = 0.3926,    // raw to gated phase, falling (read on phi_s)
-    parameter real DRIVER_RISE_NS = 1.653,   // gated phase to p1 or p2, rising
-    parameter real DRIVER_FALL_NS = 1.092,   // gated phase to p1 or p2, falling
+    parameter real GATE_RISE_NS = 0.613678172, // raw to gated phase, rising (read on phi1, phi2)
+    parameter real GATE_FALL_NS = 0.38070866, // raw to gated phase, falling (read on phi_s)
+    parameter real DRIVER_RISE_NS = 1.66871781, // gated phase to p1 or p2, rising
+    parameter real DRIVER_FALL_NS = 1.09634659, // gated phase to p1 or p2, falling
 
     // SAMPLING
     // aperture(u) = APERTURE_NS + APERTURE_SLOPE_NS_PER_V u + APERTURE_CURVE_NS_PER_V2 u^2
-    parameter real APERTURE_NS = 0.715,
-    parameter real APERTURE_SLOPE_NS_PER_V = -0.01113,
-    parameter real APERTURE_CURVE_NS_PER_V2 = 0.002739,
-    parameter real SAMPLE_SKEW_NS = 0.0,     // path b's sampling instant less path a's
+    parameter real APERTURE_NS = 1.37020144,
+    parameter real APERTURE_SLOPE_NS_PER_V = 0.0473130673,
+    parameter real APERTURE_CURVE_NS_PER_V2 = -0.00048291276,
+    parameter real SAMPLE_SKEW_NS = -7e-05,  // path b's sampling instant less path a's
     // ron(u) = RON_OHM / (1 + RON_SLOPE_PER_V u + RON_CURVE_PER_V2 u^2)
-    parameter real RON_OHM = 205.9,
-    parameter real RON_SLOPE_PER_V = -0.1385,
-    parameter real RON_CURVE_PER_V2 = -0.01893,
+    parameter real RON_OHM = 207.87344,
+    parameter real RON_SLOPE_PER_V = -0.141402166,
+    parameter real RON_CURVE_PER_V2 = -0.0190399017,
     // tau(u) = (TRACK_OHM + ron(u)) (CS_FF + CTOP_FF)
-    parameter real TRACK_OHM = 228.9,
-    parameter real CS_FF = 999.9,
+    parameter real TRACK_OHM = 233.1321,
+    parameter real CS_FF = 999.9392,
     // gain = 1 + CTOP_FF / CS_FF
-    parameter real CTOP_FF = 7.186,
+    parameter real CTOP_FF = 7.15596473,
 
     // HOLD
     // final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + OFFSET_A_V or OFFSET_B_V + memory
-    parameter real STATIC_CUBIC_PER_V2 = -3.162e-4,
-    parameter real OFFSET_A_V = 7.686e-4,
-    parameter real OFFSET_B_V = 1.668e-4,
+    parameter real STATIC_CUBIC_PER_V2 = 5.64084506e-05,
+    parameter real OFFSET_A_V = 9.47853323e-05,
+    parameter real OFFSET_B_V = 4.54739309e-05,
     // settle(t) = sign(final) min(SLEW_V_PER_NS t, |final| (1 - exp(-t / SETTLE_TAU_NS)))
-    parameter real SLEW_V_PER_NS = 0.03638,
-    parameter real SETTLE_TAU_NS = 3.821,
+    parameter real SLEW_V_PER_NS = 0.0359741146,
+    parameter real SETTLE_TAU_NS = 3.45821449,
     // tail(x, t) = gain TAIL_CUBIC_PER_V2 x^3 exp(-t / TAIL_TAU_NS)
-    parameter real TAIL_CUBIC_PER_V2 = -0.1784,
-    parameter real TAIL_TAU_NS = 7.009,
+    parameter real TAIL_CUBIC_PER_V2 = -0.0224341288,
+    parameter real TAIL_TAU_NS = 9.65552465,
     // memory(x, p) = MEMORY_PER_V (x - p) + MEMORY_CUBIC_PER_V3 (x^3 - p^3), p the other
     // path's last sample
-    parameter real MEMORY_PER_V = 0.0,
-    parameter real MEMORY_CUBIC_PER_V3 = 0.0,
+    parameter real MEMORY_PER_V = -0.000488550442,
+    parameter real MEMORY_CUBIC_PER_V3 = -4.8634334e-05,
     // d(oXp - oXn)/dt = DROOP_PER_US x, from the sampling instant on
-    parameter real DROOP_PER_US = 3.583e-6,
+    parameter real DROOP_PER_US = 3.58266502e-06,
     // cm(t) = vdd/2 + CM_OFFSET_V + (vdd/2 - CM_OFFSET_V) exp(-t / CM_TAU_NS)
-    parameter real CM_OFFSET_V = -4.416e-3,
-    parameter real CM_TAU_NS = 0.1535,
+    parameter real CM_OFFSET_V = -0.00225013009,
+    parameter real CM_TAU_NS = 0.470049346,
     // vcm = vss + VCM_RATIO (vdd - vss)
     parameter real VCM_RATIO = 0.5,
 
@@ -192,8 +192,10 @@ module awash_sh_model #(
   always @(vinn) input_event(1, vinn);
 
   // SAMPLING
-  // A plate starts from the reset gate level and tracks while its bootstrap clock is high. It
-  // stops at that clock's fall plus the aperture at its own input level.
+  // A plate starts from the reset gate level and tracks while its bootstrap clock is high. Both
+  // plates of a path stop together, at that clock's fall plus the mean of the apertures at
+  // their input levels. The odd part of the aperture cancels between the sides, and two stops
+  // a few ps apart would straddle an input event and take the input from different events.
   real sampled_a, sampled_b;  // differential at the sampling instants (V)
   real sample_time_a, sample_time_b;
 
@@ -205,24 +207,17 @@ module awash_sh_model #(
     end
   endtask
 
-  task automatic freeze(int plate, real delay);
-    #(delay);
-    advance(plate, $realtime);
-    tracking[plate] = 1'b0;
-  endtask
-
   task automatic sample(int first);
-    real half, skew, delay_p, delay_n;
+    real half, skew, delay;
     half = 0.5 * (vdd + vss);
     skew = (first == 0) ? -0.5 * SAMPLE_SKEW_NS : 0.5 * SAMPLE_SKEW_NS;
-    delay_p = aperture(input_at(0, $realtime) - half) + skew;
-    delay_n = aperture(input_at(1, $realtime) - half) + skew;
-    if (delay_p < 0.0) delay_p = 0.0;
-    if (delay_n < 0.0) delay_n = 0.0;
-    fork
-      freeze(first, delay_p);
-      freeze(first + 1, delay_n);
-    join
+    delay = 0.5 * (aperture(input_at(0, $realtime) - half) + aperture(input_at(1, $realtime) - half))
+        + skew;
+    if (delay > 0.0) #(delay);
+    for (int plate = first; plate < first + 2; plate++) begin
+      advance(plate, $realtime);
+      tracking[plate] = 1'b0;
+    end
   endtask
 
   always @(posedge sample_a) start_tracking(0);

@@ -26,15 +26,32 @@ proc model_defaults::read_fit {text} {
     return $values
 }
 
-# The model's text with each fitted parameter's default replaced
+# The model's text with each fitted parameter's default replaced. A comment at the end of
+# the line keeps its column where the new value leaves room.
 proc model_defaults::apply {values text} {
+    set found [dict create]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*parameter\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*)([^,\s)]+)(,?)(\s*)(//.*)?$} \
+                $line -> head name old comma gap comment] && [dict exists $values $name]} {
+            if {[dict exists $found $name]} {
+                error "the model has no single parameter $name"
+            }
+            dict set found $name 1
+            set line "$head[dict get $values $name]$comma"
+            if {$comment ne ""} {
+                set width [expr {[string length $head$old$comma$gap] - [string length $line]}]
+                append line [string repeat " " [expr {max(1, $width)}]] $comment
+            }
+        }
+        lappend lines $line
+    }
     dict for {name value} $values {
-        set pattern "(\\mparameter\\s+real\\s+$name\\s*=\\s*)\[^,\\s)\]+"
-        if {[regsub -all $pattern $text "\\1$value" text] != 1} {
+        if {![dict exists $found $name]} {
             error "the model has no single parameter $name"
         }
     }
-    return $text
+    return [join $lines \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model_defaults.tcl"} {

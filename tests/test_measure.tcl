@@ -839,8 +839,10 @@ section "model defaults" {
     set model "module m #(\n    parameter real GAIN_V = 1.5,   // gain\n    parameter real GAIN_VV = 2.0,\n    parameter real STEP_NS = 0.5\n) ();"
     set fit "defparam dut.GAIN_V = -3.25e-04;\ndefparam dut.GAIN_VV = 7;\n"
     set written [model_defaults::apply [model_defaults::read_fit $fit] $model]
-    check "fitted defaults written" {[string match "*GAIN_V = -3.25e-04,   // gain*" $written]
-        && [string match "*GAIN_VV = 7,*" $written]}
+    check "fitted defaults written" {[string match "*GAIN_V = -3.25e-04, // gain*" $written]
+        && [string match "*GAIN_VV = 7,\n*" $written]}
+    set written [model_defaults::apply {GAIN_V 2} $model]
+    check "comment keeps its column" {[string first "// gain" $written] == [string first "// gain" $model]}
     check "other defaults kept" {[string match "*STEP_NS = 0.5\n*" $written]}
     check_error "garbled fit line" {model_defaults::read_fit "defparam dut.GAIN_V = x;"} "*unparsed*"
     check_error "empty fit" {model_defaults::read_fit "\n"} "*no parameter*"
@@ -949,7 +951,7 @@ set model_defaults {GATE_RISE_NS 0.4 GATE_FALL_NS 0.2 DRIVER_RISE_NS 1.5 DRIVER_
     RON_SLOPE_PER_V 0.0 RON_CURVE_PER_V2 0.0 TRACK_OHM 0.0 CS_FF 1000.0 CTOP_FF 0.0
     STATIC_CUBIC_PER_V2 0.0 TAIL_CUBIC_PER_V2 0.0 TAIL_TAU_NS 5.0 SLEW_V_PER_NS 0.05
     SETTLE_TAU_NS 3.0 OFFSET_A_V 0.0 OFFSET_B_V 0.0 CM_OFFSET_V 0.0 CM_TAU_NS 1.0
-    DROOP_PER_US 0.0 VCM_RATIO 0.5}
+    MEMORY_PER_V 0.0 MEMORY_CUBIC_PER_V3 0.0 DROOP_PER_US 0.0 VCM_RATIO 0.5}
 
 proc run_model {name parameters {settings {}}} {
     global here model_defaults
@@ -994,6 +996,26 @@ section "model" {
     set held [measure::held_samples $record $reads]
     set inputs [measure::input_samples $record $reads [expr {[measure::fit_aperture $record $reads] * 1e-9}]]
     check "model gain from the top plate" {[near [dict get [measure::cubic_transfer $inputs $held] gain] 1.01 1e-4]}
+
+    # Apertures that differ between the sides by a few ps must not take the two plates' inputs
+    # from different input events.
+    set record [run_model aperture_slope {APERTURE_SLOPE_NS_PER_V 0.05}]
+    set reads [measure::read_instants $record [measure::instants 500.0 64] 0.6]
+    check "aperture slope adds no distortion" {[measure::thd_db [measure::held_samples $record $reads] 7] < -110.0}
+
+    # Each sample against the one before it, which the other path holds
+    set record [run_model plain {}]
+    set reads [measure::read_instants $record [measure::instants 500.0 64] 0.6]
+    set plain [measure::held_samples $record $reads]
+    foreach {name parameters power} {linear {MEMORY_PER_V 1e-3} 1 cubic {MEMORY_CUBIC_PER_V3 1e-2} 3} {
+        set held [measure::held_samples [run_model memory_$name $parameters] $reads]
+        set worst 0.0
+        foreach before [lrange $plain 0 end-1] now [lrange $plain 1 end] value [lrange $held 1 end] {
+            set expected [expr {$now + [dict get $parameters [lindex $parameters 0]] * ($now ** $power - $before ** $power)}]
+            set worst [expr {max($worst, abs($value - $expected))}]
+        }
+        check "model memory, $name term" {$worst < 2e-6}
+    }
 
     # Path a frozen from the phi_s edge at 1145 ns to the one at 7145 ns, 0.5 V DC input
     set settings {AMPLITUDE_V 0.0 DC_V 0.5 TEST_ON_NS 1000.0 TEST_OFF_NS 7000.0 END_NS 8000.0}
