@@ -1,17 +1,12 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 5bc9bd0 on a clean clone took 62 minutes
-34 seconds on this machine's 8 cores and 269.1 CPU-minutes (16,052 s user
-and 93 s system, from ``time``). That is over the sign-off's budget of about
-200 CPU-minutes and 30 minutes, and the figures below are inflated: for its
-first 35 minutes the machine also ran the datasheet plots' three benches and
-two runs of ``make hold_thd_mismatch``, so 10 to 12 simulations shared the 8
-cores. ``hold_thd`` took 965 s at its longest against 549 s in the run of
-43c98bc, and ``testmode_offset`` 121 s against 65 s, on circuits that cost
-about the same a run (``hold_thd`` at tt in d_cosim 4 % more after the
-shared sampling edge). A run with the machine to itself has not been made
-yet, and the open list carries the budget until one has.
+The whole ``.ci/run`` of commit 92241c7 on a clean clone took 48 minutes
+32 seconds on this machine's 8 cores and 248.3 CPU-minutes (14,786 s user
+and 109 s system, from ``time``), with no other simulation on the machine.
+That is over the sign-off's budget of about 200 CPU-minutes and 30 minutes.
+Two cores kept busy throughout would need 124 minutes, over CI's 120, so the
+budget stays on the open list.
 
 The CPU time of each run was sampled every 2 s from every process whose
 working folder was the run's, so each figure is low by up to 2 s a process.
@@ -30,57 +25,61 @@ d_cosim.
      - Longest run
    * - ``hold_thd``
      - 7 (five corners, two skews at tt)
-     - 106.5
-     - 965 s
+     - 99.7
+     - 894 s
    * - ``testmode_offset``
      - 25 (20 samples at tt, five corners)
-     - 40.3
-     - 121 s
+     - 37.4
+     - 124 s
    * - ``path_offset``
      - 31 (30 samples at ss_cold, tt)
-     - 24.3
-     - 72 s
-   * - ``power_up``
-     - 5
-     - 14.3
-     - 360 s
-   * - ``testmode_droop``
-     - 2 at ff_hot
-     - 13.2
-     - 401 s
+     - 21.0
+     - 58 s
    * - ``model``
      - 1 at tt
-     - 12.1
-     - 726 s
+     - 15.0
+     - 901 s
+   * - ``testmode_droop``
+     - 2 at ff_hot
+     - 13.5
+     - 423 s
+   * - ``power_up``
+     - 5
+     - 12.7
+     - 338 s
    * - ``sampling_skew``
      - 35 (30 samples at ss_cold, five corners)
-     - 7.5
-     - 16 s
+     - 8.3
+     - 20 s
    * - ``opamp_loop``
      - 20
-     - 5.0
-     - 18 s
+     - 5.2
+     - 23 s
    * - ``sequencer_flow`` and ``noise``
      - 1 each
-     - 0.7
+     - 0.6
      - 22 s
-   * - fault ``miller_tenth_hold``
-     - 1 at tt
-     - 14.1
-     - 848 s
    * - fault ``boost_cap``
      - 1 at tt
-     - 13.3
-     - 797 s
-   * - faults ``miller_tenth``, ``miller_third``, ``miller_half``,
-       ``shared_edge_bypass`` and ``force_early``
-     - 36
-     - about 9
-     - 28 s
+     - 10.3
+     - 619 s
+   * - fault ``miller_tenth_hold``
+     - 1 at tt
+     - 9.5
+     - 567 s
+   * - faults ``miller_tenth``, ``miller_third``, ``miller_half`` and
+       ``shared_edge_bypass``
+     - 38
+     - 7.3
+     - 14 s
    * - Total sampled
      -
-     - about 260
+     - 242.8
      -
+
+Of the ``model`` bench's 901 s, the transistor record of ``hold_thd`` took
+800 s and ``hold_steps``, which simulates the whole top level with its phase
+gates and driver, 82 s (11 s when it clocked the switches from the bench).
 
 The rest is xschem, Magic, signoff's extraction, DRC and LVS, the
 sequencer's synthesis and the tests.

@@ -375,13 +375,18 @@ OpenROAD flow (98 cells on a 49 um by 49 um die).
      - Run
    * - Model THD less transistor THD, tt
      - within 3 dB
-     - +0.54 dB (model -87.07 dB, transistors -87.61 dB)
-     - ``model`` at tt (model and schematic, opamp and cmfb extracted)
+     - -1.58 dB (model -95.36 dB, transistors -93.78 dB)
+     - ``model`` at tt, clean-clone run of 92241c7 (model and schematic,
+       opamp and cmfb extracted)
+   * - The same with the model's shipped defaults
+     - within 3 dB
+     - -1.58 dB (model -95.36 dB)
+     - ``model`` at tt, clean-clone run of 92241c7
    * - SFDR of a 4096-point model record near Nyquist
-     - 66 dB (stretch, unmet)
-     - 61.5 dB, set by the tone at fs/2 from the 0.60 mV offset
-       difference of the two paths
-     - ``model`` at tt (model)
+     - 66 dB (stretch)
+     - 83.2 dB, set by the tone at fs/2 from the offset difference of the
+       two paths
+     - ``model`` at tt, clean-clone run of 92241c7 (model)
    * - Sequencer testbench failures
      - 0
      - 0 of 3993 checks
@@ -453,9 +458,11 @@ Not covered
   netlist, without route parasitics). The other S/H benches run the RTL
   through d_cosim, so the sequencer's 8 ns settling into the phase gates is
   shown by the flow's timing alone.
-- The model's parameters hold at the corner they were fitted at. At ff_hot
-  its THD lies 3.5 dB below the transistors' (``doc/model.rst``), and the
-  agreement row stands at tt alone.
+- The model's parameters hold at the corner they were fitted at. Fitted at
+  its own corner, it reads 1.1 dB less THD than the transistors at ss_cold
+  and 4.6 dB less at ff_hot, where the hold is still settling at the read
+  (model bench outside CI on 92241c7, ``doc/model.rst``). The agreement rows
+  stand at tt alone.
 - The feedback factor range of 0.3 to 1 for a later pipeline stage is
   covered outside CI (``doc/outside_ci.rst``), as are the crossings of
   supply, temperature, process and passives.

@@ -652,3 +652,23 @@ the idle switch, test mode and power-up, and found no high-severity fault.
        9 CPU-minutes, and the sign-off is near its CPU budget. The
        one-path bypass is planted and caught at every corner.
      - fault ``shared_edge_bypass``; listed in ``signoff/pending``
+
+Model defaults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Shipped model defaults, an older fit, read 6.4 dB more THD than the
+       transistors at tt.
+     - medium
+     - ``hold_steps`` clocked by the top level's own driver, fit at the
+       read, memory term; defaults written from the fit.
+     - ``model_defaults_agreement``

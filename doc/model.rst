@@ -6,8 +6,11 @@ S/H for a chip's simulations, and runs in Icarus Verilog (``iverilog
 -g2012``). It has the top level's pins, with reals for the analog ones, and
 instantiates the test-mode sequencer (``rtl/awash_sequencer.sv``) unchanged.
 Every analog effect is a parameter with its unit in its name and its
-equation beside it. The defaults are the tt fit of the run named below, and
-the ``model`` bench overrides all of them with its own fit at each run.
+equation beside it. The defaults are the tt fit of the run named below,
+written into the source by ``make model_defaults``, and the ``model`` bench
+overrides all of them with its own fit at each run. The row
+``model_defaults_agreement`` holds the defaults themselves to the
+transistors at tt.
 
 Pins
 ----
@@ -66,11 +69,13 @@ the sequencer and the paths.
 Path a tracks while ``phi_s & phi1`` is high and holds in p2, path b the
 reverse. Each top plate follows its input through a first-order network, and
 stops at the fall of the gated phi_s plus an aperture delay that depends on
-its own input level. The input is taken as linear between two of its events
+the input level. The input is taken as linear between two of its events
 and constant after the last one, so a DC input set once stays DC. A plate
 that stops between two events therefore sees the input up to one event
 interval late (0.1 ns in the record testbench), which shifts every sample
-alike. The sampled differential x is the difference of the two
+alike. Both plates of a path stop together, at the mean of the apertures
+at their two input levels, because the odd part of the aperture cancels
+between the sides. The sampled differential x is the difference of the two
 plates. In hold the differential output settles towards its final value, and
 ``oXp - oXn`` equals x (the pair is crossed) plus the errors below, around an
 output CM near vdd/2. A path that does not hold has both outputs at vdd. A
@@ -78,9 +83,10 @@ path frozen in test mode keeps holding and droops, and the other path idles
 at vdd. On resume the idle path samples at speed, so its first sample is
 valid.
 
-In the equations u is an input side's distance from vdd/2 (V), x the
-sampled differential (V), and t the time since the internal hold phase rose
-(ns).
+The held value also depends on the sample that the other path held just
+before it, through a memory term. In the equations u is an input side's
+distance from vdd/2 (V), x the sampled differential (V), p the other path's
+last sample (V), and t the time since the internal hold phase rose (ns).
 
 .. list-table::
    :header-rows: 1
@@ -93,52 +99,62 @@ sampled differential (V), and t the time since the internal hold phase rose
    * - Gate delay
      - raw phase to gated phase
      - ``GATE_RISE_NS``, ``GATE_FALL_NS``
-     - 0.657, 0.393
+     - 0.614, 0.381
      - ``phases``
    * - Driver delay
      - gated phase to p1 or p2
      - ``DRIVER_RISE_NS``, ``DRIVER_FALL_NS``
-     - 1.653, 1.092
+     - 1.669, 1.096
      - ``phases``
    * - Aperture
      - aperture(u) = APERTURE_NS + APERTURE_SLOPE_NS_PER_V u + APERTURE_CURVE_NS_PER_V2 u^2
      - ``APERTURE_NS``, ``APERTURE_SLOPE_NS_PER_V``, ``APERTURE_CURVE_NS_PER_V2``
-     - 0.715, -0.0111, 0.0027
+     - 1.370, 0.0473, -0.0005
      - ``phases``, ``switch``
+   * - Sampling skew
+     - path b's sampling instant less path a's
+     - ``SAMPLE_SKEW_NS``
+     - -7e-5
+     - ``sampling_skew``
    * - Switch on-resistance
      - ron(u) = RON_OHM / (1 + RON_SLOPE_PER_V u + RON_CURVE_PER_V2 u^2)
      - ``RON_OHM``, ``RON_SLOPE_PER_V``, ``RON_CURVE_PER_V2``
-     - 205.9, -0.139, -0.019
+     - 207.9, -0.141, -0.019
      - ``switch``
    * - Tracking
      - tau(u) = (TRACK_OHM + ron(u)) (CS_FF + CTOP_FF)
      - ``TRACK_OHM``, ``CS_FF``
-     - 228.9, 999.9
+     - 233.1, 999.9
      - ``hold_steps``, ``switch``
    * - Gain error
      - gain = 1 + CTOP_FF / CS_FF
      - ``CTOP_FF``
-     - 7.19
+     - 7.16
      - ``hold_steps``
    * - Static nonlinearity
-     - final(x) = gain (x + STATIC_CUBIC_PER_V2 x^3) + offset
+     - final(x, p) = gain (x + STATIC_CUBIC_PER_V2 x^3) + offset + memory(x, p)
      - ``STATIC_CUBIC_PER_V2``
-     - -3.16e-4
+     - 5.6e-5
      - ``hold_steps``
    * - Offset per path
      - as above
      - ``OFFSET_A_V``, ``OFFSET_B_V``
-     - 7.69e-4, 1.67e-4
+     - 9.48e-5, 4.55e-5
+     - ``hold_steps``
+   * - Memory
+     - memory(x, p) = MEMORY_PER_V (x - p) + MEMORY_CUBIC_PER_V3 (x^3 - p^3)
+     - ``MEMORY_PER_V``, ``MEMORY_CUBIC_PER_V3``
+     - -4.89e-4, -4.86e-5
      - ``hold_steps``
    * - Settling and slewing
      - settle(t) = sign(final) min(SLEW_V_PER_NS t, abs(final) (1 - exp(-t / SETTLE_TAU_NS)))
      - ``SLEW_V_PER_NS``, ``SETTLE_TAU_NS``
-     - 0.0364, 3.82
+     - 0.0360, 3.46
      - ``hold_steps``
    * - Settling tail
      - tail(x, t) = gain TAIL_CUBIC_PER_V2 x^3 exp(-t / TAIL_TAU_NS)
      - ``TAIL_CUBIC_PER_V2``, ``TAIL_TAU_NS``
-     - -0.178, 7.01
+     - -0.0224, 9.66
      - ``hold_steps``
    * - Droop
      - d(oXp - oXn)/dt = DROOP_PER_US x, from the sampling instant
@@ -148,7 +164,7 @@ sampled differential (V), and t the time since the internal hold phase rose
    * - Output CM
      - cm(t) = vdd/2 + CM_OFFSET_V + (vdd/2 - CM_OFFSET_V) exp(-t / CM_TAU_NS)
      - ``CM_OFFSET_V``, ``CM_TAU_NS``
-     - -4.42e-3, 0.154
+     - -2.25e-3, 0.470
      - ``hold_steps``
    * - Reference
      - vcm = vss + VCM_RATIO (vdd - vss)
@@ -159,94 +175,102 @@ sampled differential (V), and t the time since the internal hold phase rose
 The held differential is settle(t) + tail(x, t) plus the droop. The two
 remaining parameters are not fitted: ``IBIAS_A`` (10 uA) turns the
 amplifier off below half of it, and ``STEP_NS`` (0.5 ns) is the interval at
-which the outputs are updated in hold. The fit values come from the run
-``signoff sim signoff/awash.toml model --corner tt`` on commit 9fb930c, with
-the opamp and cmfb extracted and every other block from its schematic.
+which the outputs are updated in hold. The defaults are the fit of ``make
+model_defaults`` (the bench at tt, then ``scripts/model_defaults.tcl`` on
+its fit) on a clean clone of commit dd2049c, with the opamp and cmfb
+extracted and every other block from its schematic.
 
 Block runs and the fit
 ----------------------
 
-The ``model`` bench (``scripts/model.tcl``) runs four short decks from
-``benches/model/`` at the run's corner, fits the parameters in Tcl with the
-procedures of ``scripts/measure.tcl``, and runs the model in Icarus with
-them.
+The ``model`` bench (``scripts/model.tcl``) runs five short decks at the
+run's corner, fits the parameters in Tcl with the procedures of
+``scripts/measure.tcl``, and runs the model in Icarus with them.
 
 - ``phases``: the phase gates and driver with 150 ps bench clocks through
   100 ohm and the loads of ``phase_tran``. The gates' rise delay is read on
   phi1 and phi2 and their fall on phi_s, at mid-level in the third frame.
-  The switches turn off as sab and sbb rise, a driver stage ahead of sa and
-  sb, so the aperture is counted from the gated phi_s to those edges.
+  Every switch turns off as the shared discharge rises, so the aperture is
+  counted from the gated phi_s to that edge.
+- ``sampling_skew``: the block bench of the same name, whose mean skew over
+  both sides and three input levels gives ``SAMPLE_SKEW_NS``.
 - ``switch``: five bootstrap switches at u from -0.25 to 0.25 V, each with
   its output 5 mV below its input. The current at 40 ns gives ron(u), and
-  the time at which it has fallen to half after sab rises gives the
-  switch's share of the aperture. Both are fitted with quadratics in u. A
-  ramp across one sampling capacitor gives ``CS_FF``.
+  the time at which it has fallen to half after the discharge rises gives
+  the switch's share of the aperture. Both are fitted with quadratics in u.
+  A ramp across one sampling capacitor gives ``CS_FF``.
 - ``leak``: the bootstrap switches off with full-scale DC input and the
   held plates at vss, for 2 us. The difference of the currents into the
   plates over the last microsecond, divided by the sampling capacitor and
   the 0.5 V input, gives ``DROOP_PER_US``.
-- ``hold_steps``: the sampling network and hold loop as in the top level
-  (four bootstrap switches, the MIM capacitors, hold switches, the opamp and
-  cmfb as extracted, bias, the top level's wire loads and the next-stage
-  fixture), clocked by bench phases. Seven differential DC levels from
-  -0.5 to 0.5 V are held for two 200 ns frames each, and the second frame is
-  read. Path a holds for 147 ns there, so that its settling can be followed
-  to its end, and path b holds for 47 ns as at speed.
+- ``hold_steps``: the top level ``awash_sh`` itself, with its phase gates,
+  driver and wire loads, the next-stage fixture on the raw phases, and
+  raw bench clocks and enables. Seven differential DC levels from -0.5 to
+  0.5 V are held for two 200 ns frames each. Path a holds for 147 ns, so
+  that its settling can be followed to its end, and path b for 47 ns as at
+  speed. phi_s also runs from 56 to 95 ns of each frame as at speed, so
+  path b's switches turn off 0.6 ns before path a is read, as in
+  ``hold_thd``.
 
-From ``hold_steps`` the gain, cubic term and offset are fitted against the
-seven levels (``measure::cubic_transfer``) at every 2 ns from 36 to 100 ns
-into the hold of path a. The cubic term against time is fitted with a floor
+Each path is read 46 ns after its raw hold phase rises, where the
+transistor benches read it at speed. At tt that is 43.7 ns into the
+internal hold. The gain, offset and cubic term come from the second frames
+of the seven levels (``measure::cubic_transfer``). The cubic term against
+time from the read to 100 ns into the hold of path a is fitted with a floor
 and one exponential (``measure::exponential_fit``), which give the static
-term and the tail. The gain and the offset of path a are taken 46 ns into
-the hold, where the transistor benches read, and the offset of path b at
-its own read. The slew is the mean slope from 80 % to 20 % of the full-scale
-steps, and ``SETTLE_TAU_NS`` the time constant from 10 % to 1 % of the
-1/6 V steps. ``TRACK_OHM`` comes from the last stretch of the plate on the
-lower input side at full scale, where the switch conducts best, less ron
-there. It holds the bench's 50 ohm source and the pull-up of the output
-that carries the bottom plate. The output CM is read where the benches
-read, and ``CM_TAU_NS`` is the time the CM takes to fall to 1/e of its step
-at zero input.
+term and the tail's time constant. The tail's size is then set so that the
+curve passes through the cubic term at the read, because the CM loop rings
+before the read and the cubic term has a local peak there. The memory
+comes from the first frame of each level against the second
+(``measure::step_memory``). Path a's first frame follows holds of the level
+before on both paths. Path b's first frame follows a hold of the new level
+on path a and differs from its second by about a tenth as much, so the
+memory is of the other path's sample, and the model takes it from there.
+The slew is the mean slope from 80 % to 20 % of the full-scale steps, and
+``SETTLE_TAU_NS`` the time constant from 10 % to 1 % of the 1/6 V steps.
+``TRACK_OHM`` comes from the last stretch of the plate on the lower input
+side at full scale, where the switch conducts best, less ron there. It
+holds the bench's 50 ohm source and the pull-up of the output that carries
+the bottom plate. The output CM is read at the reads, and ``CM_TAU_NS`` is
+the time the CM takes to fall to 1/e of its step at zero input.
 
 What sets the THD at tt
 -----------------------
 
-Short runs at tt were made on commit eac4096, before the parameters were
-chosen, on the schematics with the opamp and cmfb extracted where they take
-part:
+In the transistor record of ``hold_thd`` at tt (THD -93.78 dB) the third
+harmonic is -95.11 dB at -167 deg from the fundamental, nearly in phase with
+a compression. Every other bin from 1 to 31, harmonic or not, lies between
+-106 and -128 dB (mean -110.3 dB over the 21 bins that hold no harmonic,
+image or fs/2 tone), so the other seven harmonics in the THD sum add that
+floor and no distortion of their own. We take the floor to be the
+simulation's, since the circuit is deterministic and its input coherent. These figures come from
+the model bench's record at tt on commit 2ce7cb5, read with
+``measure::bin_power``.
 
-- ``bootstrap_switch_tran`` (the switch alone, 100 ohm source) read
-  -95.9 dB on its sampled charge.
-- ``amp_hold`` at nine differential DC levels from -0.5 to 0.5 V (the hold
-  loop with bench-driven nfet sampling switches) gave a cubic term of
-  -2.6e-4 per V^2, -95.4 dB for a full-scale sine.
-- The record of ``hold_thd`` at tt (-88.07 dB) has its third harmonic at
-  -88.2 dB and 179 deg from the fundamental, a compression at the read. A
-  tracking error would lie at 90 deg. The held samples against the input
-  have a cubic term of -6.3e-4 per V^2.
-- A scratch copy of ``amp_hold`` with the bootstrap switches in place of its
-  sampling switches and 100 ns frames (not kept) showed the cubic term
-  falling with the time at which the hold is read: -1.6e-3 at 34 ns into
-  the hold, -9.2e-4 at 39 ns, -5.9e-4 at 44 ns and -4.8e-4 at 46 ns. In
-  ``hold_steps`` of the run named above, with its 147 ns hold, it levels off
-  near -3.2e-4 about 60 ns into the hold.
+Two parts of the S/H make the third harmonic, both at the read:
 
-The THD at tt is therefore set by the end of the hold loop's settling. Once
-the differential has settled linearly (with a time constant of 3.8 ns), a
-cubic term still decays with about 7 ns, close to the recovery of the output CM, so large outputs
-are still compressed when the next stage samples. The internal hold phase
-rises 2.3 ns after the raw one, which leaves 43.7 ns to the read. The model
-carries this as the settling tail, with its time counted from its own
-internal hold phase, so the gate and driver delays set how much of the tail
-is left at the read. The switch's on-resistance varies by about 14 % per
-volt (``RON_SLOPE_PER_V``), which cancels between the two sides. Its
-curvature and that of the aperture give third harmonics in quadrature below
--110 dB at 2.2 MHz.
+- The static cubic term of the hold, -1.9e-4 per V^2 at the read in
+  ``hold_steps``, which alone would give -98.6 dB for the full-scale sine.
+  The same circuit at speed with DC levels read -1.9e-4 to -2.1e-4 (a
+  scratch deck, not kept).
+- The memory of the other path's sample, whose cubic part acts through the
+  50 ns between the paths' samples. With it the model's third harmonic is
+  -95.4 dB at -165 deg.
+
+The model's THD is therefore about 1.6 dB below the transistors', the share
+of the simulation's floor. The transistor figure moves by about 0.5 dB with
+the time step and integration method. A ``hold_steps`` that turns the
+switches off from a bench edge instead of the shared discharge driver reads
+the cubic term at -5.4e-4 per V^2, which is why the switches are clocked by
+the top level's own driver there. The switch's on-resistance varies by
+about 14 % per volt (``RON_SLOPE_PER_V``), which cancels between the two
+sides. Its curvature and that of the aperture give third harmonics in
+quadrature below -110 dB at 2.2 MHz.
 
 Results
 -------
 
-From the run named above (commit 9fb930c, tt):
+From the clean-clone ``.ci/run`` of commit 92241c7, model bench at tt:
 
 .. list-table::
    :header-rows: 1
@@ -255,30 +279,37 @@ From the run named above (commit 9fb930c, tt):
      - Model
      - Transistors
    * - THD, 64 samples, 2.1875 MHz (dB)
-     - -87.38
-     - -88.07
-   * - ``thd_delta_db``
-     - 0.69
+     - -95.36
+     - -93.78
+   * - ``thd_delta_db`` (``model_agreement``)
+     - -1.58
+     -
+   * - THD with the shipped defaults (dB)
+     - -95.36
+     -
+   * - ``thd_defaults_delta_db`` (``model_defaults_agreement``)
+     - -1.58
      -
    * - Aperture (ns)
-     - 0.671
-     - 0.561
+     - 1.28
+     - 1.26
    * - Sample error, worst of 64 (mV)
-     - 4.26
-     - 4.02
+     - 3.58
+     - 3.42
    * - SFDR, 4096 samples at 9.7607 MHz (dB)
-     - 61.46
+     - 83.18
      -
 
 Both 64-sample records go through the measurements of ``hold_thd``, and the
-transistor record is ``benches/hold_thd.sp`` run inside the bench. The same
-deck with reltol 1e-5 instead of 1e-4 (a copy with that option alone, run
-at tt on commit 9fb930c) read -88.18 dB THD and 4.017 mV sample error,
-against -88.07 dB and 4.021 mV, so the transistor figure is converged to
-0.1 dB. That run took 4.6 CPU-minutes.
+transistor record is ``benches/hold_thd.sp`` run inside the bench. The
+model with its defaults writes the same record as with the bench's fit,
+because the defaults are that fit. The largest spur of the long record is
+the tone at fs/2 from the paths' offsets (-83.2 dBc), then the third
+harmonic folded to bin 1901 (-93.7 dBc), read with
+``measure::power_spectrum`` on the same model run in Icarus.
 
-The agreement row stands at tt alone. The same bench was run once at the
-other two corners of CI, outside it, on a clean clone of commit a04cebd:
+The agreement rows stand at tt alone. The bench was run once at two other
+corners, outside CI, on a clean clone of commit 92241c7:
 
 .. list-table::
    :header-rows: 1
@@ -289,54 +320,40 @@ other two corners of CI, outside it, on a clean clone of commit a04cebd:
      - ``thd_delta_db``
      - CPU-minutes
    * - ss_cold
-     - -79.31
-     - -79.72
-     - 0.41
-     - 2.86
+     - -87.34
+     - -86.20
+     - -1.14
+     - 12.1
    * - ff_hot
-     - -94.33
-     - -90.81
-     - -3.52
-     - 3.12
+     - -101.80
+     - -97.25
+     - -4.60
+     - 13.0
 
-At ss_cold the internal hold starts 7 ns after the raw phase, and the model
-follows the larger tail that is left at the read. At ff_hot the cubic term
-of ``hold_steps`` rings with the CM loop, from -1.8e-4 per V^2 at 44 ns into
-the hold to -3.9e-4 at 70 ns, so one exponential does not fit it (the fit
-gave a 2.4 ns tail), and the hold loop's steps leave less compression than
-the transistor record shows there. The model reads 3.5 dB too little
-distortion at ff_hot.
+At ff_hot the hold is still settling at the read: in ``hold_steps`` the
+gain still moves by 1e-4 a nanosecond there, and the memory falls from
+-7.1e-4 to -3.3e-4 per V between the read and 80 ns into the hold, while at
+tt it holds within a tenth. A memory read at one instant does not carry that,
+and the model reads 4.6 dB too little distortion at ff_hot.
 
-The SFDR near Nyquist is set by the tone at fs/2 (-61.5 dBc), which the
-0.60 mV difference between the paths' offsets makes. The largest other
-spur of that record is the third harmonic, folded to bin 1901, at
--87.2 dBc (``measure::power_spectrum`` on the record of the run above). The
-model carries no gain or timing mismatch between the paths, so it has no
-image at fs/2 - fin. The stretch row ``sfdr_model`` (66 dB) is not met.
-
-The bench took 2.96 CPU-minutes in that run (2 min 55 s user and 2 s
-system, from ``time``). By the wall times in its progress log, the block
-runs took 18 s, Icarus 20 s (19 s of them the 4096-sample record), the
-transistor record 133 s, and the fit and spectra a few seconds.
+The bench took 15.0 CPU-minutes in the CI run (``doc/bench_cpu.rst``): the
+transistor record 800 s, ``hold_steps`` 82 s, Icarus 25 s (23 s of them the
+4096-sample record), and the other block runs 24 s.
 
 Planted fault
 -------------
 
 ``tests/faults/boost_cap.patch`` draws the boost capacitor of the bootstrap
-switch at a tenth of its area. ``signoff run --only faults`` on a scratch
-configuration that held the model bench, the ``model_thd`` row and this
-fault alone (commit 9fb930c) caught it: the bench at tt fitted ron(0) of
-55 kohm, and the model read -2.67 dB THD against -18.64 dB for the
-transistors. That check took 5.9 CPU-minutes, a clean and a faulted run of
-the bench.
+switch at a tenth of its area. The clean-clone run of 92241c7 caught it on
+``model_thd``: the bench at tt fitted ron(0) of 106 kohm, and the model read
+-3.46 dB THD against -16.24 dB for the transistors. The fault's runs took
+10.3 CPU-minutes.
 
 What the model leaves out
 -------------------------
 
-- Sample-to-sample memory. In the first frame after a step the held value
-  differs from the second by about -4.7e-4 of the step (the scratch deck
-  above). The model holds each sample as if the last one had the same
-  value.
+- The memory of the same path's own sample before, about a tenth of the
+  other path's, which the fitted memory lumps in.
 - The dip of the output CM during the differential settling and its slow
   recovery. The CM falls from vdd with one time constant.
 - Noise, supply dependence beyond the outputs' rail and vcm, and any

@@ -1,10 +1,10 @@
 Runs outside CI
 ===============
 
-Five make targets run what CI has no time for. Each simulates the S/H, its
-blocks or its hold loop with the opamp and cmfb as extracted (signoff's
-extraction with the fingers of each device merged), every other block from
-its schematic.
+Five make targets and two runs of the model bench cover what CI has no
+time for. Each simulates the S/H, its blocks or its hold loop with the
+opamp and cmfb as extracted (signoff's extraction with the fingers of each
+device merged), every other block from its schematic.
 
 Path offset over 200 samples
 ----------------------------
@@ -442,3 +442,14 @@ benches.
 ``cm_settle`` row is missed at tt, so the target keeps each exit code in
 its run's log and relies on the plots, which fail on a missing or broken
 record.
+
+Model at other corners
+----------------------
+
+``signoff sim signoff/awash.toml model --corner ss_cold`` and ``--corner
+ff_hot`` fit the model at those corners and compare it with the
+transistors there, which no row asks for. The runs of 92241c7 read
+``thd_delta_db`` -1.14 dB at ss_cold and -4.60 dB at ff_hot, where the
+hold is still settling at the read (``doc/model.rst``, Results).
+``model_defaults_agreement`` is printed there too, but the defaults are
+the tt fit and the row stands at tt alone.

@@ -60,15 +60,8 @@ if {[info exists argv0] && [file tail $argv0] eq "model_defaults.tcl"} {
         exit 2
     }
     lassign $argv fit model
-    set f [open $fit]
-    set values [model_defaults::read_fit [read $f]]
-    close $f
-    set f [open $model]
-    set text [read $f]
-    close $f
-    set text [model_defaults::apply $values $text]
-    set f [open $model w]
-    puts -nonewline $f $text
-    close $f
+    source [file join [file dirname [info script]] measure.tcl]
+    set values [model_defaults::read_fit [measure::read_text $fit]]
+    measure::write_text $model [model_defaults::apply $values [measure::read_text $model]]
     puts "wrote [dict size $values] defaults of $model from $fit"
 }

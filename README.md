@@ -119,7 +119,7 @@ The project's own rows, from the same run:
 | `loop_op_point` | at most 5 mV | at most 2.12 mV | `opamp_loop`, both paths |
 | `loop_op_point_full_scale` | at most 5 mV | at most 2.72 mV | `opamp_loop` with a 0.5 V held output, both paths |
 
-From the same run, the model reads -90.89 dB THD against -93.78 dB for the transistors (`model_agreement` 2.89 dB of 3, `model_thd` met), and the stretch row `sfdr_model` 77.7 dB. Every fault is caught and `signoff/opamp.toml` ends SIGNOFF PASS at the five corners. The datasheet's results table still gives the figures of the run of 43c98bc at three corners.
+From the same run, every fault is caught and `signoff/opamp.toml` ends SIGNOFF PASS at the five corners. The model was fitted again after that run. In the clean-clone run of 92241c7 it reads -95.36 dB THD against -93.78 dB for the transistors, with the bench's fit and with its shipped defaults alike (`model_agreement` and `model_defaults_agreement` -1.58 dB, `model_thd` met), the stretch row `sfdr_model` reads 83.2 dB, and the boost capacitor fault is caught on `model_thd`. The datasheet's results table still gives the figures of the run of 43c98bc at three corners.
 
 The model, its fit and what sets the THD at tt are in `doc/model.rst`, and the datasheet is `doc/datasheet.rst`.
 
@@ -186,7 +186,7 @@ make model  # the real-number model with its tt defaults under its record testbe
 make test   # netlists, layouts, measurement tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ss_cold` runs the main bench at another corner, and `signoff sim signoff/awash.toml model --corner tt` fits and runs the model. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout and the schematic pictures with xschem (`make schematic_plots` for these alone). `make datasheet_plots` runs `hold_thd`, `opamp_loop` and `testmode_offset` at tt without mismatch and draws the datasheet's plots from their records (Runs outside CI, section Datasheet plots). `make netlist_check REFERENCE=eac4096` netlists every leaf as it stood at that commit and compares it device by device with the current netlist. The opamp and cmfb schematics were redrawn with wires after eac4096 and pass this check against it. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
+`make sim CORNER=ss_cold` runs the main bench at another corner, `signoff sim signoff/awash.toml model --corner tt` fits and runs the model, and `make model_defaults` runs that bench and writes its fit into the model's defaults. `make path_offset_200`, `make -j8 crossings` and `make -j2 feedback_range` run what CI has no time for (`doc/outside_ci.rst`), and `make plots` redraws the layout pictures with KLayout and the schematic pictures with xschem (`make schematic_plots` for these alone). `make datasheet_plots` runs `hold_thd`, `opamp_loop` and `testmode_offset` at tt without mismatch and draws the datasheet's plots from their records (Runs outside CI, section Datasheet plots). `make netlist_check REFERENCE=eac4096` netlists every leaf as it stood at that commit and compares it device by device with the current netlist. The opamp and cmfb schematics were redrawn with wires after eac4096 and pass this check against it. Block benches run one at a time, for example `signoff sim signoff/awash.toml amp_hold --corner ss_cold`.
 
 ## Files
 
