@@ -4,9 +4,11 @@ Bench CPU time
 The whole ``.ci/run`` of commit 92241c7 on a clean clone took 48 minutes
 32 seconds on this machine's 8 cores and 248.3 CPU-minutes (14,786 s user
 and 109 s system, from ``time``), with no other simulation on the machine.
-That is over the sign-off's budget of about 200 CPU-minutes and 30 minutes.
+That is over the sign-off's budget of about 200 CPU-minutes and 45 minutes.
 Two cores kept busy throughout would need 124 minutes, over CI's 120, so the
-budget stays on the open list.
+budget stays on the open list. signoff's spec check took 2,208 s of the
+run and the fault runs 654 s after it, and the last run to end was the
+faulted model bench of ``boost_cap``.
 
 The CPU time of each run was sampled every 2 s from every process whose
 working folder was the run's, so each figure is low by up to 2 s a process.
@@ -79,7 +81,8 @@ d_cosim.
 
 Of the ``model`` bench's 901 s, the transistor record of ``hold_thd`` took
 800 s and ``hold_steps``, which simulates the whole top level with its phase
-gates and driver, 82 s (11 s when it clocked the switches from the bench).
+gates and driver, 82 s. The deck that clocked the switches from the bench
+took 11 s (the model bench at tt on 2ce7cb5).
 
 The rest is xschem, Magic, signoff's extraction, DRC and LVS, the
 sequencer's synthesis and the tests.

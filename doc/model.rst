@@ -209,7 +209,7 @@ run's corner, fits the parameters in Tcl with the procedures of
   0.5 V are held for two 200 ns frames each. Path a holds for 147 ns, so
   that its settling can be followed to its end, and path b for 47 ns as at
   speed. phi_s also runs from 56 to 95 ns of each frame as at speed, so
-  path b's switches turn off 0.6 ns before path a is read, as in
+  path b's switches turn off less than 1 ns before path a is read, as in
   ``hold_thd``.
 
 Each path is read 46 ns after its raw hold phase rises, where the
@@ -218,14 +218,16 @@ internal hold. The gain, offset and cubic term come from the second frames
 of the seven levels (``measure::cubic_transfer``). The cubic term against
 time from the read to 100 ns into the hold of path a is fitted with a floor
 and one exponential (``measure::exponential_fit``), which give the static
-term and the tail's time constant. The tail's size is then set so that the
-curve passes through the cubic term at the read, because the CM loop rings
-before the read and the cubic term has a local peak there. The memory
+term and the tail's time constant. The cubic term has a local peak at the
+read, which one exponential does not follow (at tt in the run of 92241c7
+the least-squares curve gives -2.29e-4 per V^2 there against -1.87e-4), so the tail's size is then
+set so that the curve passes through the cubic term at the read. The memory
 comes from the first frame of each level against the second
 (``measure::step_memory``). Path a's first frame follows holds of the level
 before on both paths. Path b's first frame follows a hold of the new level
-on path a and differs from its second by about a tenth as much, so the
-memory is of the other path's sample, and the model takes it from there.
+on path a and differs from its second by about a tenth as much (-3.7e-5
+against -4.9e-4 per V at tt in the same run), so the memory is of the other path's sample,
+and the model takes it from there.
 The slew is the mean slope from 80 % to 20 % of the full-scale steps, and
 ``SETTLE_TAU_NS`` the time constant from 10 % to 1 % of the 1/6 V steps.
 ``TRACK_OHM`` comes from the last stretch of the plate on the lower input
@@ -243,29 +245,29 @@ a compression. Every other bin from 1 to 31, harmonic or not, lies between
 -106 and -128 dB (mean -110.3 dB over the 21 bins that hold no harmonic,
 image or fs/2 tone), so the other seven harmonics in the THD sum add that
 floor and no distortion of their own. We take the floor to be the
-simulation's, since the circuit is deterministic and its input coherent. These figures come from
-the model bench's record at tt on commit 2ce7cb5, read with
-``measure::bin_power``.
+simulation's, since the circuit is deterministic and its input coherent.
 
 Two parts of the S/H make the third harmonic, both at the read:
 
-- The static cubic term of the hold, -1.9e-4 per V^2 at the read in
-  ``hold_steps``, which alone would give -98.6 dB for the full-scale sine.
-  The same circuit at speed with DC levels read -1.9e-4 to -2.1e-4 (a
-  scratch deck, not kept).
+- The static cubic term of the hold, -1.87e-4 per V^2 at the read in
+  ``hold_steps``, which alone would give -98.6 dB for the full-scale sine
+  (a calculation). The same circuit at speed with DC levels, in a scratch
+  deck on 2ce7cb5 that was not kept, read -1.9e-4 to -2.1e-4.
 - The memory of the other path's sample, whose cubic part acts through the
   50 ns between the paths' samples. With it the model's third harmonic is
   -95.4 dB at -165 deg.
 
 The model's THD is therefore about 1.6 dB below the transistors', the share
-of the simulation's floor. The transistor figure moves by about 0.5 dB with
-the time step and integration method. A ``hold_steps`` that turns the
-switches off from a bench edge instead of the shared discharge driver reads
-the cubic term at -5.4e-4 per V^2, which is why the switches are clocked by
-the top level's own driver there. The switch's on-resistance varies by
-about 14 % per volt (``RON_SLOPE_PER_V``), which cancels between the two
-sides. Its curvature and that of the aperture give third harmonics in
-quadrature below -110 dB at 2.2 MHz.
+of the simulation's floor. The records behind these figures are those of
+the model bench in the clean-clone run of 92241c7, read with
+``measure::bin_power``. A ``hold_steps`` that turns the switches off from a
+bench edge instead of the shared discharge driver, as the deck did before,
+read the cubic term at -5.4e-4 per V^2 (the model bench at tt on 2ce7cb5),
+which is why the switches are clocked by the top level's own driver there.
+The switch's on-resistance varies by about 14 % per volt
+(``RON_SLOPE_PER_V``), which cancels between the two sides. With the fit of
+that run, setting the curvatures of the on-resistance and the aperture to
+zero moves the model's third harmonic by -121 dBc (Icarus).
 
 Results
 -------
@@ -354,6 +356,15 @@ What the model leaves out
 
 - The memory of the same path's own sample before, about a tenth of the
   other path's, which the fitted memory lumps in.
+- The gate and driver delays come from ``phases``, whose loads are not
+  the top level's. In ``hold_steps`` at tt, with the top level's loads,
+  the driver rises 51 ps later and the shared discharge 66 ps later (a
+  scratch copy of the deck of 92241c7 that saved those nodes). Taking only
+  the delays from ``hold_steps`` would lengthen ``APERTURE_NS`` by 66 ps,
+  whose switch share ``switch`` measures against its own discharge edge,
+  and the model's aperture now reads 1.28 ns against 1.26 ns for the
+  transistors. Both stay with ``phases`` until the switch's turn-off is
+  measured at the top level's loads.
 - The dip of the output CM during the differential settling and its slow
   recovery. The CM falls from vdd with one time constant.
 - Noise, supply dependence beyond the outputs' rail and vcm, and any

@@ -159,10 +159,11 @@ set leak [expr {[measure::average $record ip 1e-6 2e-6] - [measure::average $rec
 set droop_per_us [expr {$leak / ($cs_ff * 1e-15) / 0.5 * 1e-6}]
 
 # HOLD STEPS
-# Level j (1 to 7) is held in frames 2j and 2j + 1 of 200 ns. Each path is read 46 ns after
-# its raw hold phase rises, where the transistor benches read it at speed (1 ns before the
-# fall of a 47 ns phase). Path a holds on for 147 ns, so that its settling can be followed
-# to its end. The first frame of a level follows a hold of the level before.
+# Level j (1 to 7) is held in frames 2j and 2j + 1 of 200 ns. Each path is read where the
+# transistor benches read it at speed, read_lead_ns before the fall of a 47 ns raw hold
+# phase. Path a holds on for 147 ns, so that its settling can be followed to its end. The
+# first frame of a level follows a hold of the level before.
+set read_after_rise [expr {(47.0 - $measure::read_lead_ns) * 1e-9}]
 set record [measure::read_record [simulate hold_steps [compose benches/model/hold_steps.sp] hold_steps.dat]]
 set p2_rises [measure::crossings $record p2 $half rise]
 set phi2_rises [measure::crossings $record phi2 $half rise]
@@ -174,6 +175,7 @@ set finals {}
 set b_values {}
 set b_reads {}
 set steps {}
+set seconds {}
 for {set j 1} {$j <= 7} {incr j} {
     foreach frame_index [list [expr {2 * $j}] [expr {2 * $j + 1}]] {
         set frame [expr {$frame_index * 200e-9}]
@@ -181,13 +183,14 @@ for {set j 1} {$j <= 7} {incr j} {
         set start [measure::first_after $p2_rises $sampled]
         set raw [measure::first_after $phi2_rises $sampled]
         if {$start eq "" || $raw eq ""} {
-            error "no p2 rise after the sample at [expr {$sampled * 1e9}] ns"
+            error "no phi2 or p2 rise after the sample at [expr {$sampled * 1e9}] ns"
         }
-        set read [expr {$raw + 46e-9}]
+        set read [expr {$raw + $read_after_rise}]
         if {$frame_index % 2} {
             lappend inputs [measure::at $record vin $sampled]
             lappend starts $start
             lappend reads $read
+            lappend seconds [measure::at $record oa $read]
             lappend finals [measure::at $record oa [expr {$start + 100e-9}]]
         } else {
             lappend steps [measure::at $record oa $read]
@@ -199,8 +202,9 @@ for {set j 1} {$j <= 7} {incr j} {
     if {$end_b eq ""} {
         error "no phi1 hold after the sample at [expr {$sampled_b * 1e9}] ns"
     }
-    lappend b_reads [expr {$end_b - 1e-9}]
-    lappend b_values [measure::at $record ob [expr {$end_b - 1e-9}]]
+    set read_b [expr {$end_b - $measure::read_lead_ns * 1e-9}]
+    lappend b_reads $read_b
+    lappend b_values [measure::at $record ob $read_b]
 }
 set read_ns [expr {[measure::mean [lmap start $starts read $reads {expr {$read - $start}}]] * 1e9}]
 
@@ -221,8 +225,7 @@ foreach j {3 5} {
 set settle_tau_ns [expr {[measure::mean $taus] * 1e9}]
 
 # Gain, offsets and cubic term at the read
-set values [lmap read $reads {measure::at $record oa $read}]
-set transfer_a [measure::cubic_transfer $inputs $values]
+set transfer_a [measure::cubic_transfer $inputs $seconds]
 set transfer_b [measure::cubic_transfer $inputs $b_values]
 set gain [dict get $transfer_a gain]
 set ctop_ff [expr {($gain - 1.0) * $cs_ff}]
@@ -231,9 +234,10 @@ set offset_b [dict get $transfer_b offset]
 set read_cubic [dict get $transfer_a cubic]
 
 # Cubic term against time from the read to 100 ns into the hold, fitted with a floor (the
-# static term) and a decaying tail. The CM loop rings before the read, so the tail's size is
-# then set to pass through the cubic term at the read. The window ends before path b's
-# bootstrap clock rises 105 ns into the hold of path a and kicks its outputs.
+# static term) and a decaying tail. The cubic term has a local peak at the read, which one
+# exponential does not follow, so the tail's size is then set to pass through it there. The
+# window ends before path b's bootstrap clock rises 105 ns into the hold of path a and kicks
+# its outputs.
 set grid {}
 set cubics {}
 for {set r [expr {int(ceil($read_ns))}]} {$r <= 100} {incr r 2} {
@@ -248,8 +252,7 @@ set tail_cubic [expr {($read_cubic - $static_cubic) * exp($read_ns / $tail_tau_n
 
 # Memory of the sample held before, from the first frame of each level against the second.
 # Path a's first frame follows holds of the level before on both paths.
-lassign [measure::step_memory $inputs $steps [lmap read $reads {measure::at $record oa $read}] 0.0] \
-    memory_per_v memory_cubic
+lassign [measure::step_memory $inputs $steps $seconds 0.0] memory_per_v memory_cubic
 
 # Resistance in series with the switch while the plates track: the 50 ohm source and the
 # pull-up of the output that holds the bottom plate. It comes from the last stretch of the

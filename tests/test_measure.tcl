@@ -1011,7 +1011,7 @@ section "model" {
         set held [measure::held_samples [run_model memory_$name $parameters] $reads]
         set worst 0.0
         foreach before [lrange $plain 0 end-1] now [lrange $plain 1 end] value [lrange $held 1 end] {
-            set expected [expr {$now + [dict get $parameters [lindex $parameters 0]] * ($now ** $power - $before ** $power)}]
+            set expected [expr {$now + [lindex $parameters 1] * ($now ** $power - $before ** $power)}]
             set worst [expr {max($worst, abs($value - $expected))}]
         }
         check "model memory, $name term" {$worst < 2e-6}
@@ -1119,7 +1119,7 @@ section "netlist comparison" {
     }
     check "swapped ports" {[differ $pair [string map {{pair inp inn} {pair inn inp}} $pair] {pair ports*}]}
     check "other pin direction" {[differ $pair [string map {outn:O outn:I} $pair] {pair pininfo*}]}
-    set fewer [string map {"XM3 tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=12 mult=1 m=1\n" ""} $pair]
+    set fewer [string map {"XM3 tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=12 mult=1\n" ""} $pair]
     check "missing device" {[differ $pair $fewer {pair XM3 is missing}]}
     check "new device" {[differ $fewer $pair {pair XM3 is new}]}
     set dropped [string map {{W=6 L=6 MF=1} {W=6 L=6}} $pair]
