@@ -1,14 +1,21 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 92241c7 on a clean clone took 48 minutes
-32 seconds on this machine's 8 cores and 248.3 CPU-minutes (14,786 s user
-and 109 s system, from ``time``), with no other simulation on the machine.
-That is over the sign-off's budget of about 200 CPU-minutes and 45 minutes.
-Two cores kept busy throughout would need 124 minutes, over CI's 120, so the
-budget stays on the open list. signoff's spec check took 2,208 s of the
-run and the fault runs 654 s after it, and the last run to end was the
-faulted model bench of ``boost_cap``.
+The whole ``.ci/run`` of commit 38c20e7 on a clean clone took 40 minutes
+37 seconds on this machine's 8 cores and 205.4 CPU-minutes (12,233 s user
+and 93 s system, from ``time``), with no other simulation on the machine.
+That is within the sign-off's 45 minutes and just over its budget of about
+200 CPU-minutes, and two cores kept busy throughout would need 103 minutes
+against CI's 120. signoff's spec check took 1,672 s of the run and the
+fault runs 720 s after it, and the last run to end was the faulted model
+bench of ``boost_cap``.
+
+The same benches on the same circuits ran 21 % slower in the clean-clone
+run of 92241c7 a few hours earlier, also alone on the machine: 248.3
+CPU-minutes and 48 minutes 32 seconds, ``hold_thd`` 99.7 CPU-minutes and
+the model bench 901 s. Every figure of the two runs agrees. This machine's
+speed varies that much from run to run, so the budget stays on the open
+list.
 
 The CPU time of each run was sampled every 2 s from every process whose
 working folder was the run's, so each figure is low by up to 2 s a process.
@@ -16,7 +23,7 @@ Every ngspice run is on one thread with KLU, ``xtrtol`` 7 and a 1 ns maximum
 step, and simulates the opamp and cmfb as extracted with their fingers
 merged. ``hold_thd`` and ``testmode_droop`` simulate the sequencer as the
 flow's synthesised netlist of kit cells, the other S/H benches through
-d_cosim.
+d_cosim. The table is from the run of 38c20e7.
 
 .. list-table::
    :header-rows: 1
@@ -27,61 +34,61 @@ d_cosim.
      - Longest run
    * - ``hold_thd``
      - 7 (five corners, two skews at tt)
-     - 99.7
-     - 894 s
+     - 76.6
+     - 714 s
    * - ``testmode_offset``
      - 25 (20 samples at tt, five corners)
-     - 37.4
-     - 124 s
+     - 29.8
+     - 91 s
    * - ``path_offset``
      - 31 (30 samples at ss_cold, tt)
-     - 21.0
-     - 58 s
-   * - ``model``
-     - 1 at tt
-     - 15.0
-     - 901 s
-   * - ``testmode_droop``
-     - 2 at ff_hot
-     - 13.5
-     - 423 s
+     - 17.3
+     - 41 s
    * - ``power_up``
      - 5
-     - 12.7
-     - 338 s
+     - 11.9
+     - 291 s
+   * - ``model``
+     - 1 at tt
+     - 10.7
+     - 642 s
+   * - ``testmode_droop``
+     - 2 at ff_hot
+     - 9.6
+     - 306 s
    * - ``sampling_skew``
      - 35 (30 samples at ss_cold, five corners)
-     - 8.3
-     - 20 s
+     - 6.8
+     - 13 s
    * - ``opamp_loop``
      - 20
-     - 5.2
-     - 23 s
+     - 4.1
+     - 14 s
    * - ``sequencer_flow`` and ``noise``
      - 1 each
-     - 0.6
-     - 22 s
+     - 0.5
+     - 18 s
    * - fault ``boost_cap``
      - 1 at tt
-     - 10.3
-     - 619 s
+     - 11.5
+     - 688 s
    * - fault ``miller_tenth_hold``
      - 1 at tt
-     - 9.5
-     - 567 s
+     - 11.5
+     - 686 s
    * - faults ``miller_tenth``, ``miller_third``, ``miller_half`` and
        ``shared_edge_bypass``
-     - 38
-     - 7.3
-     - 14 s
+     - 39
+     - 7.7
+     - 16 s
    * - Total sampled
      -
-     - 242.8
+     - 200.2
      -
 
-Of the ``model`` bench's 901 s, the transistor record of ``hold_thd`` took
-800 s and ``hold_steps``, which simulates the whole top level with its phase
-gates and driver, 82 s. The deck that clocked the switches from the bench
+Of the ``model`` bench's 642 s, the transistor record of ``hold_thd`` took
+541 s and ``hold_steps``, which simulates the whole top level with its phase
+gates and driver, 78 s. The deck that clocked the switches from the bench
 took 11 s (the model bench at tt on 2ce7cb5).
 
 The rest is xschem, Magic, signoff's extraction, DRC and LVS, the
