@@ -203,6 +203,12 @@ only at a phi_s falling edge inside the chosen path's sampling phase (45 ns
 for path a, 95 ns for path b). Every enable passes through a latch of the
 phase gate, so no gated phase has a runt pulse or an overlap.
 
+In the d_cosim view and in the model, ``rst_n`` must fall after time zero
+or stay low across at least one phi_s falling edge, because the RTL's
+asynchronous reset acts on an edge; otherwise every phase enable stays low
+and the S/H never samples. The synthesised netlist of kit cells resets
+with ``rst_n`` low from time zero as well.
+
 .. list-table::
    :header-rows: 1
 
@@ -349,8 +355,9 @@ Mismatch:
      - ``path_offset`` at ss_cold, 30 samples in CI, 200 outside CI
    * - Test-mode path offset against the at-speed one
      - within 1.5 mV in every sample
-     - 0.29 to 0.59 mV over 20 samples
-     - ``testmode_offset`` at tt
+     - -2.96 to 0.69 mV over 20 samples; sample 11 fails (unmet, on the
+       open list)
+     - ``testmode_offset`` at tt, clean-clone run of 5bc9bd0
    * - Held output CM from vdd/2 under mismatch
      - 30 mV (unmet)
      - 1.1 to 60.0 mV over 30 samples; 141 of 200 within 30 mV before

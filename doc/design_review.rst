@@ -672,3 +672,22 @@ Model defaults
      - ``hold_steps`` clocked by the top level's own driver, fit at the
        read, memory term; defaults written from the fit.
      - ``model_defaults_agreement``
+
+Reset in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - rst_n low from time zero, released before the first phi_s fall,
+       leaves every phase enable low in the d_cosim view and the model.
+     - medium
+     - README, datasheet and model pins say how to drive rst_n.
+     - none; no bench drives that reset

@@ -33,7 +33,10 @@ Pins
    * - ``test_en``, ``path_sel``, ``rst_n``
      - logic
      - in
-     - Test mode, as for the sequencer
+     - Test mode, as for the sequencer. ``rst_n`` must fall after time zero
+       or stay low across at least one phi_s falling edge, because the
+       RTL's asynchronous reset acts on an edge; otherwise every phase
+       enable stays low
    * - ``test_ready``
      - logic
      - out

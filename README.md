@@ -48,7 +48,7 @@ A chip places `xschem/awash.sym`, which netlists as the cell `awash` of `spice/a
 |---|---|---|
 | `test_en` | in | Test mode request, taken at a phi_s falling edge inside the chosen path's sampling phase |
 | `path_sel` | in | Path held in test mode (0 holds path a, 1 holds path b) |
-| `rst_n` | in | Sequencer reset, active low |
+| `rst_n` | in | Sequencer reset, active low. In the d_cosim view and in the model, rst_n must fall after time zero or stay low across at least one phi_s falling edge, because the RTL's asynchronous reset acts on an edge; otherwise every phase enable stays low |
 | `test_ready` | out | Rises once the held output has settled in test mode |
 
 In simulation the sequencer is the d_cosim wrapper of the RTL, which needs `build/rtl/awash_sequencer.vvp` (`make rtl`). Its synthesised netlist of kit cells, `build/rtl/awash_sequencer.spice` from the same target, can take the wrapper's place where its supply current matters, at about three times the simulation time. For a chip's mixed-signal runs the real-number model `model/awash_sh_model.sv` has the same pins.
