@@ -350,9 +350,11 @@ Mismatch:
      - Run
    * - Path-to-path differential offset, untrimmed
      - within 8 mV in every sample
-     - -3.62 to 4.90 mV over 30 samples; 200 of 200 within 8 mV
-       (sigma 2.27 mV) before the bias start-up clamp changed the draws
-     - ``path_offset`` at ss_cold, 30 samples in CI, 200 outside CI
+     - -5.21 to 6.15 mV over 30 samples; 200 of 200 within 8 mV
+       (sigma 2.27 mV) on eac4096, before the bias start-up clamp changed
+       the draws
+     - ``path_offset`` at ss_cold, 30 samples in the clean-clone run of
+       5bc9bd0, 200 outside CI
    * - Test-mode path offset against the at-speed one
      - within 1.5 mV in every sample
      - -2.96 to 0.69 mV over 20 samples; sample 11 fails (unmet, on the
@@ -360,9 +362,9 @@ Mismatch:
      - ``testmode_offset`` at tt, clean-clone run of 5bc9bd0
    * - Held output CM from vdd/2 under mismatch
      - 30 mV (unmet)
-     - 1.1 to 60.0 mV over 30 samples; 141 of 200 within 30 mV before
-       the bias start-up clamp
-     - ``path_offset`` at ss_cold
+     - 1.0 to 86.4 mV over 30 samples, 16 outside; 141 of 200 within
+       30 mV on eac4096, before the bias start-up clamp
+     - ``path_offset`` at ss_cold, clean-clone run of 5bc9bd0
 
 Model and logic
 ---------------

@@ -503,14 +503,19 @@ under mismatch.
        no sa reset before it, so at hold end p1b takes the sense node to
        -0.40 V for 4.5 ns (``testmode_offset`` at tt).
      - medium
-     - Open. The CM collapsed because vbn rose to vdd while the cascode
-       bias vbnc lagged. A pfet clamp from vbn to vbnc and a smaller vbnc
+     - The CM collapsed because vbn rose to vdd while the cascode bias
+       vbnc lagged. A pfet clamp from vbn to vbnc and a smaller vbnc
        capacitor cut the collapse from about five frames to one hold per
-       path (design notes, Bias start-up). The sense resets before the
-       first hold and the slow vbp remain.
-       ``settle_us`` (0.60 us at ss_cold) judges only the differential, and
-       ``undershoot_v`` starts at 0.5 us.
-     - listed as ``review_g2_startup_cm``
+       path (design notes, Bias start-up). No further fix: the collapse
+       ends before the first settled sample. A scratch copy of
+       ``power_up`` that also wrote the held CM (ss_cold, commit 7c27d20)
+       read it 488 mV below vdd/2 at the 397 ns read, within 30 mV from
+       447 ns and within 3.8 mV from 497 ns, the first sample that
+       ``settle_us`` (0.397 us after the ramp) counts as settled. The
+       sense resets before the first hold and the slow vbp remain, and the
+       -0.40 V on the sense node was not run again.
+     - ``power_up`` (``settle_us`` judges the differential alone); the
+       CM at start-up by the scratch run above
    * - G3
      - The new cmfb ports were missing from the feedback-range bench, so
        ``make feedback_range`` could not run.
@@ -651,7 +656,7 @@ the idle switch, test mode and power-up, and found no high-severity fault.
      - Not planted. That fault would rerun the 30-sample row, about
        9 CPU-minutes, and the sign-off is near its CPU budget. The
        one-path bypass is planted and caught at every corner.
-     - fault ``shared_edge_bypass``; listed in ``signoff/pending``
+     - fault ``shared_edge_bypass``; the symmetric slip has no planted case
 
 Model defaults
 --------------

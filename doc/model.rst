@@ -223,15 +223,15 @@ time from the read to 100 ns into the hold of path a is fitted with a floor
 and one exponential (``measure::exponential_fit``), which give the static
 term and the tail's time constant. The cubic term has a local peak at the
 read, which one exponential does not follow (at tt in the run of 92241c7
-the least-squares curve gives -2.29e-4 per V^2 there against -1.87e-4), so the tail's size is then
-set so that the curve passes through the cubic term at the read. The memory
-comes from the first frame of each level against the second
-(``measure::step_memory``). Path a's first frame follows holds of the level
-before on both paths. Path b's first frame follows a hold of the new level
-on path a and differs from its second by about a tenth as much (-3.7e-5
-against -4.9e-4 per V at tt in the same run), so the memory is of the other path's sample,
-and the model takes it from there.
-The slew is the mean slope from 80 % to 20 % of the full-scale steps, and
+the least-squares curve gives -2.29e-4 per V^2 there against -1.87e-4),
+so the tail's size is then set so that the curve passes through the cubic
+term at the read. The memory comes from the first frame of each level
+against the second (``measure::step_memory``). Path a's first frame
+follows holds of the level before on both paths. Path b's first frame
+follows a hold of the new level on path a and differs from its second by
+about a tenth as much (-3.7e-5 against -4.9e-4 per V at tt in the same
+run), so the memory is of the other path's sample, and the model takes it
+from there. The slew is the mean slope from 80 % to 20 % of the full-scale steps, and
 ``SETTLE_TAU_NS`` the time constant from 10 % to 1 % of the 1/6 V steps.
 ``TRACK_OHM`` comes from the last stretch of the plate on the lower input
 side at full scale, where the switch conducts best, less ron there. It
@@ -246,9 +246,11 @@ In the transistor record of ``hold_thd`` at tt (THD -93.78 dB) the third
 harmonic is -95.11 dB at -167 deg from the fundamental, nearly in phase with
 a compression. Every other bin from 1 to 31, harmonic or not, lies between
 -106 and -128 dB (mean -110.3 dB over the 21 bins that hold no harmonic,
-image or fs/2 tone), so the other seven harmonics in the THD sum add that
-floor and no distortion of their own. We take the floor to be the
-simulation's, since the circuit is deterministic and its input coherent.
+image or fs/2 tone), so the other seven harmonics in the THD sum add no
+more than that floor. The floor's source was not traced. The input's own
+floor lies below -150 dB, so the floor is made by the solver or by the
+simulated circuit: numerical error, or a drift left from start-up in the
+record, which starts 0.5 us in, would spread over every bin.
 
 Two parts of the S/H make the third harmonic, both at the read:
 
@@ -261,7 +263,7 @@ Two parts of the S/H make the third harmonic, both at the read:
   -95.4 dB at -165 deg.
 
 The model's THD is therefore about 1.6 dB below the transistors', the share
-of the simulation's floor. The records behind these figures are those of
+of that floor. The records behind these figures are those of
 the model bench in the clean-clone run of 92241c7, read with
 ``measure::bin_power``. A ``hold_steps`` that turns the switches off from a
 bench edge instead of the shared discharge driver, as the deck did before,
@@ -341,9 +343,8 @@ gain still moves by 1e-4 a nanosecond there, and the memory falls from
 tt it holds within a tenth. A memory read at one instant does not carry that,
 and the model reads 4.6 dB too little distortion at ff_hot.
 
-The bench took 15.0 CPU-minutes in the CI run (``doc/bench_cpu.rst``): the
-transistor record 800 s, ``hold_steps`` 82 s, Icarus 25 s (23 s of them the
-4096-sample record), and the other block runs 24 s.
+The bench's CPU time in CI, and that of its transistor record and
+``hold_steps``, is in ``doc/bench_cpu.rst``.
 
 Planted fault
 -------------
@@ -351,8 +352,8 @@ Planted fault
 ``tests/faults/boost_cap.patch`` draws the boost capacitor of the bootstrap
 switch at a tenth of its area. The clean-clone run of 92241c7 caught it on
 ``model_thd``: the bench at tt fitted ron(0) of 106 kohm, and the model read
--3.46 dB THD against -16.24 dB for the transistors. The fault's runs took
-10.3 CPU-minutes.
+-3.46 dB THD against -16.24 dB for the transistors. The fault's CPU time
+is in ``doc/bench_cpu.rst``.
 
 What the model leaves out
 -------------------------

@@ -37,9 +37,9 @@ samples lie within it, the mean distance from vdd/2 is 23.1 mV, and the
 worst is 91.2 mV (sample 177).
 
 The bias start-up clamp, added after this run, changes every sample's
-draw. CI's 30 samples now read -3.62 to 4.90 mV for the path offset and
-at most 60.0 mV for the held CM (clean-clone run of 43c98bc). The 200
-samples were not run again.
+draw. CI's 30 samples read -5.21 to 6.15 mV for the path offset and 1.0
+to 86.4 mV for the held CM, 16 of them outside 30 mV (clean-clone run of
+5bc9bd0). The 200 samples were not run again.
 
 An earlier run, before the opamp's switch wells, the CMFB clocking and the
 bias mirror of vbn changed, had 199 of 200 samples within 8 mV (worst
