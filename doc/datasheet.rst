@@ -455,16 +455,25 @@ Not covered
 - The output CM takes 40 to 44 ns to settle within 1 mV after the start of
   a hold, against the 15 ns aimed at. The differential output settles in
   time, and the held-sample error above includes this.
-- Under mismatch the held output CM spreads widely. At ss_cold 59 of 200
-  samples hold their CM more than 30 mV from vdd/2, the worst at 91 mV.
+- Under mismatch the held output CM spreads widely. At ss_cold 16 of CI's
+  30 samples hold their CM more than 30 mV from vdd/2, the worst at
+  86.4 mV (clean-clone run of 5bc9bd0).
+- Under mismatch CI judges the sampling skew and the path offset, and not
+  THD, spur or sample error on the main bench. ``hold_thd`` over 10
+  mismatch samples at ss_cold, outside CI on 7c27d20, read at worst
+  -74.8 dBc of spur, -75.9 dB of THD and 12.26 mV of sample error
+  (``doc/outside_ci.rst``).
 - At power-up one hold of each path still has its CM collapse towards vss
-  while the bias settles, 200 to 400 ns after the supply ramp.
+  while the bias settles, in the hold read at 197 ns (ff_hot) to 397 ns
+  (ss_cold) of ``power_up``, before the first sample that ``settle_us``
+  counts as settled.
 - The SNR is an estimate. ngspice has no periodic noise analysis and its
   devices are silent in transient.
 - Only the opamp and cmfb are drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
-- Only ``hold_thd`` simulates the sequencer as transistors (its synthesised
-  netlist, without route parasitics). The other S/H benches run the RTL
+- Only ``hold_thd`` and ``testmode_droop`` simulate the sequencer as
+  transistors (its synthesised netlist, without route parasitics). The
+  other S/H benches run the RTL
   through d_cosim, so the sequencer's 8 ns settling into the phase gates is
   shown by the flow's timing alone.
 - The model's parameters hold at the corner they were fitted at. Fitted at

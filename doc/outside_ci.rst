@@ -53,32 +53,81 @@ Main bench under mismatch
 ``make hold_thd_mismatch`` runs ``hold_thd`` at ss_cold without injected
 skew over 10 mismatch samples of seed 12, which CI's rows do not use, and
 prints THD, the fs/2 - fin spur, the sample error and the held CM of each.
-Each run takes about 9 CPU-minutes, because ``hold_thd`` simulates the
-sequencer as kit cells.
+It took 22.9 minutes and 128.3 CPU-minutes (``time``) on 8 cores, about
+11.7 CPU-minutes a run, on a clean clone of commit 7c27d20 with one other
+simulation sharing the cores. ``hold_thd`` simulates the sequencer as kit
+cells.
 
-The target has not yet run to the end on the present design. On the tree of
-commit 7535154 (shared sampling edge, re-centred CMFB) the nominal run and
-the first sample finished before the run was stopped to free the cores for
-CI. Samples 2 to 10 were not run.
+Every sample lies within the limits of the rows that judge these figures
+without mismatch: the worst spur is -74.8 dBc against the -60 dBc of
+``skew_spur``, the worst THD -75.9 dB against the -56 dB of
+``thd_corners`` and the worst sample error 12.26 mV against the 15 mV of
+``sample_error``. The held CM of 3 samples lies outside 30 mV, as
+``held_cm_mismatch`` finds in CI's own samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - THD
-     - Spur at fs/2 - fin
-     - Sample error
-     - Held CM
+     - THD (dB)
+     - Spur at fs/2 - fin (dBc)
+     - Sample error (mV)
+     - Held CM (mV)
    * - nominal
-     - -86.2 dB
-     - -98.0 dBc
-     - 3.00 mV
-     - 0.90 mV
+     - -86.2
+     - -98.0
+     - 3.00
+     - 0.90
    * - sample 120001
-     - -89.0 dB
-     - -99.4 dBc
-     - 8.36 mV
-     - 14.7 mV
+     - -89.0
+     - -99.4
+     - 8.36
+     - 14.7
+   * - sample 120002
+     - -81.9
+     - -96.5
+     - 5.71
+     - 76.5
+   * - sample 120003
+     - -83.5
+     - -87.9
+     - 12.26
+     - 13.3
+   * - sample 120004
+     - -83.9
+     - -81.9
+     - 11.62
+     - 2.6
+   * - sample 120005
+     - -90.7
+     - -84.2
+     - 3.98
+     - 21.8
+   * - sample 120006
+     - -80.3
+     - -74.8
+     - 8.82
+     - 2.9
+   * - sample 120007
+     - -75.9
+     - -80.5
+     - 6.65
+     - 56.1
+   * - sample 120008
+     - -83.4
+     - -86.0
+     - 7.29
+     - 50.1
+   * - sample 120009
+     - -82.9
+     - -78.4
+     - 7.46
+     - 28.0
+   * - sample 120010
+     - -88.5
+     - -82.1
+     - 9.58
+     - 0.55
 
 Before the shared sampling edge, the review of the drawn core (design
 review, U1) ran 16 samples at ss_cold of other seeds. The spur was above
