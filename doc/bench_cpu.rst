@@ -1,21 +1,22 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` of commit 38c20e7 on a clean clone took 40 minutes
-37 seconds on this machine's 8 cores and 205.4 CPU-minutes (12,233 s user
-and 93 s system, from ``time``), with no other simulation on the machine.
-That is within the sign-off's 45 minutes and just over its budget of about
-200 CPU-minutes, and two cores kept busy throughout would need 103 minutes
-against CI's 120. signoff's spec check took 1,672 s of the run and the
-fault runs 720 s after it, and the last run to end was the faulted model
+The whole ``.ci/run`` of commit a420a7e on a clean clone took 51 minutes
+12 seconds on this machine's 8 cores and 250.7 CPU-minutes (14,935 s user
+and 109 s system, from ``time``), with no other simulation on the machine.
+That is over the sign-off's 45 minutes and its budget of about 200
+CPU-minutes, and two cores kept busy throughout would need 125 minutes
+against CI's 120. signoff's spec check took 2,116 s of the run and the
+fault runs 896 s after it, and the last run to end was the faulted model
 bench of ``boost_cap``.
 
-The same benches on the same circuits ran 21 % slower in the clean-clone
-run of 92241c7 a few hours earlier, also alone on the machine: 248.3
-CPU-minutes and 48 minutes 32 seconds, ``hold_thd`` 99.7 CPU-minutes and
-the model bench 901 s. Every figure of the two runs agrees. This machine's
-speed varies that much from run to run, so the budget stays on the open
-list.
+The same benches on the same circuits took 205.4 CPU-minutes and 40
+minutes 37 seconds in the clean-clone run of 38c20e7, 194.7 and 40
+minutes 2 seconds in that of 7c27d20, and 248.3 and 48 minutes 32 seconds
+in that of 92241c7, each alone on the machine. Every figure of those runs
+agrees. This machine's speed varies by about a quarter from run to run, and
+the sign-off is within its budget only on the fast ones; it stays on the
+open list.
 
 The CPU time of each run was sampled every 2 s from every process whose
 working folder was the run's, so each figure is low by up to 2 s a process.
@@ -23,7 +24,7 @@ Every ngspice run is on one thread with KLU, ``xtrtol`` 7 and a 1 ns maximum
 step, and simulates the opamp and cmfb as extracted with their fingers
 merged. ``hold_thd`` and ``testmode_droop`` simulate the sequencer as the
 flow's synthesised netlist of kit cells, the other S/H benches through
-d_cosim. The table is from the run of 38c20e7.
+d_cosim. The table is from the run of a420a7e.
 
 .. list-table::
    :header-rows: 1
@@ -34,65 +35,81 @@ d_cosim. The table is from the run of 38c20e7.
      - Longest run
    * - ``hold_thd``
      - 7 (five corners, two skews at tt)
-     - 76.6
-     - 714 s
+     - 92.0
+     - 850 s
    * - ``testmode_offset``
      - 25 (20 samples at tt, five corners)
-     - 29.8
-     - 91 s
+     - 35.9
+     - 100 s
    * - ``path_offset``
      - 31 (30 samples at ss_cold, tt)
-     - 17.3
-     - 41 s
-   * - ``power_up``
-     - 5
-     - 11.9
-     - 291 s
+     - 20.7
+     - 53 s
    * - ``model``
      - 1 at tt
-     - 10.7
-     - 642 s
+     - 14.5
+     - 873 s
+   * - ``power_up``
+     - 5
+     - 14.2
+     - 374 s
    * - ``testmode_droop``
      - 2 at ff_hot
-     - 9.6
-     - 306 s
+     - 12.2
+     - 385 s
    * - ``sampling_skew``
      - 35 (30 samples at ss_cold, five corners)
-     - 6.8
-     - 13 s
+     - 8.8
+     - 22 s
    * - ``opamp_loop``
      - 20
-     - 4.1
-     - 14 s
+     - 5.0
+     - 18 s
    * - ``sequencer_flow`` and ``noise``
      - 1 each
-     - 0.5
-     - 18 s
+     - 0.7
+     - 24 s
    * - fault ``boost_cap``
      - 1 at tt
-     - 11.5
-     - 688 s
+     - 14.2
+     - 851 s
    * - fault ``miller_tenth_hold``
      - 1 at tt
-     - 11.5
-     - 686 s
+     - 13.0
+     - 778 s
    * - faults ``miller_tenth``, ``miller_third``, ``miller_half`` and
-       ``shared_edge_bypass``
-     - 39
-     - 7.7
-     - 16 s
+       ``shared_edge_bypass``, and the opamp's ``input_drain``
+     - 36
+     - 10.4
+     - 183 s
+   * - The rest, below
+     -
+     - 2.9
+     -
    * - Total sampled
      -
-     - 200.2
+     - 244.7
      -
 
-Of the ``model`` bench's 642 s, the transistor record of ``hold_thd`` took
-541 s and ``hold_steps``, which simulates the whole top level with its phase
-gates and driver, 78 s. The deck that clocked the switches from the bench
-took 11 s (the model bench at tt on 2ce7cb5).
+By its progress log, the ``model`` bench spent 763 s on the transistor
+record of ``hold_thd``, 87 s on ``hold_steps``, which simulates the whole
+top level with its phase gates and driver, 29 s in Icarus (26 s of them the
+4096-sample record) and 29 s on its other block runs.
 
 The rest is xschem, Magic, signoff's extraction, DRC and LVS, the
 sequencer's synthesis and the tests.
+
+The kit-cell runs of ``hold_thd`` and its copies in the model bench,
+``boost_cap`` (711 s) and ``miller_tenth_hold`` take about 130 of the 245
+sampled CPU-minutes. Only the power row's run (tt, no skew) reads the
+sequencer's supply current; in every run its enables stay high, and
+through d_cosim the other runs would take a third of the time or less
+(Sequencer power in the README). The locked ``power`` row reads
+``hold_thd.power_mw`` at tt, and the corners are in the locked file too,
+so the project can give them no parameter. The two skew runs could be
+told apart by ``skew_ns``, but one deck cannot run kit cells at tt alone
+without telling tt from the other corners by its supply and temperature.
+That cut has not been made.
 
 How the runs got cheap
 ----------------------

@@ -320,7 +320,8 @@ runs that now cover them are below. Figures name their run in
        from 18 to 5 CPU-minutes a run with the same figures. The extracted
        opamp and cmfb are simulated with each device's fingers merged into
        one instance, which keeps their mismatch (see the design notes).
-     - ``doc/bench_cpu.rst``
+     - ``doc/bench_cpu.rst``; over the budget again with the kit-cell
+       sequencer, listed as ``review_cpu_budget``
    * - T12
      - ``first_sample_error_mv`` counted each path's own offset.
      - medium
